@@ -1,0 +1,57 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG := signoff/subvref.toml
+LEAVES := vref_core vref_ota vref_startup vref_pdsw
+BENCHES := trim wake startup line loop current
+JOBS ?= $(shell nproc)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/vref_ctrl.spice
+
+.PHONY: all netlists sim mc signoff trim-table trim-table-check trim test \
+        layout drc lvs pex model-check datasheet clean
+
+all: netlists
+
+include syn/vref_ctrl.mk
+
+# NETLISTS
+# xschem exits 1 without a netlist when HOME has no .xschem folder.
+build/netlist/%.spice: cells/%.sch
+	mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/netlist -N $*.spice $<
+	test -s $@
+
+netlists: $(NETLISTS)
+
+# SIMULATION
+sim: netlists
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+mc: netlists
+	signoff sim $(CONFIG) trim --corner tt --samples 40
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+# TRIM
+trim-table: netlists
+	tclsh tools/trim_table.tcl trim/trim_table.txt $(JOBS)
+
+trim-table-check: netlists
+	tclsh tools/trim_table.tcl build/trim_table.txt $(JOBS)
+	diff -u trim/trim_table.txt build/trim_table.txt
+
+trim:
+	@test -n "$(VMEAS)" || { echo "usage: make trim VMEAS=<volts>" >&2; exit 2; }
+	@tclsh tools/trim.tcl $(VMEAS)
+
+test:
+	tclsh tests/run.tcl
+
+# NOT BUILT YET
+layout drc lvs pex model-check datasheet:
+	@echo "make $@: this part is not built yet" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,69 @@
+* wake from power-down, 2 pF load
+.param trim_code=16 pd_high=0
+.include $ROOT/spice/vref_top.spice
+
+* SUPPLY AND PINS
+vsup vdd 0 {vdd}
+vt0 t0s 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
+vt1 t1s 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vt2 t2s 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
+vt3 t3s 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
+vt4 t4s 0 {vdd*(floor(trim_code/16)-2*floor(trim_code/32))}
+rt0 t0s trim0 1k
+rt1 t1s trim1 1k
+rt2 t2s trim2 1k
+rt3 t3s trim3 1k
+rt4 t4s trim4 1k
+* pd released at 20 us with a 10 ns edge from a 1 k source
+vpd pds 0 pwl(0 {pd_high} 20u {pd_high} 20.01u 0)
+rpd pds pd 1k
+
+xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 vref vref_top
+cload vref 0 2p
+
+.control
+set num_threads=1
+option method=gear
+
+* WORKING OPERATING POINT
+op
+let vref_op = v(vref)
+echo "vref_op_v = $&vref_op"
+set vref_op_keep = $&vref_op
+
+* WAKE
+let supply = @vsup[dc]
+alterparam pd_high = $&supply
+reset
+tran 5n 60u
+meas tran vref_v avg v(vref) from=58u to=60u
+let band_lo = vref_v*0.99
+let band_hi = vref_v*1.01
+meas tran t_lo when v(vref)=band_lo cross=last
+meas tran t_hi when v(vref)=band_hi cross=last
+
+* CHECKS
+let have_lo = 0
+if length(t_lo) > 0
+  let have_lo = 1
+end
+if have_lo = 0
+  echo "error: VREF never entered the band"
+  quit 1
+end
+let t_last = t_lo
+if length(t_hi) > 0
+  if t_hi > t_lo
+    let t_last = t_hi
+  end
+end
+let t_wake_us = (t_last - 20.01e-6)*1e6
+echo "t_wake_us = $&t_wake_us"
+let vref_op = $vref_op_keep
+let op_error = abs(vref_v - vref_op)/vref_op
+if op_error > 0.01
+  echo "error: settled VREF $&vref_v V is not within 1% of the operating point $&vref_op V"
+  quit 1
+end
+.endc
+.end

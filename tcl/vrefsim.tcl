@@ -1,0 +1,152 @@
+namespace eval vrefsim {
+    namespace export spiceinit corner_header sweep_deck run_decks bits
+
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    variable models [file join $pdk_root ihp-sg13g2 libs.tech ngspice]
+    variable cells [list vref_core vref_ota vref_startup vref_pdsw vref_ctrl]
+    variable stdcells [file join $pdk_root ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+}
+
+# RUN FOLDER
+# ngspice reads .spiceinit from the folder it starts in, so every run folder
+# gets the OSDI lines of the kit's own file.
+proc vrefsim::spiceinit {dir} {
+    variable models
+    file mkdir $dir
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $channel "osdi [file join $models osdi $model.osdi]"
+    }
+    close $channel
+}
+
+# Model lines of one corner, as the sign-off header writes them, without mismatch.
+# The corner is a dict with process, vdd and, where set, res, cap and hbt.
+proc vrefsim::corner_header {corner} {
+    variable models
+    set lib [file join $models models]
+    set process [dict get $corner process]
+    set lines {}
+    lappend lines ".lib [file join $lib cornerMOSlv.lib] mos_$process"
+    lappend lines ".lib [file join $lib cornerMOShv.lib] mos_$process"
+    foreach {kind file} {res cornerRES.lib cap cornerCAP.lib hbt cornerHBT.lib} {
+        set value [expr {[dict exists $corner $kind] ? [dict get $corner $kind] : "typ"}]
+        lappend lines ".lib [file join $lib $file] ${kind}_$value"
+    }
+    lappend lines ".lib [file join $lib cornerDIO.lib] dio_$process"
+    lappend lines ".include [file join $lib sg13g2_bondpad.lib]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    return [join $lines \n]
+}
+
+# The five trim bits of a code, LSB first.
+proc vrefsim::bits {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "trim code \"$code\" is not an integer from 0 to 31"
+    }
+    return [lmap bit {0 1 2 3 4} {expr {($code >> $bit) & 1}}]
+}
+
+# SWEEP DECK
+# One ngspice run that takes the DC operating point of the macro for each
+# entry of points, a list of {code temperature} pairs, in order. Each point
+# prints "POINT code temperature vref". header and netlist are included as they
+# are, so a sign-off run keeps its mismatch sample across the codes.
+proc vrefsim::sweep_deck {path header netlist points vdd} {
+    variable root
+    set lines {}
+    lappend lines "* vref operating points"
+    lappend lines ".include $header"
+    foreach file $netlist {
+        lappend lines ".include $file"
+    }
+    lappend lines ".include [file join $root spice vref_top.spice]"
+    lappend lines ".param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0"
+    lappend lines "vsup vdd 0 $vdd"
+    foreach bit {0 1 2 3 4} {
+        lappend lines "vt$bit t${bit}s 0 {$vdd*bit$bit}"
+        lappend lines "rt$bit t${bit}s trim$bit 1k"
+    }
+    lappend lines "vpd pds 0 0"
+    lappend lines "rpd pds pd 1k"
+    lappend lines "xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 vref vref_top"
+    lappend lines "cload vref 0 2p"
+    lappend lines ".control"
+    lappend lines "set num_threads=1"
+    set current ""
+    foreach point $points {
+        lassign $point code celsius
+        if {$code ne $current} {
+            foreach bit {0 1 2 3 4} value [bits $code] {
+                lappend lines "alterparam bit$bit=$value"
+            }
+            lappend lines "reset"
+            set current $code
+        }
+        lappend lines "option temp=$celsius"
+        lappend lines "op"
+        lappend lines "echo \"POINT $code $celsius \$&v(vref)\""
+    }
+    lappend lines ".endc"
+    lappend lines ".end"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# RUNNING
+# Runs the decks, at most jobs at a time, each in its own folder with one
+# thread. Returns a list with, for each deck, a list of {code temperature vref}.
+# Any ngspice error, a non-zero exit or a point missing from the output is an error.
+proc vrefsim::run_decks {decks expected jobs} {
+    set results {}
+    for {set first 0} {$first < [llength $decks]} {incr first $jobs} {
+        set batch [lrange $decks $first [expr {$first + $jobs - 1}]]
+        set pipes {}
+        foreach deck $batch {
+            spiceinit [file dirname $deck]
+            set command [list sh -c {cd "$1" && exec ngspice -b "$2" 2>&1} sh [file dirname $deck] [file tail $deck]]
+            lappend pipes [open |$command r]
+        }
+        foreach pipe $pipes deck $batch count [lrange $expected $first [expr {$first + $jobs - 1}]] {
+            set output [read $pipe]
+            set status 0
+            if {[catch {close $pipe} message options]} {
+                set status [lindex [dict get $options -errorcode] end]
+            }
+            set log [file rootname $deck].log
+            set channel [open $log w]
+            puts -nonewline $channel $output
+            close $channel
+            lappend results [parse_points $output $deck $log $status $count]
+        }
+    }
+    return $results
+}
+
+proc vrefsim::parse_points {output deck log status count} {
+    if {$status ne "0"} {
+        error "ngspice exited with status $status on $deck, see $log"
+    }
+    set points {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*Error} $line] || [string match "*fatal*" $line]} {
+            error "ngspice reported \"[string trim $line]\" on $deck, see $log"
+        }
+        if {[string match "POINT *" $line]} {
+            set fields [lrange $line 1 end]
+            if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 2]]} {
+                error "unreadable operating point \"$line\" in $log"
+            }
+            lappend points $fields
+        }
+    }
+    if {[llength $points] != $count} {
+        error "$deck gave [llength $points] operating points of $count, see $log"
+    }
+    return $points
+}
+
+package provide vrefsim 1.0

@@ -20,9 +20,12 @@ T {TRIM} 700 -520 0 0 0.4 0.4 {}
 T {R3F 106 k fixed, then 31 units of 841 ohm.
 A set bit shorts its segment, so a higher code gives
 a smaller R3 and a higher VREF. Code 16 gives 118.5 k.} 700 -480 0 0 0.25 0.25 {}
-T {Switches 150 u / 0.5 u: under 80 ohm each at ss_cold.
-L = 0.5 u because they may be off in power-down.
-Every source sits within 13 mV of VSS.} 1080 -330 0 0 0.25 0.25 {}
+T {Switches 20 u / 0.13 u in four fingers: about 40 ohm on at ss_cold,
+over 2 Mohm off at ff_hot. An off switch is in parallel with its
+segment, and wider or longer devices leaked enough at ff_hot to
+break the code curve. The sg13_lv threshold rises at short L,
+so minimum L gives the best on/off ratio. No switch sees more
+than 13 mV, in power-down too, so L = 0.5 u is not needed.} 1080 -330 0 0 0.25 0.25 {}
 T {WIRE LOADS} -420 300 0 0 0.4 0.4 {}
 C {iopin.sym} -560 -620 0 0 {name=p1 lab=vref}
 C {iopin.sym} -560 -600 0 0 {name=p2 lab=a}
@@ -93,43 +96,43 @@ C {lab_pin.sym} 760 -170 0 0 {name=l34 lab=u[30:1]}
 C {sg13g2_pr/rppd.sym} 760 -60 0 0 {name=RU0 w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 -90 0 0 {name=l35 lab=u[1]}
 C {lab_pin.sym} 760 -30 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MS8C l=0.5u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.0e-11 ad=2.85e-11 ps=172e-6 pd=161.4e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -200 0 0 {name=MS8C l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.1e-12 ad=3.4e-12 ps=11.4e-6 pd=1.4e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 -230 0 0 {name=l37 lab=u[31]}
 C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=seg8c}
 C {lab_pin.sym} 1020 -170 0 0 {name=l39 lab=u[23]}
 C {lab_pin.sym} 1020 -200 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -200 0 0 {name=MS8B l=0.5u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.0e-11 ad=2.85e-11 ps=172e-6 pd=161.4e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -200 0 0 {name=MS8B l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.1e-12 ad=3.4e-12 ps=11.4e-6 pd=1.4e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1160 -230 0 0 {name=l41 lab=u[23]}
 C {lab_pin.sym} 1120 -200 0 0 {name=l42 lab=seg8b}
 C {lab_pin.sym} 1160 -170 0 0 {name=l43 lab=u[15]}
 C {lab_pin.sym} 1160 -200 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=MS8A l=0.5u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.0e-11 ad=2.85e-11 ps=172e-6 pd=161.4e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -200 0 0 {name=MS8A l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.1e-12 ad=3.4e-12 ps=11.4e-6 pd=1.4e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 -230 0 0 {name=l45 lab=u[15]}
 C {lab_pin.sym} 1260 -200 0 0 {name=l46 lab=seg8a}
 C {lab_pin.sym} 1300 -170 0 0 {name=l47 lab=u[7]}
 C {lab_pin.sym} 1300 -200 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 0 {name=MS4 l=0.5u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.0e-11 ad=2.85e-11 ps=172e-6 pd=161.4e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -60 0 0 {name=MS4 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.1e-12 ad=3.4e-12 ps=11.4e-6 pd=1.4e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1020 -90 0 0 {name=l49 lab=u[7]}
 C {lab_pin.sym} 980 -60 0 0 {name=l50 lab=seg4}
 C {lab_pin.sym} 1020 -30 0 0 {name=l51 lab=u[3]}
 C {lab_pin.sym} 1020 -60 0 1 {name=l52 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -60 0 0 {name=MS2 l=0.5u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.0e-11 ad=2.85e-11 ps=172e-6 pd=161.4e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 -60 0 0 {name=MS2 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.1e-12 ad=3.4e-12 ps=11.4e-6 pd=1.4e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1160 -90 0 0 {name=l53 lab=u[3]}
 C {lab_pin.sym} 1120 -60 0 0 {name=l54 lab=seg2}
 C {lab_pin.sym} 1160 -30 0 0 {name=l55 lab=u[1]}
 C {lab_pin.sym} 1160 -60 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -60 0 0 {name=MS1 l=0.5u w=150u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.0e-11 ad=2.85e-11 ps=172e-6 pd=161.4e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 -60 0 0 {name=MS1 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
+as=5.1e-12 ad=3.4e-12 ps=11.4e-6 pd=1.4e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1300 -90 0 0 {name=l57 lab=u[1]}
 C {lab_pin.sym} 1260 -60 0 0 {name=l58 lab=seg1}

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_raw box_tc inflection settling_time worst worst_abs
+    namespace export read_raw box_tc fit_abc inflection fit_slope settling_time worst worst_abs
 
     variable kelvin 273.15
     variable float_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -285,13 +285,14 @@ proc measure::least_squares {columns rhs} {
     return $solution
 }
 
-proc measure::inflection {temps_c values} {
+# Least-squares fit of a + bT - cT ln T, T in kelvin. Returns a dict of a, b, c.
+proc measure::fit_abc {temps_c values} {
     variable kelvin
     set temps_c [numbers $temps_c temperature]
     set values [numbers $values value]
-    same_length $temps_c $values inflection
+    same_length $temps_c $values fit_abc
     if {[llength $temps_c] < 4} {
-        error "inflection: [llength $temps_c] points, at least 4 are needed"
+        error "fit_abc: [llength $temps_c] points, at least 4 are needed"
     }
 
     set ones {}
@@ -300,13 +301,20 @@ proc measure::inflection {temps_c values} {
     foreach celsius $temps_c {
         set t [expr {$celsius + $kelvin}]
         if {$t <= 0} {
-            error "inflection: temperature $celsius C is below absolute zero"
+            error "fit_abc: temperature $celsius C is below absolute zero"
         }
         lappend ones 1.0
         lappend linear $t
         lappend curved [expr {-$t * log($t)}]
     }
     lassign [least_squares [list $ones $linear $curved] $values] a b c
+    return [dict create a $a b $b c $c]
+}
+
+proc measure::inflection {temps_c values} {
+    variable kelvin
+    set fit [fit_abc $temps_c $values]
+    dict with fit {}
 
     # The stationary point of the fit is the inflection in the sense of the
     # form a + bT - cT ln T: a maximum for c > 0 and a minimum for c < 0.
@@ -322,7 +330,7 @@ proc measure::inflection {temps_c values} {
     return [dict create a $a b $b c $c t_inflect_c $t_inflect kind $kind]
 }
 
-# Slope in V/K of a fit from measure::inflection at a temperature in C.
+# Slope in V/K of a fit from measure::fit_abc or measure::inflection at a temperature in C.
 proc measure::fit_slope {fit celsius} {
     variable kelvin
     set t [expr {[number $celsius temperature] + $kelvin}]

@@ -88,8 +88,8 @@ foreach corner $corners {
         set points [lindex $results $index]
         incr index
         lappend curve [lindex $points 0 2]
-        set fit [measure::inflection [lmap point [lrange $points 1 end] {lindex $point 1}] \
-                                     [lmap point [lrange $points 1 end] {lindex $point 2}]]
+        set fit [measure::fit_abc [lmap point [lrange $points 1 end] {lindex $point 1}] \
+                                 [lmap point [lrange $points 1 end] {lindex $point 2}]]
         lappend slopes [measure::fit_slope $fit $target_c]
     }
     set target ""

@@ -4,16 +4,7 @@
 
 * SUPPLY AND PINS
 vsup vdd 0 {vdd}
-vt0 t0s 0 {vdd*(floor(trim_code/1)-2*floor(trim_code/2))}
-vt1 t1s 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
-vt2 t2s 0 {vdd*(floor(trim_code/4)-2*floor(trim_code/8))}
-vt3 t3s 0 {vdd*(floor(trim_code/8)-2*floor(trim_code/16))}
-vt4 t4s 0 {vdd*(floor(trim_code/16)-2*floor(trim_code/32))}
-rt0 t0s trim0 1k
-rt1 t1s trim1 1k
-rt2 t2s trim2 1k
-rt3 t3s trim3 1k
-rt4 t4s trim4 1k
+.include $ROOT/benches/trim_pins.spice
 * pd released at 20 us with a 10 ns edge from a 1 k source
 vpd pds 0 pwl(0 {pd_high} 20u {pd_high} 20.01u 0)
 rpd pds pd 1k

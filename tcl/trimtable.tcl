@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval trimtable {
-    namespace export write read largest_step lookup code
+    namespace export write read largest_step lookup code corner_vref
 
     variable code_count 32
     variable mid_code 16
@@ -322,6 +322,20 @@ proc trimtable::lookup {rows margin vmeas} {
 
 proc trimtable::code {rows margin vmeas} {
     return [dict get [lookup $rows $margin $vmeas] code]
+}
+
+# VREF at 27 C of one code at one corner of the table.
+proc trimtable::corner_vref {rows corner code} {
+    variable code_count
+    if {![string is integer -strict $code] || $code < 0 || $code >= $code_count} {
+        error "trim code \"$code\" is not an integer from 0 to [expr {$code_count - 1}]"
+    }
+    foreach row [check_rows $rows] {
+        if {[dict get $row corner] eq $corner} {
+            return [lindex [dict get $row curve] $code]
+        }
+    }
+    error "the trim table has no corner $corner (it has [join [lmap row $rows {dict get $row corner}] {, }])"
 }
 
 package provide trimtable 1.0

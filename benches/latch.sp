@@ -1,0 +1,46 @@
+* start from VREF at VDD and VG2 at VSS, 2 pF load
+.param trim_code=16
+.include $ROOT/spice/vref_top.spice
+
+* SUPPLY AND PINS
+vsup vdd 0 {vdd}
+.include $ROOT/benches/trim_pins.spice
+vpd pds 0 0
+rpd pds pd 1k
+
+xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 vref vref_top
+cload vref 0 2p
+
+* The output stage fully on and VREF at the rail, the state that a late
+* start-up release leaves. The transient holds these nodes for its initial
+* solution only.
+.ic v(vref)={vdd} v(xdut.xmacro.vg2)=0
+
+.control
+set num_threads=1
+option method=gear
+save v(vref) v(xdut.xmacro.vg2)
+
+* RELEASE FROM THE RAIL
+tran 10n 60u
+meas tran vref_v avg v(vref) from=58u to=60u
+meas tran vref_start find v(vref) at=0
+meas tran vg2_start find v(xdut.xmacro.vg2) at=0
+if length(vref_v) = 0
+  echo "error: no final VREF"
+  quit 1
+end
+echo "vref_v = $&vref_v"
+set vref_v_keep = $&vref_v
+
+* WORKING OPERATING POINT
+op
+let vref_op = v(vref)
+echo "vref_op_v = $&vref_op"
+
+* ERROR
+let vref_v = $vref_v_keep
+let error_pct = abs(vref_v - vref_op)/vref_op*100
+echo "error_pct = $&error_pct"
+.endc
+.end

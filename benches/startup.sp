@@ -1,0 +1,50 @@
+* start-up from zero supply, 2 pF load
+.param trim_code=16 ramp=1e-6 vstart=0
+.include $ROOT/spice/vref_top.spice
+
+* SUPPLY AND PINS
+* vstart = 0 ramps from zero, vstart = vdd holds the supply for the operating point
+vsup vdd 0 pwl(0 {vstart} {ramp} {vdd})
+.include $ROOT/benches/trim_pins.spice
+vpd pds 0 0
+rpd pds pd 1k
+
+xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 vref vref_top
+cload vref 0 2p
+
+.control
+set num_threads=1
+option method=gear
+save v(vref)
+
+* RAMP FROM ZERO
+let tstop = @vsup[pwl][2] + 60e-6
+let tstep = tstop/4000
+let tmeas = tstop - 2e-6
+set tstop_keep = $&tstop
+set tstep_keep = $&tstep
+set tmeas_keep = $&tmeas
+let supply = @vsup[pwl][3]
+set supply_keep = $&supply
+tran $tstep_keep $tstop_keep
+meas tran vref_v avg v(vref) from=$tmeas_keep to=$tstop_keep
+if length(vref_v) = 0
+  echo "error: no final VREF"
+  quit 1
+end
+echo "vref_v = $&vref_v"
+set vref_v_keep = $&vref_v
+
+* WORKING OPERATING POINT
+alterparam vstart = $supply_keep
+reset
+op
+let vref_op = v(vref)
+echo "vref_op_v = $&vref_op"
+
+* ERROR
+let vref_v = $vref_v_keep
+let error_pct = abs(vref_v - vref_op)/vref_op*100
+echo "error_pct = $&error_pct"
+.endc
+.end

@@ -69,6 +69,7 @@ if {$again != $vmid} {
 set v0 [lindex $measured 1 2]
 set v31 [lindex $measured 2 2]
 set vref [lindex $measured 3 2]
+set tap [lindex $measured 3 3]
 set temps {}
 set values {}
 foreach point [lrange $measured 4 end] {
@@ -83,6 +84,7 @@ if {[catch {measure::box_tc $temps $values} tc]} {
     fail $tc
 }
 puts "vref_v = $vref"
+puts "core_v = $tap"
 puts "error_pct = $error_pct"
 puts "range_margin_pct = $margin_pct"
 puts "tc_ppm = $tc"

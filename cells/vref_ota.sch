@@ -15,15 +15,16 @@ T {200 um2 each in weak inversion, 0.16 mV Vth sigma.
 Bulk on the tail node in its own n-well.} -100 -580 0 0 0.25 0.25 {}
 T {FOLDING SINKS} -100 120 0 0 0.4 0.4 {}
 T {4 u / 30 u near strong inversion: low gm/I keeps
-their mismatch small at the input. Tail 0.86 uA,
-sinks 0.86 uA each at tt, so the tail stays below
-the sum of the sinks in every state.} -100 160 0 0 0.25 0.25 {}
+their mismatch small at the input. Tail 1.2 uA,
+sinks 1.2 uA each at tt. Tail and sinks both mirror
+MTR, so the tail stays below the sum of the sinks
+in every state.} -100 160 0 0 0.25 0.25 {}
 T {CASCODED MIRROR} 500 -620 0 0 0.4 0.4 {}
 T {Diode side on B, output on A: VG2 rises when B rises above A} 500 -580 0 0 0.25 0.25 {}
 T {OUTPUT STAGE} 1000 -620 0 0 0.4 0.4 {}
 T {MO 20 u / 0.5 u, 3.8 uA at tt. L = 0.5 u because it is off
-in power-down. CC 0.5 pF with RZ 26 k sets 280 kHz loop
-crossover at tt and 74 degrees.} 1000 -580 0 0 0.25 0.25 {}
+in power-down. CC 0.5 pF with RZ 26 k sets the loop
+crossover near 380 kHz at tt with 77 degrees.} 1000 -580 0 0 0.25 0.25 {}
 T {WIRE LOADS} -700 400 0 0 0.4 0.4 {}
 C {iopin.sym} -820 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -820 -680 0 0 {name=p2 lab=vss}

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval vrefsim {
     namespace export spiceinit corner_header sweep_deck run_decks bits
 
@@ -52,7 +54,8 @@ proc vrefsim::bits {code} {
 # SWEEP DECK
 # One ngspice run that takes the DC operating point of the macro for each
 # entry of points, a list of {code temperature} pairs, in order. Each point
-# prints "POINT code temperature vref". header and netlist are included as they
+# prints "POINT code temperature vref tap", tap being the divider node that
+# the core hangs from. header and netlist are included as they
 # are, so a sign-off run keeps its mismatch sample across the codes.
 proc vrefsim::sweep_deck {path header netlist points vdd} {
     variable root
@@ -87,7 +90,7 @@ proc vrefsim::sweep_deck {path header netlist points vdd} {
         }
         lappend lines "option temp=$celsius"
         lappend lines "op"
-        lappend lines "echo \"POINT $code $celsius \$&v(vref)\""
+        lappend lines "echo \"POINT $code $celsius \$&v(vref) \$&v(xdut.xmacro.xcore.t)\""
     }
     lappend lines ".endc"
     lappend lines ".end"
@@ -98,7 +101,7 @@ proc vrefsim::sweep_deck {path header netlist points vdd} {
 
 # RUNNING
 # Runs the decks, at most jobs at a time, each in its own folder with one
-# thread. Returns a list with, for each deck, a list of {code temperature vref}.
+# thread. Returns a list with, for each deck, a list of {code temperature vref tap}.
 # Any ngspice error, a non-zero exit or a point missing from the output is an error.
 proc vrefsim::run_decks {decks expected jobs} {
     set results {}
@@ -107,7 +110,10 @@ proc vrefsim::run_decks {decks expected jobs} {
         set pipes {}
         foreach deck $batch {
             spiceinit [file dirname $deck]
-            set command [list sh -c {cd "$1" && exec ngspice -b "$2" 2>&1} sh [file dirname $deck] [file tail $deck]]
+            # stderr goes to its own file, because its notes can land in the
+            # middle of a printed line when both streams share one pipe.
+            set command [list sh -c {cd "$1" && exec ngspice -b "$2" 2>"$3"} sh \
+                    [file dirname $deck] [file tail $deck] [file rootname $deck].err]
             lappend pipes [open |$command r]
         }
         foreach pipe $pipes deck $batch count [lrange $expected $first [expr {$first + $jobs - 1}]] {
@@ -120,24 +126,29 @@ proc vrefsim::run_decks {decks expected jobs} {
             set channel [open $log w]
             puts -nonewline $channel $output
             close $channel
-            lappend results [parse_points $output $deck $log $status $count]
+            set channel [open [file rootname $deck].err r]
+            set errors [read $channel]
+            close $channel
+            lappend results [parse_points $output $errors $deck $log $status $count]
         }
     }
     return $results
 }
 
-proc vrefsim::parse_points {output deck log status count} {
+proc vrefsim::parse_points {output errors deck log status count} {
     if {$status ne "0"} {
         error "ngspice exited with status $status on $deck, see $log"
     }
-    set points {}
-    foreach line [split $output \n] {
+    foreach line [split $output\n$errors \n] {
         if {[regexp {^\s*Error} $line] || [string match "*fatal*" $line]} {
             error "ngspice reported \"[string trim $line]\" on $deck, see $log"
         }
+    }
+    set points {}
+    foreach line [split $output \n] {
         if {[string match "POINT *" $line]} {
             set fields [lrange $line 1 end]
-            if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 2]]} {
+            if {[llength $fields] != 4 || [catch {measure::numbers [lrange $fields 2 3] voltage}]} {
                 error "unreadable operating point \"$line\" in $log"
             }
             lappend points $fields

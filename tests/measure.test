@@ -81,6 +81,15 @@ test fit_slope_known {
     check_near [measure::fit_slope $fit 85] [expr {-1e-4 * log(358.15 / 303.15)}] 1e-12
 }
 
+# A straight line has no stationary point, but its fit and slope are still defined.
+test fit_abc_straight_line {
+    set temps {-20 10 40 85}
+    set values [lmap t $temps {expr {0.55 + 1e-4 * $t}}]
+    set fit [measure::fit_abc $temps $values]
+    check_near [dict get $fit c] 0.0 1e-9
+    check_near [measure::fit_slope $fit 30] 1e-4 1e-9
+}
+
 test inflection_errors {
     check_error {measure::inflection {0 50 100} {0.55 0.56 0.55}} "*at least 4*"
     check_error {measure::inflection {0 50 100 125} {0.55 0.56 0.55}} "*equal length*"

@@ -1,0 +1,40 @@
+* supply current, active and in power-down, 2 pF load
+.param trim_code=16
+.include $ROOT/spice/vref_top.spice
+
+* SUPPLY AND PINS
+vsup vdd 0 {vdd}
+.include $ROOT/benches/trim_pins.spice
+* pd asserted at 40 us with a 10 ns edge from a 1 k source
+vpd pds 0 pwl(0 0 40u 0 40.01u {vdd})
+rpd pds pd 1k
+
+xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 vref vref_top
+cload vref 0 2p
+
+.control
+set num_threads=1
+option method=gear
+save v(vref) i(vsup)
+
+* The power-down average starts 100 us after the edge, once VG2, VREF and the
+* core nodes have discharged.
+tran 10n 160u
+meas tran vref_op_v find v(vref) at=0
+meas tran supply_active avg i(vsup) from=30u to=40u
+meas tran supply_pd avg i(vsup) from=140u to=160u
+meas tran vref_pd find v(vref) at=160u
+
+* CHECKS
+foreach name vref_op_v supply_active supply_pd vref_pd
+  if length($name) = 0
+    echo "error: measure $name is missing"
+    quit 1
+  end
+end
+let idd_ua = -supply_active*1e6
+let ipd_na = -supply_pd*1e9
+echo "idd_ua = $&idd_ua"
+echo "ipd_na = $&ipd_na"
+.endc
+.end

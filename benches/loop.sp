@@ -1,0 +1,59 @@
+* net loop gain at VREF by Tian's double injection, 2 pF load
+.param trim_code=16 sw=0
+.include $ROOT/spice/vref_top.spice
+
+* SUPPLY AND PINS
+vsup vdd 0 {vdd}
+.include $ROOT/benches/trim_pins.spice
+vpd pds 0 0
+rpd pds pd 1k
+
+* PROBE
+* The loop is opened between the output stage and Miller network (vref_drive)
+* and the core with the pin and its load (vref). sw = 0 injects voltage,
+* sw = 1 current.
+xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 vref vref_drive vref_open
+vprobe vref vref_drive dc 0 ac {1-sw}
+iprobe 0 vref dc 0 ac {sw}
+cload vref 0 2p
+
+.control
+set num_threads=1
+option itl1=1000
+
+* OPERATING POINT
+op
+let vref_op = v(vref)
+echo "vref_op_v = $&vref_op"
+
+* VOLTAGE AND CURRENT INJECTION
+ac dec 40 1 10g
+let tv = -v(vref_drive)/v(vref)
+alterparam sw=1
+reset
+ac dec 40 1 10g
+let ti = i(vprobe)/(1 - i(vprobe))
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = cph(loop)*180/pi
+
+* MARGINS
+meas ac ugf_hz when loop_db=0 fall=1
+meas ac phase_ugf find loop_deg when loop_db=0 fall=1
+meas ac f180 when loop_deg=-180 cross=1
+meas ac gain180 find loop_db when loop_deg=-180 cross=1
+meas ac dc_gain_db find loop_db at=1
+
+* CHECKS
+foreach name ugf_hz phase_ugf f180 gain180 dc_gain_db
+  if length($name) = 0
+    echo "error: measure $name is missing"
+    quit 1
+  end
+end
+let pm_deg = 180 + phase_ugf
+let gm_db = -gain180
+echo "pm_deg = $&pm_deg"
+echo "gm_db = $&gm_db"
+.endc
+.end

@@ -1,0 +1,31 @@
+# Design failures
+
+Each failure met while the first cut was designed, with its cause and the fix that went into the schematics.
+
+## Start-up kick never released
+
+The first detector PMOS was sized so strong that the M1 copy could never sink its current at the working point. The detector node stayed high, the kick held VG2 low, and VREF sat near the rail. The cause was a release ratio above one. The PMOS is now 0.15 um by 30 um, which puts the release at 0.29 to 0.44 of the working core current over the three corners.
+
+## Offset from the folding sinks
+
+With the folding sinks in weak inversion at short L, their mismatch appeared at the OTA input almost unattenuated, and the sigma of VREF was 41 mV. The sinks are now 4 um by 30 um in strong inversion, and the sigma of VREF at tt is about 4 mV.
+
+## Loop-gain shelf from the node-A bias
+
+Biasing the OTA tail straight from node A added a second path from VREF into the first stage. The loop gain showed a shelf near the crossover and the margin fell. The tail bias device MTR now has an rppd in its source (RTR), which turns that path into a weak, degenerated one.
+
+## Slow folding bias on wake
+
+Large strong-inversion sink devices loaded the nsd node so heavily that it charged slowly after power-down, and wake stalled for several microseconds at ss_cold. The bias branch was resized so that nsd charges well inside the wake budget.
+
+## PMOS series switch in the tail bias
+
+A PMOS switch in series with the tail bias diode took so much headroom at ss_cold that the tail was starved and the first stage lost its gain. The bias branch is now switched by an NMOS at its source (MSS) and a PMOS pull-up on ntr. Precharging the tail during the kick was also tried and made the wake slower.
+
+## Control logic leakage
+
+The first synthesis of vref_ctrl drew 160 nA at ff, 85 C in power-down, more than the whole power-down budget. It is now eight kit cells with the pd drivers from NOR and NAND gates, about 37 nA at ff, 85 C and 1.32 V. That is still above the 15 nA share of the budget, and the floor with the kit's cells is about 36 nA.
+
+## Trim switches leaking across their segments
+
+The first trim switches were 150 um by 0.5 um in 30 fingers, sized for a few ohms on. At ff, 85 C an off switch leaked several hundred nanoamps at a few millivolts, in parallel with its segment, so an open 8-unit segment counted as 4 to 6 units. The code curve fell at the 7 to 8, 15 to 16 and 23 to 24 steps, and make trim-table stopped on its monotonic check. The switches are now 20 um by 0.13 um in four fingers: about 40 ohm on at ss_cold, and over 2 Mohm off at ff_hot. The sg13_lv threshold rises at short L, so minimum L gives the best ratio of on to off resistance. Every switch sees less than 13 mV, so it draws nothing from the supply in power-down.

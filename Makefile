@@ -3,7 +3,7 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/subvref.toml
 LEAVES := vref_core vref_ota vref_startup vref_pdsw
-BENCHES := trim wake startup line loop current
+BENCHES := trim wake startup latch line loop current
 JOBS ?= $(shell nproc)
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/vref_ctrl.spice
 

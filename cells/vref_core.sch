@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {SCALING DIVIDER} -420 -520 0 0 0.4 0.4 {}
-T {RT 72 k, RB 100 k: VREF = 1.72 VT plus the core current in RT.
-The inflection-target voltage of the core alone is near 0.32 V at tt,
-so the loop regulates VREF and the core hangs from the tap T.} -420 -480 0 0 0.25 0.25 {}
+T {RT 72 k, RB 100 k: VREF = 1.72 V(T) plus the core current in RT.
+The core's own inflection-target voltage is 0.29 V at tt, far below
+0.55 V, so the loop regulates VREF and the core hangs from the tap T.} -420 -480 0 0 0.25 0.25 {}
 T {CORE} 120 -520 0 0 0.4 0.4 {}
 T {R1 = R2 = 230 k, set with RT for the 30 C inflection at mid code} 120 -480 0 0 0.25 0.25 {}
 T {M1 88 um2, 0.42 mV Vth sigma.

@@ -27,7 +27,11 @@ meas tran vref_pd find v(vref) at=160u
 
 * CHECKS
 foreach name vref_op_v supply_active supply_pd vref_pd
-  if length($name) = 0
+  let found = 0
+  if length($name) > 0
+    let found = 1
+  end
+  if found = 0
     echo "error: measure $name is missing"
     quit 1
   end

@@ -26,9 +26,15 @@ tran 10n 60u
 meas tran vref_v avg v(vref) from=58u to=60u
 meas tran vref_start find v(vref) at=0
 meas tran vg2_start find v(xdut.xmacro.vg2) at=0
-if length(vref_v) = 0
-  echo "error: no final VREF"
-  quit 1
+foreach name vref_v vref_start vg2_start
+  let found = 0
+  if length($name) > 0
+    let found = 1
+  end
+  if found = 0
+    echo "error: measure $name is missing"
+    quit 1
+  end
 end
 echo "vref_v = $&vref_v"
 set vref_v_keep = $&vref_v

@@ -26,7 +26,11 @@ meas tran vdd_high avg v(vdd) from=1.15m to=1.16m
 
 * CHECKS
 foreach name vref_op_v vref_low vdd_low vref_high vdd_high
-  if length($name) = 0
+  let found = 0
+  if length($name) > 0
+    let found = 1
+  end
+  if found = 0
     echo "error: measure $name is missing"
     quit 1
   end

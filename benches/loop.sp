@@ -46,7 +46,11 @@ meas ac dc_gain_db find loop_db at=1
 
 * CHECKS
 foreach name ugf_hz phase_ugf f180 gain180 dc_gain_db
-  if length($name) = 0
+  let found = 0
+  if length($name) > 0
+    let found = 1
+  end
+  if found = 0
     echo "error: measure $name is missing"
     quit 1
   end

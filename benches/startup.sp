@@ -28,9 +28,15 @@ let supply = @vsup[pwl][3]
 set supply_keep = $&supply
 tran $tstep_keep $tstop_keep
 meas tran vref_v avg v(vref) from=$tmeas_keep to=$tstop_keep
-if length(vref_v) = 0
-  echo "error: no final VREF"
-  quit 1
+foreach name vref_v
+  let found = 0
+  if length($name) > 0
+    let found = 1
+  end
+  if found = 0
+    echo "error: measure $name is missing"
+    quit 1
+  end
 end
 echo "vref_v = $&vref_v"
 set vref_v_keep = $&vref_v

@@ -28,6 +28,14 @@ alterparam pd_high = $&supply
 reset
 tran 5n 60u
 meas tran vref_v avg v(vref) from=58u to=60u
+let found = 0
+if length(vref_v) > 0
+  let found = 1
+end
+if found = 0
+  echo "error: measure vref_v is missing"
+  quit 1
+end
 let band_lo = vref_v*0.99
 let band_hi = vref_v*1.01
 meas tran t_lo when v(vref)=band_lo cross=last
@@ -48,13 +56,13 @@ if length(t_hi) > 0
     let t_last = t_hi
   end
 end
-let t_wake_us = (t_last - 20.01e-6)*1e6
-echo "t_wake_us = $&t_wake_us"
 let vref_op = $vref_op_keep
 let op_error = abs(vref_v - vref_op)/vref_op
 if op_error > 0.01
   echo "error: settled VREF $&vref_v V is not within 1% of the operating point $&vref_op V"
   quit 1
 end
+let t_wake_us = (t_last - 20.01e-6)*1e6
+echo "t_wake_us = $&t_wake_us"
 .endc
 .end

@@ -81,4 +81,4 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - Start-up and wake rows pass a reference that never reaches its operating point: a signed error of -100 % meets a lone maximum, and the wake time is measured against the run's own settled value.
      - serious
      - The start-up deck prints the magnitude of its error against a second run at the operating point. The wake deck exits non-zero unless its final VREF lies within 1 % of the operating point. A post script checks the operating point of every deck against the trim table's VREF for that corner and code, within 5 %.
-     - Benches startup, wake, latch, line, loop and current with benches/check_op.tcl.
+     - Benches startup, wake, latch, line, loop and current with benches/check_op.tcl. In a hand run on a copy of the netlists with the kick's gate tied to VSS, VREF stayed near 0 V for 40 us after the pd release at tt and the wake deck exited non-zero. The same copy still started from both supply ramps at tt and at ss_cold, because leakage pulls VG2 down while the supply rises, so the startup row alone does not show the kick at work.

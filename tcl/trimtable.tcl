@@ -119,38 +119,31 @@ proc trimtable::write {path rows {margin_pct 5}} {
         error "the trim table needs at least one row"
     }
 
-    # The monotonic check runs on the rounded figures, because two codes that
-    # round to the same value would make the written file unreadable.
-    set lines {}
-    set corners {}
-    set width 0
+    # The rows are checked after rounding, because two codes that round to
+    # the same value would make the written file unreadable.
+    set rounded {}
     foreach row $rows {
         set row [check_row $row]
         set corner [dict get $row corner]
-        if {$corner in $corners} {
-            error "corner $corner appears twice in the trim table"
-        }
-        lappend corners $corner
-        set width [expr {max($width, [string length $corner])}]
-
         set vmid [dict get $row vmid]
-        set curve [dict get $row curve]
-        set code_mid [lindex $curve $mid_code]
+        set code_mid [lindex [dict get $row curve] $mid_code]
         if {abs($vmid - $code_mid) > $vmid_tolerance} {
             error "corner $corner: vmid [format %.7f $vmid] V differs from the code $mid_code value [format %.7f $code_mid] V"
         }
-        set rounded [lmap value $curve {volts $value}]
-        check_monotonic $corner $rounded
-        lappend lines [list $corner [volts $vmid] [volts [dict get $row target]] {*}$rounded]
+        lappend rounded [dict create corner $corner vmid [volts $vmid] \
+                target [volts [dict get $row target]] curve [lmap value [dict get $row curve] {volts $value}]]
     }
+    check_rows $rounded
 
     set header "# corner vmid_v target_v"
     for {set code 0} {$code < $code_count} {incr code} {
         append header " v$code"
     }
+    set width [tcl::mathfunc::max {*}[lmap row $rounded {string length [dict get $row corner]}]]
     set text "$title\n# reading_margin_pct [format %g $margin_pct]\n$header\n"
-    foreach line $lines {
-        append text [format %-*s $width [lindex $line 0]] " " [join [lrange $line 1 end] " "] "\n"
+    foreach row $rounded {
+        append text [format %-*s $width [dict get $row corner]] " " \
+                [join [list [dict get $row vmid] [dict get $row target] {*}[dict get $row curve]] " "] "\n"
     }
 
     set channel [open $path w]

@@ -20,7 +20,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - DR-2
      - Offset gain of 7.9, not 5, and 48 ppm/C of tilt a millivolt, so a 0.7 mV sigma misses tc_mismatch.
      - serious
-     - M1 88 um2, M2 four unit copies, pair devices 200 um2 each, folding sinks 4 um by 30 um in strong inversion. With the divider the offset gain is about 12.
+     - M1 88 um2, M2 four unit copies, pair devices 200 um2 each, folding sinks 4 um by 30 um in strong inversion. The divider multiplies the offset gain by its ratio of 1.72, to about 13.
      - Rows tc_mismatch and vref_trim_mismatch, 40 samples at each corner. tc_mismatch is met at tt (136 ppm/C) and ss_cold (68) and missed at ff_hot (369), listed in signoff/pending.
    * - DR-3
      - Switch resistance with twenty times the resistor's TC, and a step that grows toward code 31.
@@ -70,7 +70,7 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - DR-12
      - Supply current and CI time budgets.
      - minor
-     - None needed. The divider raises the active current to about 10.3 uA at tt.
+     - None needed. The divider adds about 2.9 uA at tt, outside the plan's budget.
      - Row idd_active at tt: 10.9 uA at code 31. The whole signoff run took about 2 minutes on 8 cores.
    * - DR-13
      - A tail taken from VG2 can exceed both folding sinks after a late start-up release, so VREF latches at VDD and the detector stays off. The wake row would pass because VDD counts as settled.

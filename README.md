@@ -70,7 +70,7 @@ The sign-off verdict is SIGNOFF OPEN. The rows that are missed, and every part n
 
 ## Scaling of the core (DR-1)
 
-The voltage at which the core's inflection sits near 30 C is set by the process, not by R1/R3. At tt the trim bench prints the core's own output (the tap T that the core hangs from) at the trimmed code as core_v = 0.293 V, with the inflection at 32 C. That is far outside 0.55 V +-3 %, so VREF is scaled up by a divider inside the loop. The OTA drives RT (72 k) from VREF to T and RB (100 k) from T to VSS, both from the same rppd unit as R1 to R3, and VREF = 1.72 V(T) plus the core current in RT. The trim target is the scaled voltage, 0.564 V at tt, 0.612 V at ss_cold and 0.508 V at ff_hot (trim/trim_table.txt). The divider adds about 2.9 uA at tt and raises the offset gain from VREF to the OTA input to about 12.
+The voltage at which the core's inflection sits near 30 C is set by the process, not by R1/R3. At tt the trim bench prints the core's own output (the tap T that the core hangs from) at the trimmed code as core_v = 0.293 V, with the inflection at 32 C. That is far outside 0.55 V +-3 %, so VREF is scaled up by a divider inside the loop. The OTA drives RT (72 k) from VREF to T and RB (100 k) from T to VSS, both from the same rppd unit as R1 to R3, and VREF = 1.72 V(T) plus the core current in RT. The trim target is the scaled voltage, 0.564 V at tt, 0.612 V at ss_cold and 0.508 V at ff_hot (trim/trim_table.txt). RB carries core_v / RB, about 2.9 uA at tt. The divider also multiplies the offset gain by its ratio, from the plan's 7.9 to about 13.
 
 ## Trim
 

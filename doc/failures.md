@@ -8,7 +8,7 @@ The first detector PMOS was sized so strong that the M1 copy could never sink it
 
 ## Offset from the folding sinks
 
-With the folding sinks in weak inversion at short L, their mismatch appeared at the OTA input almost unattenuated, and the sigma of VREF was 41 mV. The sinks are now 4 um by 30 um in strong inversion, and the sigma of VREF at tt is about 4 mV.
+With the folding sinks in weak inversion at short L, their mismatch appeared at the OTA input almost unattenuated. An early mismatch run of the macro at tt gave a sigma of 41 mV at VREF. The sinks are now 4 um by 30 um in strong inversion. The trim bench at tt (40 samples in `signoff run`) now gives a sigma of 7.3 mV for the reading at code 16, with the offset gain raised by the scaling divider.
 
 ## Loop-gain shelf from the node-A bias
 
@@ -24,8 +24,8 @@ A PMOS switch in series with the tail bias diode took so much headroom at ss_col
 
 ## Control logic leakage
 
-The first synthesis of vref_ctrl drew 160 nA at ff, 85 C in power-down, more than the whole power-down budget. It is now eight kit cells with the pd drivers from NOR and NAND gates, about 37 nA at ff, 85 C and 1.32 V. That is still above the 15 nA share of the budget, and the floor with the kit's cells is about 36 nA.
+The first synthesis of vref_ctrl drew 160 nA at ff, 85 C in power-down, more than the whole power-down budget. It is now eight kit cells with the pd drivers from NOR and NAND gates. A leakage run of the synthesised netlist alone at ff, 85 C and 1.32 V gave about 37 nA, still above the 15 nA share of the budget, with a floor of about 36 nA for the kit's cells. The whole macro draws 94.5 nA there (current bench in `signoff run`), inside the 100 nA limit.
 
 ## Trim switches leaking across their segments
 
-The first trim switches were 150 um by 0.5 um in 30 fingers, sized for a few ohms on. At ff, 85 C an off switch leaked several hundred nanoamps at a few millivolts, in parallel with its segment, so an open 8-unit segment counted as 4 to 6 units. The code curve fell at the 7 to 8, 15 to 16 and 23 to 24 steps, and make trim-table stopped on its monotonic check. The switches are now 20 um by 0.13 um in four fingers: about 40 ohm on at ss_cold, and over 2 Mohm off at ff_hot. The sg13_lv threshold rises at short L, so minimum L gives the best ratio of on to off resistance. Every switch sees less than 13 mV, so it draws nothing from the supply in power-down.
+The first trim switches were 150 um by 0.5 um in 30 fingers, sized for a few ohms on. At ff, 85 C an off switch leaked several hundred nanoamps at a few millivolts, in parallel with its segment, so an open 8-unit segment counted as 4 to 6 units. The code curve fell at the 7 to 8, 15 to 16 and 23 to 24 steps, and make trim-table stopped on its monotonic check. The switches are now 20 um by 0.13 um in four fingers. A DC run of that device gave about 40 ohm on at ss_cold and about 2.8 Mohm off at ff_hot, both at 5 mV across it. The sg13_lv threshold rises at short L, so minimum L gives the best ratio of on to off resistance. Every switch sees less than 13 mV, so it draws nothing from the supply in power-down.

@@ -20,12 +20,8 @@ foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
         fail "$name is not set"
     }
 }
-set code 16
-foreach name {SIGNOFF_TRIM_CODE SIGNOFF_trim_code} {
-    if {[info exists ::env($name)]} {
-        set code $::env($name)
-    }
-}
+# Decks without trim_code in their row run at the mid code.
+set code [expr {[info exists ::env(SIGNOFF_TRIM_CODE)] ? $::env(SIGNOFF_TRIM_CODE) : 16}]
 
 set log [file join $::env(SIGNOFF_DIR) run.log]
 if {![file isfile $log]} {

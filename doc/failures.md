@@ -32,7 +32,7 @@ The first trim switches were 150 um by 0.5 um in 30 fingers, sized for a few ohm
 
 ## Pair headroom at ff_hot
 
-In the first whole `signoff run`, tc at ff_hot came out at 204 ppm/C and line at ff_hot at 21.5 mV/V. An operating-point run at ff, 1.32 V over 27 to 85 C showed the cause of the TC. Nodes A and B fall with temperature while the folding nodes rise, and at 85 C the folding nodes sit within 80 mV of the tail, so the PMOS pair leaves saturation. A and B then part by 1.9 mV and VREF turns up by about 9 mV between 70 and 85 C. The line failure at ff_hot is not analysed yet. Neither is fixed yet, and both rows stand in signoff/pending.
+In the first whole `signoff run`, tc at ff_hot came out at 204 ppm/C and line at ff_hot at 21.5 mV/V. An operating-point run at ff, 1.32 V over 27 to 85 C showed the cause of the TC. Nodes A and B fall with temperature while the folding nodes rise, and at 85 C the folding nodes sit within 80 mV of the tail, so the PMOS pair leaves saturation. A and B then part by 1.9 mV and VREF turns up by about 11 mV between 70 and 85 C at code 10. The line failure at ff_hot is not analysed yet. Neither is fixed yet, and both rows stand in signoff/pending.
 
 ## Sweep points lost to ngspice notes
 

@@ -3,6 +3,7 @@
 # table's VREF for the same corner and code, so a deck that settles on a wrong
 # state of the macro cannot pass on its own reference.
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root tcl measure.tcl]
 source [file join $root tcl trimtable.tcl]
 
 # The table holds 27 C. 5 % covers the drift over temperature and supply and a
@@ -31,10 +32,9 @@ set channel [open $log r]
 set text [read $channel]
 close $channel
 set found [regexp -all -inline -line {^\s*vref_op_v\s*=\s*(\S+)\s*$} $text]
-if {[llength $found] != 2 || ![string is double -strict [lindex $found 1]]} {
+if {[llength $found] != 2 || [catch {measure::number [lindex $found 1] vref_op_v} vref_op]} {
     fail "$log holds [expr {[llength $found] / 2}] readable vref_op_v lines, expected 1"
 }
-set vref_op [lindex $found 1]
 
 if {[catch {trimtable::read [file join $root trim trim_table.txt]} loaded]} {
     fail $loaded

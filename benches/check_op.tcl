@@ -1,49 +1,134 @@
 #!/usr/bin/env tclsh
-# Runs after a deck: its working operating point must lie near the trim
-# table's VREF for the same corner and code, so a deck that settles on a wrong
-# state of the macro cannot pass on its own reference.
+# Usage: tclsh benches/check_op.tcl ?-table path? ?-limits path?
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl trimtable.tcl]
+source [file join $root tcl limits.tcl]
 
-# The table holds 27 C. 5 % covers the drift over temperature and supply and a
-# 3-sigma untrimmed mismatch shift (about 4 % at tt), and no wrong state of the
-# macro comes that near.
-set window_pct 5.0
+# WINDOW
+# The table holds VREF at 27 C and at the corner's own supply. The window adds
+# the drift that the specification's TC and line regulation limits allow
+# between that point and the deck's temperature and supply, and the shift of
+# an untrimmed mismatch sample (3 sigma of the code-16 reading at tt, 7.3 mV,
+# from the 40-sample trim run).
+set table_temp 27.0
+set tc_ppm_per_c 150.0
+set line_v_per_v 4e-3
+set mismatch_v 0.022
+
+# The start-up detector counts as released below this fraction of the supply.
+set release_fraction 0.1
 
 proc fail {message} {
     puts stderr "check_op: $message"
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
+proc setting {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set"
     }
+    return $::env($name)
 }
-# Decks without trim_code in their row run at the mid code.
-set code [expr {[info exists ::env(SIGNOFF_TRIM_CODE)] ? $::env(SIGNOFF_TRIM_CODE) : 16}]
 
-set log [file join $::env(SIGNOFF_DIR) run.log]
+proc figure {value what} {
+    if {[catch {measure::number $value $what} number]} {
+        fail $number
+    }
+    return $number
+}
+
+# signoff passes a swept code as a real number, such as 0.0.
+proc whole_code {value} {
+    set code [figure $value "trim code"]
+    if {$code != floor($code)} {
+        fail "trim code $value is not a whole number"
+    }
+    return [expr {int($code)}]
+}
+
+# Returns what follows "name =" on every line that starts so, trimmed.
+proc printed {text name} {
+    lmap {line value} [regexp -all -inline -line "^\\s*$name\\s*=(.*)\$" $text] {string trim $value}
+}
+
+# ARGUMENTS
+set table_path [file join $root trim trim_table.txt]
+set limits_path [file join $root signoff subvref.limits.toml]
+foreach {option value} $argv {
+    switch -- $option {
+        -table {set table_path $value}
+        -limits {set limits_path $value}
+        default {fail "unknown option \"$option\", expected -table or -limits"}
+    }
+}
+if {[llength $argv] % 2} {
+    fail "option [lindex $argv end] has no value"
+}
+
+# DECK SETTINGS
+set corner [setting SIGNOFF_CORNER]
+set temp [figure [setting SIGNOFF_TEMP] SIGNOFF_TEMP]
+set vdd [figure [setting SIGNOFF_VDD] SIGNOFF_VDD]
+# Decks without trim_code in their row run at the mid code.
+set code 16
+if {[info exists ::env(SIGNOFF_TRIM_CODE)] && $::env(SIGNOFF_TRIM_CODE) ne ""} {
+    set code [whole_code $::env(SIGNOFF_TRIM_CODE)]
+}
+
+set log [file join [setting SIGNOFF_DIR] run.log]
 if {![file isfile $log]} {
     fail "$log does not exist"
 }
 set channel [open $log r]
 set text [read $channel]
 close $channel
-set found [regexp -all -inline -line {^\s*vref_op_v\s*=\s*(\S+)\s*$} $text]
-if {[llength $found] != 2 || [catch {measure::number [lindex $found 1] vref_op_v} vref_op]} {
-    fail "$log holds [expr {[llength $found] / 2}] readable vref_op_v lines, expected 1"
-}
 
-if {[catch {trimtable::read [file join $root trim trim_table.txt]} loaded]} {
+# OPERATING POINT
+set found [printed $text vref_op_v]
+if {[llength $found] != 1} {
+    fail "$log holds [llength $found] vref_op_v lines, expected 1"
+}
+set vref_op [figure [lindex $found 0] vref_op_v]
+
+if {[catch {trimtable::read $table_path} loaded]} {
     fail $loaded
 }
-if {[catch {trimtable::corner_vref [lindex $loaded 0] $::env(SIGNOFF_CORNER) $code} expected]} {
+if {[catch {trimtable::corner_vref [lindex $loaded 0] $corner $code} expected]} {
     fail $expected
 }
+if {[catch {limits::read_corners $limits_path} corners]} {
+    fail $corners
+}
+set corner_vdd ""
+foreach entry $corners {
+    if {[dict get $entry name] eq $corner && [dict exists $entry vdd]} {
+        set corner_vdd [figure [dict get $entry vdd] "supply of corner $corner"]
+    }
+}
+if {$corner_vdd eq ""} {
+    fail "$limits_path has no supply for corner $corner"
+}
+
+set window_v [expr {abs($temp - $table_temp) * $tc_ppm_per_c * 1e-6 * $expected
+                    + abs($vdd - $corner_vdd) * $line_v_per_v + $mismatch_v}]
+set window_pct [expr {$window_v / $expected * 100}]
 set error_pct [expr {abs($vref_op - $expected) / $expected * 100}]
 puts "op_table_error_pct = $error_pct"
+puts "op_window_pct = $window_pct"
 if {$error_pct > $window_pct} {
-    fail "operating point $vref_op V at code $code is [format %.2f $error_pct] % from the trim table's $expected V for corner $::env(SIGNOFF_CORNER)"
+    fail "operating point $vref_op V at code $code, $temp C and $vdd V is [format %.2f $error_pct] % from the trim table's $expected V for corner $corner, outside the [format %.2f $window_pct] % window"
+}
+
+# START-UP DETECTOR
+set found [printed $text det_v]
+if {[llength $found] > 1} {
+    fail "$log holds [llength $found] det_v lines, expected at most 1"
+}
+if {[llength $found] == 1} {
+    set det_v [figure [lindex $found 0] det_v]
+    set threshold [expr {$release_fraction * $vdd}]
+    if {$det_v >= $threshold} {
+        fail "start-up detector not released at the end, det_v $det_v V is not below [format %.3f $threshold] V"
+    }
 }

@@ -36,33 +36,21 @@ if found = 0
   echo "error: measure vref_v is missing"
   quit 1
 end
-let band_lo = vref_v*0.99
-let band_hi = vref_v*1.01
-meas tran t_lo when v(vref)=band_lo cross=last
-meas tran t_hi when v(vref)=band_hi cross=last
 
 * CHECKS
-let have_lo = 0
-if length(t_lo) > 0
-  let have_lo = 1
-end
-if have_lo = 0
-  echo "error: VREF never entered the band"
-  quit 1
-end
-let t_last = t_lo
-if length(t_hi) > 0
-  if t_hi > t_lo
-    let t_last = t_hi
-  end
-end
 let vref_op = $vref_op_keep
 let op_error = abs(vref_v - vref_op)/vref_op
 if op_error > 0.01
   echo "error: settled VREF $&vref_v V is not within 1% of the operating point $&vref_op V"
   quit 1
 end
-let t_wake_us = (t_last - 20.01e-6)*1e6
-echo "t_wake_us = $&t_wake_us"
+
+* START-UP DETECTOR AT THE END
+let det = v(xdut.xmacro.xstartup.det)
+let det_end = det[length(det) - 1]
+echo "det_v = $&det_end"
+
+* WAVEFORM FOR THE POST SCRIPT
+write wake.raw v(vref)
 .endc
 .end

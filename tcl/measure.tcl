@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_raw box_tc fit_abc inflection fit_slope settling_time worst worst_abs
+    namespace export read_raw box_tc fit_abc inflection fit_slope settling_time window_mean overshoot_pct worst worst_abs
 
     variable kelvin 273.15
     variable float_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -414,6 +414,102 @@ proc measure::settling_time {times values final tol {t0 ""}} {
     set edge [expr {$v_out > $final ? $final + $band : $final - $band}]
     set crossing [expr {$t_out + ($edge - $v_out) / ($v_in - $v_out) * ($t_in - $t_out)}]
     return [expr {$crossing - $t0}]
+}
+
+# Checks a waveform and returns it as {times values} of numbers.
+proc measure::waveform {times values what} {
+    set times [numbers $times time]
+    set values [numbers $values value]
+    same_length $times $values $what
+    if {[llength $times] < 2} {
+        error "$what: [llength $times] samples, at least 2 are needed"
+    }
+    set previous [lindex $times 0]
+    foreach t $times {
+        if {$t < $previous} {
+            error "$what: time goes backwards from $previous to $t"
+        }
+        set previous $t
+    }
+    if {$previous == [lindex $times 0]} {
+        error "$what: every sample is at time $previous"
+    }
+    return [list $times $values]
+}
+
+# Linear interpolation of a checked waveform at time t inside it.
+proc measure::value_at {times values t} {
+    set index 0
+    while {[lindex $times $index+1] < $t} {
+        incr index
+    }
+    set t_before [lindex $times $index]
+    set t_after [lindex $times $index+1]
+    set v_before [lindex $values $index]
+    if {$t_after == $t_before} {
+        return [lindex $values $index+1]
+    }
+    return [expr {$v_before + ([lindex $values $index+1] - $v_before) * ($t - $t_before) / ($t_after - $t_before)}]
+}
+
+proc measure::check_span {times t_start t_end what} {
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    if {$t_start < $first || $t_end > $last} {
+        error "$what: $t_start to $t_end is outside the waveform, $first to $last"
+    }
+}
+
+# Time average from t_start to t_end, trapezoidal, as ngspice's meas avg takes it.
+proc measure::window_mean {times values t_start t_end} {
+    lassign [waveform $times $values window_mean] times values
+    set t_start [number $t_start "start time"]
+    set t_end [number $t_end "end time"]
+    if {$t_end <= $t_start} {
+        error "window_mean: end time $t_end is not after start time $t_start"
+    }
+    check_span $times $t_start $t_end window_mean
+
+    set area 0.0
+    foreach t_before [lrange $times 0 end-1] t_after [lrange $times 1 end] \
+            v_before [lrange $values 0 end-1] v_after [lrange $values 1 end] {
+        set left [expr {max($t_before, $t_start)}]
+        set right [expr {min($t_after, $t_end)}]
+        if {$right <= $left} {
+            continue
+        }
+        set slope [expr {($v_after - $v_before) / ($t_after - $t_before)}]
+        set v_left [expr {$v_before + $slope * ($left - $t_before)}]
+        set v_right [expr {$v_before + $slope * ($right - $t_before)}]
+        set area [expr {$area + ($v_left + $v_right) / 2 * ($right - $left)}]
+    }
+    return [expr {$area / ($t_end - $t_start)}]
+}
+
+# Peak above final from t0 on, in percent of final. A waveform that never
+# rises above final gives 0.
+proc measure::overshoot_pct {times values final {t0 ""}} {
+    lassign [waveform $times $values overshoot_pct] times values
+    set final [number $final "final value"]
+    if {$final == 0} {
+        error "overshoot_pct: final value 0 gives no scale"
+    }
+    if {$t0 eq ""} {
+        set t0 [lindex $times 0]
+    }
+    set t0 [number $t0 "start time"]
+    check_span $times $t0 $t0 overshoot_pct
+    if {$t0 == [lindex $times end]} {
+        error "overshoot_pct: start time $t0 is the last sample"
+    }
+
+    set peak [value_at $times $values $t0]
+    foreach t $times v $values {
+        if {$t >= $t0 && $v > $peak} {
+            set peak $v
+        }
+    }
+    return [expr {max($peak - $final, 0.0) / abs($final) * 100}]
 }
 
 # WORST CASE

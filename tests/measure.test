@@ -164,6 +164,84 @@ test settling_errors {
     check_error {measure::settling_time {0} {1} 1.0 0.01} "*at least 2*"
 }
 
+# WINDOW MEAN
+
+# The mean of t over 2.5..7.5 is 5, with both ends between samples.
+test window_mean_ramp {
+    set times {0 1 2 3 4 5 6 7 8 9 10}
+    check_near [measure::window_mean $times $times 2.5 7.5] 5.0 1e-12
+    check_near [measure::window_mean $times $times 0 2] 1.0 1e-12
+    check_near [measure::window_mean $times [lmap t $times {expr {10 - $t}}] 0 2] 9.0 1e-12
+}
+
+# 1 - exp(-t/tau) averages to 1 - tau/T (1 - exp(-T/tau)) over 0..T,
+# 0.5676676 for T = 2 tau.
+test window_mean_exponential {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 3000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend values [expr {1 - exp(-$t / 1e-6)}]
+    }
+    check_near [measure::window_mean $times $values 0 2e-6] [expr {1 - 0.5 * (1 - exp(-2))}] 1e-6
+}
+
+test window_mean_errors {
+    check_error {measure::window_mean {0 1 2} {0 1 2} 1.5 0.5} "*not after start*"
+    check_error {measure::window_mean {0 1 2} {0 1 2} 1 3} "*outside the waveform*"
+    check_error {measure::window_mean {0 1 2} {0 1} 0 1} "*equal length*"
+    check_error {measure::window_mean {0 1 2} {0 x 2} 0 1} "*not a number*"
+    check_error {measure::window_mean {0 2 1} {0 1 2} 0 1} "*backwards*"
+    check_error {measure::window_mean {1 1} {0 1} 1 1} "*every sample is at time*"
+}
+
+# OVERSHOOT
+
+# A second-order step with damping 0.5 peaks exp(-pi 0.5 / sqrt(0.75)) =
+# 16.3034 % above its final value, whatever that value is.
+test overshoot_second_order {
+    set zeta 0.5
+    set damped [expr {sqrt(1 - $zeta ** 2)}]
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 20000} {incr i} {
+        set t [expr {$i * 1e-3}]
+        lappend times $t
+        lappend values [expr {0.55 * (1 - exp(-$zeta * $t) * (cos($damped * $t) + $zeta / $damped * sin($damped * $t)))}]
+    }
+    set expected [expr {100 * exp(-acos(-1) * $zeta / $damped)}]
+    check_near [measure::overshoot_pct $times $values 0.55] $expected 1e-4
+}
+
+# The 2.0 spike lies before t0 = 2, so the peak is 1.1 and the overshoot 10 %.
+test overshoot_from_t0 {
+    set times {0 1 2 3 4}
+    set values {0 2.0 0.5 1.1 1.0}
+    check_near [measure::overshoot_pct $times $values 1.0 2] 10.0 1e-9
+    check_near [measure::overshoot_pct $times $values 1.0] 100.0 1e-9
+    check_near [measure::overshoot_pct $times $values 1.0 1.5] 25.0 1e-9
+}
+
+test overshoot_none {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 100} {incr i} {
+        lappend times [expr {$i * 0.1}]
+        lappend values [expr {0.55 * (1 - exp(-$i * 0.1))}]
+    }
+    check_equal [measure::overshoot_pct $times $values 0.55] 0.0
+}
+
+test overshoot_errors {
+    check_error {measure::overshoot_pct {0 1 2} {0 1 1} 0} "*no scale*"
+    check_error {measure::overshoot_pct {0 1 2} {0 1 1} 1 3} "*outside the waveform*"
+    check_error {measure::overshoot_pct {0 1 2} {0 1 1} 1 2} "*last sample*"
+    check_error {measure::overshoot_pct {0 1 2} {0 1} 1} "*equal length*"
+    check_error {measure::overshoot_pct {0 1 2} {0 nan 1} 1} "*not a number*"
+    check_error {measure::overshoot_pct {0} {1} 1} "*at least 2*"
+}
+
 # WORST CASE
 
 test worst_max {

@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl trimtable.tcl]
 source [file join $root tcl vrefsim.tcl]
+source [file join $root tcl limits.tcl]
 
 set output [expr {$argc > 0 ? [lindex $argv 0] : [file join $root trim trim_table.txt]}]
 set jobs [expr {$argc > 1 ? [lindex $argv 1] : 8}]
@@ -12,34 +13,6 @@ set work [file join $root build trim_table]
 set target_c 30.0
 set read_c 27
 set codes 32
-
-# CORNERS
-# The [[corner]] tables of the specification's limits, read line by line.
-proc read_corners {path} {
-    set channel [open $path r]
-    set corners {}
-    set inside 0
-    foreach line [split [read $channel] \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {$inside} {
-                lappend corners $current
-            }
-            set inside [expr {$line eq {[[corner]]}}]
-            set current [dict create]
-        } elseif {$inside && [regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
-            dict set current $key $value
-        }
-    }
-    if {$inside} {
-        lappend corners $current
-    }
-    close $channel
-    if {[llength $corners] == 0} {
-        error "no \[\[corner\]\] table in $path"
-    }
-    return $corners
-}
 
 # SWEEPS
 set netlist [list $vrefsim::stdcells]
@@ -55,7 +28,7 @@ for {set celsius -20} {$celsius <= 85} {incr celsius 5} {
     lappend temps $celsius
 }
 
-set corners [read_corners $limits]
+set corners [limits::read_corners $limits]
 set decks {}
 set expected {}
 foreach corner $corners {

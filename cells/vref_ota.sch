@@ -4,28 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {BIAS FROM NODE A} -700 -620 0 0 0.4 0.4 {}
-T {MTR with RTR 75 k: the degeneration cuts the node-A signal
-that reaches the bias by three, which removes a shelf in the loop gain
-near 300 kHz. MSS in the power-down switches closes its source.} -700 -580 0 0 0.25 0.25 {}
-T {PMOS mirrors 2 u / 10 u in strong inversion,
-so tail, sink bias and cascode bias track each other} -700 -140 0 0 0.25 0.25 {}
-T {INPUT PAIR} -100 -620 0 0 0.4 0.4 {}
-T {200 um2 each in weak inversion, 0.16 mV Vth sigma.
-Bulk on the tail node in its own n-well.} -100 -580 0 0 0.25 0.25 {}
-T {FOLDING SINKS} -100 120 0 0 0.4 0.4 {}
-T {4 u / 30 u near strong inversion: low gm/I keeps
-their mismatch small at the input. Tail 1.2 uA,
-sinks 1.2 uA each at tt. Tail and sinks both mirror
-MTR, so the tail stays below the sum of the sinks
-in every state.} -100 160 0 0 0.25 0.25 {}
-T {CASCODED MIRROR} 500 -620 0 0 0.4 0.4 {}
-T {Diode side on B, output on A: VG2 rises when B rises above A} 500 -580 0 0 0.25 0.25 {}
-T {OUTPUT STAGE} 1000 -620 0 0 0.4 0.4 {}
-T {MO 20 u / 0.5 u, 3.8 uA at tt. L = 0.5 u because it is off
-in power-down. CC 0.5 pF with RZ 26 k sets the loop
-crossover near 380 kHz at tt with 77 degrees.} 1000 -580 0 0 0.25 0.25 {}
-T {WIRE LOADS} -700 400 0 0 0.4 0.4 {}
 C {iopin.sym} -820 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -820 -680 0 0 {name=p2 lab=vss}
 C {ipin.sym} -820 -660 0 0 {name=p3 lab=inp}
@@ -35,156 +13,173 @@ C {iopin.sym} -820 -600 0 0 {name=p6 lab=vref}
 C {iopin.sym} -820 -580 0 0 {name=p7 lab=vg2}
 C {iopin.sym} -820 -560 0 0 {name=p8 lab=ntr}
 C {iopin.sym} -820 -540 0 0 {name=p9 lab=ntrs}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -420 0 0 {name=MTD l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=6.8e-13 ad=6.8e-13 ps=4.68e-6 pd=4.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -300 0 0 {name=MTR[15:1] l=0.2u w=80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=27.2e-12 ad=27.2e-12
+ps=160.7e-6 pd=160.7e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -580 -450 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -620 -420 0 0 {name=l2 lab=ntr}
-C {lab_pin.sym} -580 -390 0 0 {name=l3 lab=ntr}
-C {lab_pin.sym} -580 -420 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -300 0 0 {name=MTR l=2u w=44u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.496e-11 ad=1.496e-11 ps=88.68e-6 pd=88.68e-6
+C {lab_pin.sym} -580 -330 0 0 {name=l1 lab=ntr,mtrn[14:1]}
+C {lab_pin.sym} -620 -300 0 0 {name=l2 lab=a}
+C {lab_pin.sym} -580 -270 0 0 {name=l3 lab=mtrn[14:1],ntrx}
+C {lab_pin.sym} -580 -300 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/rppd.sym} -580 -200 0 0 {name=RTR[14:1] w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -580 -230 0 0 {name=l5 lab=ntrx,rtrn[13:1]}
+C {lab_pin.sym} -580 -170 0 0 {name=l6 lab=rtrn[13:1],ntrs}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -420 0 0 {name=MTD l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36e-12 ad=1.36e-12
+ps=8.68e-6 pd=8.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -580 -330 0 0 {name=l5 lab=ntr}
-C {lab_pin.sym} -620 -300 0 0 {name=l6 lab=a}
-C {lab_pin.sym} -580 -270 0 0 {name=l7 lab=ntrx}
-C {lab_pin.sym} -580 -300 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} -580 -200 0 0 {name=RTR w=1e-6 l=288e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -580 -230 0 0 {name=l9 lab=ntrx}
-C {lab_pin.sym} -580 -170 0 0 {name=l10 lab=ntrs}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -420 0 0 {name=MT l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=6.8e-13 ad=6.8e-13 ps=4.68e-6 pd=4.68e-6
+C {lab_pin.sym} -580 -450 0 0 {name=l7 lab=vdd}
+C {lab_pin.sym} -620 -420 0 0 {name=l8 lab=ntr}
+C {lab_pin.sym} -580 -390 0 0 {name=l9 lab=ntr}
+C {lab_pin.sym} -580 -420 0 1 {name=l10 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -420 0 0 {name=MT l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.72e-12 ad=2.72e-12
+ps=16.68e-6 pd=16.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -380 -450 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} -420 -420 0 0 {name=l12 lab=ntr}
 C {lab_pin.sym} -380 -390 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} -380 -420 0 1 {name=l14 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -40 0 0 {name=MSI l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=6.8e-13 ad=6.8e-13 ps=4.68e-6 pd=4.68e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -40 0 0 {name=MSI l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36e-12 ad=1.36e-12
+ps=8.68e-6 pd=8.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -380 -70 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} -420 -40 0 0 {name=l16 lab=ntr}
 C {lab_pin.sym} -380 -10 0 0 {name=l17 lab=nsd}
 C {lab_pin.sym} -380 -40 0 1 {name=l18 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -40 0 0 {name=MBN1 l=10u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=6.8e-13 ad=6.8e-13 ps=4.68e-6 pd=4.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 140 0 0 {name=MSD l=15u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.34e-12 ad=0.34e-12
+ps=2.68e-6 pd=2.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -580 -70 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} -620 -40 0 0 {name=l20 lab=ntr}
-C {lab_pin.sym} -580 -10 0 0 {name=l21 lab=vbn}
-C {lab_pin.sym} -580 -40 0 1 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 100 0 0 {name=MBN2 l=20u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4e-13 ad=3.4e-13 ps=2.68e-6 pd=2.68e-6
+C {lab_pin.sym} -380 110 0 0 {name=l19 lab=nsd}
+C {lab_pin.sym} -420 140 0 0 {name=l20 lab=nsd}
+C {lab_pin.sym} -380 170 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} -380 140 0 1 {name=l22 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -40 0 0 {name=MBI l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36e-12 ad=1.36e-12
+ps=8.68e-6 pd=8.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -580 70 0 0 {name=l23 lab=vbn}
-C {lab_pin.sym} -620 100 0 0 {name=l24 lab=vbn}
-C {lab_pin.sym} -580 130 0 0 {name=l25 lab=vss}
-C {lab_pin.sym} -580 100 0 1 {name=l26 lab=vss}
-T {VBN: 1 u / 20 u diode, sinks sit near 0.28 V} -760 160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 100 0 0 {name=MSD l=30u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+C {lab_pin.sym} -180 -70 0 0 {name=l23 lab=vdd}
+C {lab_pin.sym} -220 -40 0 0 {name=l24 lab=ntr}
+C {lab_pin.sym} -180 -10 0 0 {name=l25 lab=vbn}
+C {lab_pin.sym} -180 -40 0 1 {name=l26 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 140 0 0 {name=MBN l=32.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.17e-12 ad=0.17e-12
+ps=1.68e-6 pd=1.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -380 70 0 0 {name=l27 lab=nsd}
-C {lab_pin.sym} -420 100 0 0 {name=l28 lab=nsd}
-C {lab_pin.sym} -380 130 0 0 {name=l29 lab=vss}
-C {lab_pin.sym} -380 100 0 1 {name=l30 lab=vss}
+C {lab_pin.sym} -180 110 0 0 {name=l27 lab=vbn}
+C {lab_pin.sym} -220 140 0 0 {name=l28 lab=vbn}
+C {lab_pin.sym} -180 170 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} -180 140 0 1 {name=l30 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -40 -400 0 0 {name=MPA l=2u w=100u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=3.4e-11 ad=3.4e-11 ps=200.68e-6 pd=200.68e-6
+as=34e-12 ad=34e-12
+ps=200.7e-6 pd=200.7e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -20 -430 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} -60 -400 0 0 {name=l32 lab=inp}
 C {lab_pin.sym} -20 -370 0 0 {name=l33 lab=fa}
 C {lab_pin.sym} -20 -400 0 1 {name=l34 lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -400 0 0 {name=MPB l=2u w=100u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=3.4e-11 ad=3.4e-11 ps=200.68e-6 pd=200.68e-6
+as=34e-12 ad=34e-12
+ps=200.7e-6 pd=200.7e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 180 -430 0 0 {name=l35 lab=tail}
 C {lab_pin.sym} 140 -400 0 0 {name=l36 lab=inn}
 C {lab_pin.sym} 180 -370 0 0 {name=l37 lab=fb}
 C {lab_pin.sym} 180 -400 0 1 {name=l38 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 60 0 0 {name=MSA l=30u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 60 0 0 {name=MSA l=15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68e-12 ad=0.68e-12
+ps=4.68e-6 pd=4.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -20 30 0 0 {name=l39 lab=fa}
 C {lab_pin.sym} -60 60 0 0 {name=l40 lab=nsd}
 C {lab_pin.sym} -20 90 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} -20 60 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 60 0 0 {name=MSB l=30u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 60 0 0 {name=MSB l=15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68e-12 ad=0.68e-12
+ps=4.68e-6 pd=4.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 180 30 0 0 {name=l43 lab=fb}
 C {lab_pin.sym} 140 60 0 0 {name=l44 lab=nsd}
 C {lab_pin.sym} 180 90 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 180 60 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -80 0 0 {name=MCA l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -80 0 0 {name=MCA l=15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68e-12 ad=0.68e-12
+ps=4.68e-6 pd=4.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -110 0 0 {name=l47 lab=vg2}
 C {lab_pin.sym} 380 -80 0 0 {name=l48 lab=vbn}
 C {lab_pin.sym} 420 -50 0 0 {name=l49 lab=fa}
 C {lab_pin.sym} 420 -80 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MCB l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MCB l=15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68e-12 ad=0.68e-12
+ps=4.68e-6 pd=4.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -110 0 0 {name=l51 lab=x}
 C {lab_pin.sym} 580 -80 0 0 {name=l52 lab=vbn}
 C {lab_pin.sym} 620 -50 0 0 {name=l53 lab=fb}
 C {lab_pin.sym} 620 -80 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -420 0 0 {name=MMA l=12u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68e-6 pd=6.68e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -420 0 0 {name=MMA l=12u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.04e-12 ad=2.04e-12
+ps=12.68e-6 pd=12.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -450 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 380 -420 0 0 {name=l56 lab=x}
 C {lab_pin.sym} 420 -390 0 0 {name=l57 lab=ya}
 C {lab_pin.sym} 420 -420 0 1 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=MMB l=12u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.02e-12 ad=1.02e-12 ps=6.68e-6 pd=6.68e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=MMB l=12u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=2.04e-12 ad=2.04e-12
+ps=12.68e-6 pd=12.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -450 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 580 -420 0 0 {name=l60 lab=x}
 C {lab_pin.sym} 620 -390 0 0 {name=l61 lab=yb}
 C {lab_pin.sym} 620 -420 0 1 {name=l62 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -260 0 0 {name=MKA l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.72e-12 ad=2.72e-12 ps=16.68e-6 pd=16.68e-6
+as=2.72e-12 ad=2.72e-12
+ps=16.68e-6 pd=16.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -290 0 0 {name=l63 lab=ya}
 C {lab_pin.sym} 380 -260 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 420 -230 0 0 {name=l65 lab=vg2}
 C {lab_pin.sym} 420 -260 0 1 {name=l66 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -260 0 0 {name=MKB l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.72e-12 ad=2.72e-12 ps=16.68e-6 pd=16.68e-6
+as=2.72e-12 ad=2.72e-12
+ps=16.68e-6 pd=16.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -290 0 0 {name=l67 lab=yb}
 C {lab_pin.sym} 580 -260 0 0 {name=l68 lab=vbp}
 C {lab_pin.sym} 620 -230 0 0 {name=l69 lab=x}
 C {lab_pin.sym} 620 -260 0 1 {name=l70 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -420 0 0 {name=MBP2 l=20u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=3.4e-13 ad=3.4e-13 ps=2.68e-6 pd=2.68e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -420 0 0 {name=MBP2 l=20u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68e-12 ad=0.68e-12
+ps=4.68e-6 pd=4.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 -450 0 0 {name=l71 lab=vdd}
 C {lab_pin.sym} 780 -420 0 0 {name=l72 lab=vbp}
 C {lab_pin.sym} 820 -390 0 0 {name=l73 lab=vbp}
 C {lab_pin.sym} 820 -420 0 1 {name=l74 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -280 0 0 {name=MBP1 l=30u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=3.4e-13 ad=3.4e-13 ps=2.68e-6 pd=2.68e-6
+as=0.34e-12 ad=0.34e-12
+ps=2.68e-6 pd=2.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 820 -310 0 0 {name=l75 lab=vbp}
 C {lab_pin.sym} 780 -280 0 0 {name=l76 lab=nsd}
 C {lab_pin.sym} 820 -250 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 820 -280 0 1 {name=l78 lab=vss}
-T {VBP: a quarter of the sink current
-into a 1 u / 20 u diode} 860 -300 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -420 0 0 {name=MO l=0.5u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=6.8e-12 ad=6.8e-12 ps=40.68e-6 pd=40.68e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -420 0 0 {name=MO l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36e-12 ad=1.36e-12
+ps=8.68e-6 pd=8.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1080 -450 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 1040 -420 0 0 {name=l80 lab=vg2}
 C {lab_pin.sym} 1080 -390 0 0 {name=l81 lab=vref}
 C {lab_pin.sym} 1080 -420 0 1 {name=l82 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1060 -240 0 0 {name=CC model=cap_cmim w=18.0e-6 l=18.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1060 -240 0 0 {name=CC model=cap_cmim w=21.0e-6 l=21.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -270 0 0 {name=l83 lab=vg2}
 C {lab_pin.sym} 1060 -210 0 0 {name=l84 lab=nz}
-C {sg13g2_pr/rppd.sym} 1060 -120 0 0 {name=RZ w=1e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1060 -120 0 0 {name=RZ w=1e-6 l=400e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1060 -150 0 0 {name=l85 lab=nz}
 C {lab_pin.sym} 1060 -90 0 0 {name=l86 lab=vref}
 C {sg13g2_pr/cap_cpara.sym} -600 500 0 0 {name=CWFA model=cparasitic C=10f spiceprefix=X}
@@ -196,22 +191,22 @@ C {lab_pin.sym} -500 530 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=CWX model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -400 470 0 0 {name=l91 lab=x}
 C {lab_pin.sym} -400 530 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 500 0 0 {name=CWG model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -300 500 0 0 {name=CWVG2 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} -300 470 0 0 {name=l93 lab=vg2}
 C {lab_pin.sym} -300 530 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 500 0 0 {name=CWTL model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -200 500 0 0 {name=CWTAIL model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -200 470 0 0 {name=l95 lab=tail}
 C {lab_pin.sym} -200 530 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 500 0 0 {name=CWNT model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -100 500 0 0 {name=CWNTR model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} -100 470 0 0 {name=l97 lab=ntr}
 C {lab_pin.sym} -100 530 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=CWNS model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=CWNSD model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l99 lab=nsd}
 C {lab_pin.sym} 0 530 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 500 0 0 {name=CWBN model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 100 500 0 0 {name=CWVBN model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 100 470 0 0 {name=l101 lab=vbn}
 C {lab_pin.sym} 100 530 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=CWBP model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=CWVBP model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 200 470 0 0 {name=l103 lab=vbp}
 C {lab_pin.sym} 200 530 0 0 {name=l104 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=CWYA model=cparasitic C=5f spiceprefix=X}

@@ -7,7 +7,7 @@
 xctrl pd trim0 trim1 trim2 trim3 trim4 seg1 seg2 seg4 seg8a seg8b seg8c pd_buf pd_n vdd vss vref_ctrl
 xcore vref a b vss seg1 seg2 seg4 seg8a seg8b seg8c vref_core
 xota vdd vss a b a vref_drive vg2 ntr ntrs vref_ota
-xstartup vdd vss a vg2 pd_buf vref_startup
+xstartup vdd vss a vg2 pd_buf pd_n ntr vref_startup
 xpdsw vdd vss vg2 vref pd_buf pd_n ntr ntrs vref_pdsw
 
 * ROUTING BETWEEN BLOCKS

@@ -90,7 +90,7 @@ proc vrefsim::sweep_deck {path header netlist points vdd} {
         }
         lappend lines "option temp=$celsius"
         lappend lines "op"
-        lappend lines "echo \"POINT $code $celsius \$&v(vref) \$&v(xdut.xmacro.xcore.t)\""
+        lappend lines "echo \"POINT $code $celsius \$&v(vref) \$&v(xdut.xmacro.a)\""
     }
     lappend lines ".endc"
     lappend lines ".end"

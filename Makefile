@@ -49,8 +49,40 @@ trim:
 test:
 	tclsh tests/run.tcl
 
+# LAYOUT
+# Magic can exit 0 after a script error, so a GDS counts only if the script
+# wrote it afresh and the EXTBlock fix ran on it.
+LAYOUT_BLOCKS := vref_core vref_ota
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT_BLOCKS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/fix_gds.py
+	rm -rf $@ build/magic/$*
+	mkdir -p build/magic/$* build/gds
+	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \
+	    </dev/null >../$*.log 2>&1
+	test -s $@ || { echo "layout $*: Magic wrote no GDS, see build/magic/$*.log" >&2; exit 1; }
+	$(PYTHON_EXE) layout/fix_gds.py $@ || { rm -f $@; exit 1; }
+
+drc: layout
+	status=0; for block in $(LAYOUT_BLOCKS); do \
+	    signoff run signoff/$$block.toml --only drc || status=1; \
+	done; exit $$status
+
+lvs: layout netlists
+	status=0; for block in $(LAYOUT_BLOCKS); do \
+	    signoff run signoff/$$block.toml --only lvs || status=1; \
+	done; exit $$status
+
+pex: layout netlists
+	status=0; for block in $(LAYOUT_BLOCKS); do \
+	    signoff extract signoff/$$block.toml $$block || status=1; \
+	done; exit $$status
+
 # NOT BUILT YET
-layout drc lvs pex model-check datasheet:
+model-check datasheet:
 	@echo "make $@: this part is not built yet" >&2; exit 1
 
 clean:

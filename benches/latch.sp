@@ -19,7 +19,7 @@ cload vref 0 2p
 .control
 set num_threads=1
 option method=gear
-save v(vref) v(xdut.xmacro.vg2)
+save v(vref) v(xdut.xmacro.vg2) v(xdut.xmacro.xstartup.det)
 
 * RELEASE FROM THE RAIL
 tran 10n 60u
@@ -38,6 +38,9 @@ foreach name vref_v vref_start vg2_start
 end
 echo "vref_v = $&vref_v"
 set vref_v_keep = $&vref_v
+let det = v(xdut.xmacro.xstartup.det)
+let det_end = det[length(det) - 1]
+echo "det_v = $&det_end"
 
 * WORKING OPERATING POINT
 op

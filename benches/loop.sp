@@ -26,6 +26,21 @@ op
 let vref_op = v(vref)
 echo "vref_op_v = $&vref_op"
 
+* FIRST-STAGE HEADROOM
+* Drain-source voltages at the operating point, in mV: the input pair (tail
+* to the higher folding node), the folding sinks, the NMOS cascodes, and the
+* PMOS mirror and its cascodes on the output side.
+let pair_vsd_mv = (v(xdut.xota.tail) - max(v(xdut.xota.fa), v(xdut.xota.fb)))*1000
+let sink_vds_mv = min(v(xdut.xota.fa), v(xdut.xota.fb))*1000
+let ncasc_vds_mv = (v(xdut.vg2) - v(xdut.xota.fa))*1000
+let pmirror_vsd_mv = (v(vdd) - v(xdut.xota.ya))*1000
+let pcasc_vsd_mv = (v(xdut.xota.ya) - v(xdut.vg2))*1000
+echo "pair_vsd_mv = $&pair_vsd_mv"
+echo "sink_vds_mv = $&sink_vds_mv"
+echo "ncasc_vds_mv = $&ncasc_vds_mv"
+echo "pmirror_vsd_mv = $&pmirror_vsd_mv"
+echo "pcasc_vsd_mv = $&pcasc_vsd_mv"
+
 * VOLTAGE AND CURRENT INJECTION
 ac dec 40 1 10g
 let tv = -v(vref_drive)/v(vref)

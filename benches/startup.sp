@@ -1,10 +1,11 @@
 * start-up from zero supply, 2 pF load
-.param trim_code=16 ramp=1e-6 vstart=0
+.param trim_code=16 ramp=1e-6
 .include $ROOT/spice/vref_top.spice
 
 * SUPPLY AND PINS
-* vstart = 0 ramps from zero, vstart = vdd holds the supply for the operating point
-vsup vdd 0 pwl(0 {vstart} {ramp} {vdd})
+* The operating point takes the DC value, the transient the ramp from zero.
+* A ramp source held at the supply fails source stepping in the operating point.
+vsup vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 .include $ROOT/benches/trim_pins.spice
 vpd pds 0 0
 rpd pds pd 1k
@@ -15,7 +16,7 @@ cload vref 0 2p
 .control
 set num_threads=1
 option method=gear
-save v(vref)
+save v(vref) v(xdut.xmacro.xstartup.det)
 
 * RAMP FROM ZERO
 let tstop = @vsup[pwl][2] + 60e-6
@@ -24,8 +25,6 @@ let tmeas = tstop - 2e-6
 set tstop_keep = $&tstop
 set tstep_keep = $&tstep
 set tmeas_keep = $&tmeas
-let supply = @vsup[pwl][3]
-set supply_keep = $&supply
 tran $tstep_keep $tstop_keep
 meas tran vref_v avg v(vref) from=$tmeas_keep to=$tstop_keep
 foreach name vref_v
@@ -40,10 +39,11 @@ foreach name vref_v
 end
 echo "vref_v = $&vref_v"
 set vref_v_keep = $&vref_v
+let det = v(xdut.xmacro.xstartup.det)
+let det_end = det[length(det) - 1]
+echo "det_v = $&det_end"
 
 * WORKING OPERATING POINT
-alterparam vstart = $supply_keep
-reset
 op
 let vref_op = v(vref)
 echo "vref_op_v = $&vref_op"

@@ -25,6 +25,8 @@ set vref_op_keep = $&vref_op
 * WAKE
 let supply = @vsup[dc]
 alterparam pd_high = $&supply
+let det_half = supply/2
+set det_half_keep = $&det_half
 reset
 tran 5n 60u
 meas tran vref_v avg v(vref) from=58u to=60u
@@ -49,6 +51,27 @@ end
 let det = v(xdut.xmacro.xstartup.det)
 let det_end = det[length(det) - 1]
 echo "det_v = $&det_end"
+
+* RELEASE
+* The core current is (VREF - A)/R1. The kick lets go where DET last falls
+* through half the supply; the ratio compares the current there with the
+* settled one.
+let core_drop = v(vref) - v(xdut.xmacro.a)
+meas tran t_release when v(xdut.xmacro.xstartup.det)=$det_half_keep fall=last
+meas tran drop_release find core_drop when v(xdut.xmacro.xstartup.det)=$det_half_keep fall=last
+meas tran drop_settled avg core_drop from=58u to=60u
+let found = 0
+if length(drop_release) > 0
+  let found = 1
+end
+if found = 0
+  echo "error: the start-up detector never released"
+  quit 1
+end
+let release_ratio = drop_release/drop_settled
+let t_release_us = (t_release - 20.01e-6)*1e6
+echo "release_ratio = $&release_ratio"
+echo "t_release_us = $&t_release_us"
 
 * WAVEFORM FOR THE POST SCRIPT
 write wake.raw v(vref)

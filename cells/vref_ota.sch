@@ -32,15 +32,15 @@ C {lab_pin.sym} -580 -450 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} -620 -420 0 0 {name=l8 lab=ntr}
 C {lab_pin.sym} -580 -390 0 0 {name=l9 lab=ntr}
 C {lab_pin.sym} -580 -420 0 1 {name=l10 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -420 0 0 {name=MT l=4u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.72e-12 ad=2.72e-12
-ps=16.68e-6 pd=16.68e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -420 0 0 {name=MT[2:1] l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36e-12 ad=1.36e-12
+ps=8.68e-6 pd=8.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -380 -450 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} -420 -420 0 0 {name=l12 lab=ntr}
 C {lab_pin.sym} -380 -390 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} -380 -420 0 1 {name=l14 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -40 0 0 {name=MSI l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -40 0 0 {name=MSI[2:1] l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36e-12 ad=1.36e-12
 ps=8.68e-6 pd=8.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -48,9 +48,9 @@ C {lab_pin.sym} -380 -70 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} -420 -40 0 0 {name=l16 lab=ntr}
 C {lab_pin.sym} -380 -10 0 0 {name=l17 lab=nsd}
 C {lab_pin.sym} -380 -40 0 1 {name=l18 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -400 140 0 0 {name=MSD l=15u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34e-12 ad=0.34e-12
-ps=2.68e-6 pd=2.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 140 0 0 {name=MSD l=30u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36e-12 ad=1.36e-12
+ps=8.68e-6 pd=8.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -380 110 0 0 {name=l19 lab=nsd}
 C {lab_pin.sym} -420 140 0 0 {name=l20 lab=nsd}
@@ -64,41 +64,41 @@ C {lab_pin.sym} -180 -70 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} -220 -40 0 0 {name=l24 lab=ntr}
 C {lab_pin.sym} -180 -10 0 0 {name=l25 lab=vbn}
 C {lab_pin.sym} -180 -40 0 1 {name=l26 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 140 0 0 {name=MBN l=32.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.17e-12 ad=0.17e-12
-ps=1.68e-6 pd=1.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 140 0 0 {name=MBN l=32.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.204e-12 ad=0.204e-12
+ps=1.88e-6 pd=1.88e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -180 110 0 0 {name=l27 lab=vbn}
 C {lab_pin.sym} -220 140 0 0 {name=l28 lab=vbn}
 C {lab_pin.sym} -180 170 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} -180 140 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -40 -400 0 0 {name=MPA l=2u w=100u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=34e-12 ad=34e-12
-ps=200.7e-6 pd=200.7e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 -400 0 0 {name=MPA[4:1] l=2u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=8.5e-12 ad=8.5e-12
+ps=50.68e-6 pd=50.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -20 -430 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} -60 -400 0 0 {name=l32 lab=inp}
 C {lab_pin.sym} -20 -370 0 0 {name=l33 lab=fa}
-C {lab_pin.sym} -20 -400 0 1 {name=l34 lab=tail}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -400 0 0 {name=MPB l=2u w=100u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=34e-12 ad=34e-12
-ps=200.7e-6 pd=200.7e-6
+C {lab_pin.sym} -20 -400 0 1 {name=l34 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -400 0 0 {name=MPB[4:1] l=2u w=25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=8.5e-12 ad=8.5e-12
+ps=50.68e-6 pd=50.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 180 -430 0 0 {name=l35 lab=tail}
 C {lab_pin.sym} 140 -400 0 0 {name=l36 lab=inn}
 C {lab_pin.sym} 180 -370 0 0 {name=l37 lab=fb}
-C {lab_pin.sym} 180 -400 0 1 {name=l38 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} -40 60 0 0 {name=MSA l=15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68e-12 ad=0.68e-12
-ps=4.68e-6 pd=4.68e-6
+C {lab_pin.sym} 180 -400 0 1 {name=l38 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -40 60 0 0 {name=MSA l=30u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36e-12 ad=1.36e-12
+ps=8.68e-6 pd=8.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -20 30 0 0 {name=l39 lab=fa}
 C {lab_pin.sym} -60 60 0 0 {name=l40 lab=nsd}
 C {lab_pin.sym} -20 90 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} -20 60 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 60 0 0 {name=MSB l=15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68e-12 ad=0.68e-12
-ps=4.68e-6 pd=4.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 60 0 0 {name=MSB l=30u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=1.36e-12 ad=1.36e-12
+ps=8.68e-6 pd=8.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 180 30 0 0 {name=l43 lab=fb}
 C {lab_pin.sym} 140 60 0 0 {name=l44 lab=nsd}
@@ -120,33 +120,33 @@ C {lab_pin.sym} 620 -110 0 0 {name=l51 lab=x}
 C {lab_pin.sym} 580 -80 0 0 {name=l52 lab=vbn}
 C {lab_pin.sym} 620 -50 0 0 {name=l53 lab=fb}
 C {lab_pin.sym} 620 -80 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -420 0 0 {name=MMA l=12u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.04e-12 ad=2.04e-12
-ps=12.68e-6 pd=12.68e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -420 0 0 {name=MMA[2:1] l=12u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.02e-12 ad=1.02e-12
+ps=6.68e-6 pd=6.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -450 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 380 -420 0 0 {name=l56 lab=x}
 C {lab_pin.sym} 420 -390 0 0 {name=l57 lab=ya}
 C {lab_pin.sym} 420 -420 0 1 {name=l58 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=MMB l=12u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.04e-12 ad=2.04e-12
-ps=12.68e-6 pd=12.68e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -420 0 0 {name=MMB[2:1] l=12u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.02e-12 ad=1.02e-12
+ps=6.68e-6 pd=6.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -450 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 580 -420 0 0 {name=l60 lab=x}
 C {lab_pin.sym} 620 -390 0 0 {name=l61 lab=yb}
 C {lab_pin.sym} 620 -420 0 1 {name=l62 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -260 0 0 {name=MKA l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.72e-12 ad=2.72e-12
-ps=16.68e-6 pd=16.68e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -260 0 0 {name=MKA[2:1] l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36e-12 ad=1.36e-12
+ps=8.68e-6 pd=8.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -290 0 0 {name=l63 lab=ya}
 C {lab_pin.sym} 380 -260 0 0 {name=l64 lab=vbp}
 C {lab_pin.sym} 420 -230 0 0 {name=l65 lab=vg2}
 C {lab_pin.sym} 420 -260 0 1 {name=l66 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -260 0 0 {name=MKB l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=2.72e-12 ad=2.72e-12
-ps=16.68e-6 pd=16.68e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -260 0 0 {name=MKB[2:1] l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.36e-12 ad=1.36e-12
+ps=8.68e-6 pd=8.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -290 0 0 {name=l67 lab=yb}
 C {lab_pin.sym} 580 -260 0 0 {name=l68 lab=vbp}
@@ -182,36 +182,3 @@ C {lab_pin.sym} 1060 -210 0 0 {name=l84 lab=nz}
 C {sg13g2_pr/rppd.sym} 1060 -120 0 0 {name=RZ w=1e-6 l=400e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1060 -150 0 0 {name=l85 lab=nz}
 C {lab_pin.sym} 1060 -90 0 0 {name=l86 lab=vref}
-C {sg13g2_pr/cap_cpara.sym} -600 500 0 0 {name=CWFA model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -600 470 0 0 {name=l87 lab=fa}
-C {lab_pin.sym} -600 530 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -500 500 0 0 {name=CWFB model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -500 470 0 0 {name=l89 lab=fb}
-C {lab_pin.sym} -500 530 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -400 500 0 0 {name=CWX model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -400 470 0 0 {name=l91 lab=x}
-C {lab_pin.sym} -400 530 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -300 500 0 0 {name=CWVG2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} -300 470 0 0 {name=l93 lab=vg2}
-C {lab_pin.sym} -300 530 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 500 0 0 {name=CWTAIL model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -200 470 0 0 {name=l95 lab=tail}
-C {lab_pin.sym} -200 530 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 500 0 0 {name=CWNTR model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -100 470 0 0 {name=l97 lab=ntr}
-C {lab_pin.sym} -100 530 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 500 0 0 {name=CWNSD model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 470 0 0 {name=l99 lab=nsd}
-C {lab_pin.sym} 0 530 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 500 0 0 {name=CWVBN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 470 0 0 {name=l101 lab=vbn}
-C {lab_pin.sym} 100 530 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 500 0 0 {name=CWVBP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 470 0 0 {name=l103 lab=vbp}
-C {lab_pin.sym} 200 530 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 500 0 0 {name=CWYA model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 470 0 0 {name=l105 lab=ya}
-C {lab_pin.sym} 300 530 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 500 0 0 {name=CWYB model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 470 0 0 {name=l107 lab=yb}
-C {lab_pin.sym} 400 530 0 0 {name=l108 lab=vss}

@@ -1,6 +1,6 @@
 import os, sys
-P=dict(mtr_w="80u", rtr_n=14, mtd="4u 4u", mt="8u 4u", msi="4u 4u", mbi="4u 4u", mbn="0.5u 32.5u", msd="1u 15u", ms="2u 15u",
-       mc="2u 15u", mm="6u 12u", mk="8u 1u", mbp2="2u 20u", mbp1="1u 30u", mp="100u 2u", mo="4u 1u",
+P=dict(mtr_w="80u", rtr_n=14, mtd="4u 4u", mt="4u 4u", msi="4u 4u", mbi="4u 4u", mbn="0.6u 32.5u", msd="4u 30u", ms="4u 30u",
+       mc="2u 15u", mm="3u 12u", mk="4u 1u", mbp2="2u 20u", mbp1="1u 30u", mp="25u 2u", mp_n=4, mp_bulk="vdd", mo="4u 1u",
        cc="21.0e-6", rz_l="400e-6")
 for a in sys.argv[1:]:
     k,v=a.split("=",1); P[k]=v
@@ -27,22 +27,23 @@ n=int(P["rtr_n"])
 mos("nmos",-600,-300,"MTR[15:1]","ntr,mtrn[14:1]","a","mtrn[14:1],ntrx","vss",P["mtr_w"]+" 0.2u")
 res(-580,-200,f"RTR[{n}:1]",f"ntrx,rtrn[{n-1}:1]" if n>1 else "ntrx",f"rtrn[{n-1}:1],ntrs" if n>1 else "ntrs","24e-6")
 mos("pmos",-600,-420,"MTD","ntr","ntr","vdd","vdd",P["mtd"])
-mos("pmos",-400,-420,"MT","tail","ntr","vdd","vdd",P["mt"])
-mos("pmos",-400,-40,"MSI","nsd","ntr","vdd","vdd",P["msi"])
+mos("pmos",-400,-420,"MT[2:1]","tail","ntr","vdd","vdd",P["mt"])
+mos("pmos",-400,-40,"MSI[2:1]","nsd","ntr","vdd","vdd",P["msi"])
 mos("nmos",-400,140,"MSD","nsd","nsd","vss","vss",P["msd"])
 mos("pmos",-200,-40,"MBI","vbn","ntr","vdd","vdd",P["mbi"])
 mos("nmos",-200,140,"MBN","vbn","vbn","vss","vss",P["mbn"])
 # pair, sinks, cascodes, mirror
-mos("pmos",-40,-400,"MPA","fa","inp","tail","tail",P["mp"])
-mos("pmos",160,-400,"MPB","fb","inn","tail","tail",P["mp"])
+n=int(P["mp_n"])
+mos("pmos",-40,-400,f"MPA[{n}:1]","fa","inp","tail",P["mp_bulk"],P["mp"])
+mos("pmos",160,-400,f"MPB[{n}:1]","fb","inn","tail",P["mp_bulk"],P["mp"])
 mos("nmos",-40,60,"MSA","fa","nsd","vss","vss",P["ms"])
 mos("nmos",160,60,"MSB","fb","nsd","vss","vss",P["ms"])
 mos("nmos",400,-80,"MCA","vg2","vbn","fa","vss",P["mc"])
 mos("nmos",600,-80,"MCB","x","vbn","fb","vss",P["mc"])
-mos("pmos",400,-420,"MMA","ya","x","vdd","vdd",P["mm"])
-mos("pmos",600,-420,"MMB","yb","x","vdd","vdd",P["mm"])
-mos("pmos",400,-260,"MKA","vg2","vbp","ya","vdd",P["mk"])
-mos("pmos",600,-260,"MKB","x","vbp","yb","vdd",P["mk"])
+mos("pmos",400,-420,"MMA[2:1]","ya","x","vdd","vdd",P["mm"])
+mos("pmos",600,-420,"MMB[2:1]","yb","x","vdd","vdd",P["mm"])
+mos("pmos",400,-260,"MKA[2:1]","vg2","vbp","ya","vdd",P["mk"])
+mos("pmos",600,-260,"MKB[2:1]","x","vbp","yb","vdd",P["mk"])
 mos("pmos",800,-420,"MBP2","vbp","vbp","vdd","vdd",P["mbp2"])
 mos("nmos",800,-280,"MBP1","vbp","nsd","vss","vss",P["mbp1"])
 # output stage
@@ -50,8 +51,4 @@ mos("pmos",1060,-420,"MO","vref","vg2","vdd","vdd",P["mo"])
 A(f"C {{sg13g2_pr/cap_cmim.sym}} 1060 -240 0 0 {{name=CC model=cap_cmim w={P['cc']} l={P['cc']} m=1 spiceprefix=X}}")
 lp(1060,-270,"vg2"); lp(1060,-210,"nz")
 res(1060,-120,"RZ","nz","vref",P["rz_l"])
-for i,(nn,c) in enumerate([("fa","10f"),("fb","10f"),("x","10f"),("vg2","15f"),("tail","10f"),("ntr","10f"),("nsd","10f"),("vbn","5f"),("vbp","5f"),("ya","5f"),("yb","5f")]):
-    x=-600+100*i
-    A(f"C {{sg13g2_pr/cap_cpara.sym}} {x} 500 0 0 {{name=CW{nn.upper()} model=cparasitic C={c} spiceprefix=X}}")
-    lp(x,470,nn); lp(x,530,"vss")
 open(P.get("out",os.path.join(os.path.dirname(os.path.abspath(__file__)),"vref_ota.sch")),"w").write("\n".join(L)+"\n")

@@ -53,7 +53,7 @@ C {lab_pin.sym} 0 -50 0 0 {name=l13 lab=det}
 C {lab_pin.sym} -40 -20 0 0 {name=l14 lab=pd}
 C {lab_pin.sym} 0 10 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 0 -20 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 -100 0 0 {name=MK[2:1] l=12u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -100 0 0 {name=MK[2:1] l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.051e-12 ad=0.051e-12
 ps=0.98e-6 pd=0.98e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 280 -130 0 0 {name=l17 lab=vg2,mkn[1:1]}
 C {lab_pin.sym} 240 -100 0 0 {name=l18 lab=det}
 C {lab_pin.sym} 280 -70 0 0 {name=l19 lab=mkn[1:1],vss}
 C {lab_pin.sym} 280 -100 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -100 0 0 {name=MKB l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -100 0 0 {name=MKB l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.051e-12 ad=0.051e-12
 ps=0.98e-6 pd=0.98e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

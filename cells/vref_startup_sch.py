@@ -1,5 +1,5 @@
 import os, sys
-P=dict(mc_w="40u", md="0.3u 4u", mw="0.15u 60u", mw_n=3, mk="0.15u 12u", mk_n=2, ck="16e-6", mh="0.3u 0.5u", mkb="0.15u 10u")
+P=dict(mc_w="40u", md="0.3u 4u", mw="0.15u 60u", mw_n=3, mk="0.15u 20u", mk_n=2, ck="16e-6", mh="0.3u 0.5u", mkb="0.15u 20u")
 for a in sys.argv[1:]:
     k,v=a.split("=",1); P[k]=v
 mos_fmt='format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'

@@ -1,4 +1,4 @@
-// Trim switch decode and power-down drivers for the voltage reference.
+// Trim switch decode and power-down drive for the voltage reference.
 module vref_ctrl (
     input  logic       pd,
     input  logic [4:0] trim,
@@ -8,7 +8,6 @@ module vref_ctrl (
     output logic       seg8a,
     output logic       seg8b,
     output logic       seg8c,
-    output logic       pd_buf,
     output logic       pd_n
 );
 
@@ -17,13 +16,13 @@ module vref_ctrl (
   assign coarse = trim[4:3];
 
   // SEGMENT SWITCHES
-  assign {seg4, seg2, seg1} = trim[2:0];
-  assign seg8a = coarse >= 2'd1;
-  assign seg8b = coarse >= 2'd2;
-  assign seg8c = coarse >= 2'd3;
+  // Every segment line is low in power-down, so no switch gate sits at VDD.
+  assign {seg4, seg2, seg1} = pd ? 3'b000 : trim[2:0];
+  assign seg8a = !pd && coarse >= 2'd1;
+  assign seg8b = !pd && coarse >= 2'd2;
+  assign seg8c = !pd && coarse >= 2'd3;
 
-  // POWER-DOWN DRIVERS
-  assign pd_n   = ~pd;
-  assign pd_buf = ~pd_n;
+  // POWER-DOWN DRIVE
+  assign pd_n = ~pd;
 
 endmodule

@@ -11,23 +11,20 @@ yosys read_slang rtl/vref_ctrl.sv
 yosys hierarchy -check -top vref_ctrl
 yosys opt_clean
 
-# POWER-DOWN DRIVERS
-# Both drivers are mapped before synthesis, which would fold the inverter pair
-# into a buf_1 from pd. Each gate has its inputs tied together so that its off
-# transistors are stacked in power-down, which keeps the pair near 1.3 nA at
-# ff, 85 C against 6 nA for two inv_1.
+# POWER-DOWN DRIVER
+# The pd_n inverter is mapped before synthesis as a NOR3 with its inputs tied,
+# so that its off transistors are stacked in power-down, which keeps it near
+# 1 nA at ff, 85 C against 3 nA for an inv_1.
 set chan [open $stack_map w]
 puts $chan {module stack_nor (input A, output Y);
   sg13g2_nor3_1 _TECHMAP_REPLACE_ (.A(A), .B(A), .C(A), .Y(Y));
 endmodule
 
-module stack_nand (input A, output Y);
-  sg13g2_nand2_1 _TECHMAP_REPLACE_ (.A(A), .B(A), .Y(Y));
-endmodule}
+}
 close $chan
 
 set not_params {-unset A_SIGNED -unset A_WIDTH -unset Y_WIDTH}
-foreach {port gate} {pd_n stack_nor pd_buf stack_nand} {
+foreach {port gate} {pd_n stack_nor} {
     set driver [list w:$port {%ci1:+$not[Y]} {t:$not} %i]
     yosys select -assert-count 1 {*}$driver
     yosys setparam -type $gate {*}$not_params {*}$driver
@@ -38,11 +35,6 @@ yosys techmap -map $stack_map
 yosys synth -flatten -top vref_ctrl
 yosys abc -liberty $liberty
 yosys opt_clean -purge
-
-# OUTPUT DRIVERS
-# Outputs that copy a trim pin get a buf_1 because the netlist needs a cell
-# driving every port.
-yosys insbuf -buf sg13g2_buf_1 A X
 
 # NAMES
 yosys rename -enumerate -pattern u% t:*

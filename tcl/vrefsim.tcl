@@ -104,35 +104,61 @@ proc vrefsim::sweep_deck {path header netlist points vdd} {
 # thread. Returns a list with, for each deck, a list of {code temperature vref tap}.
 # Any ngspice error, a non-zero exit or a point missing from the output is an error.
 proc vrefsim::run_decks {decks expected jobs} {
+    variable pool
+    array unset pool
+    set pool(output) [lrepeat [llength $decks] ""]
+    set pool(status) [lrepeat [llength $decks] 0]
+    set pool(running) 0
+    set next 0
+
+    # A new run starts as soon as one ends, so that long and short decks share
+    # the jobs evenly.
+    while {$next < [llength $decks] || $pool(running) > 0} {
+        while {$next < [llength $decks] && $pool(running) < $jobs} {
+            start_deck $next [lindex $decks $next]
+            incr next
+        }
+        vwait ::vrefsim::pool(running)
+    }
+
     set results {}
-    for {set first 0} {$first < [llength $decks]} {incr first $jobs} {
-        set batch [lrange $decks $first [expr {$first + $jobs - 1}]]
-        set pipes {}
-        foreach deck $batch {
-            spiceinit [file dirname $deck]
-            # stderr goes to its own file, because its notes can land in the
-            # middle of a printed line when both streams share one pipe.
-            set command [list sh -c {cd "$1" && exec ngspice -b "$2" 2>"$3"} sh \
-                    [file dirname $deck] [file tail $deck] [file rootname $deck].err]
-            lappend pipes [open |$command r]
-        }
-        foreach pipe $pipes deck $batch count [lrange $expected $first [expr {$first + $jobs - 1}]] {
-            set output [read $pipe]
-            set status 0
-            if {[catch {close $pipe} message options]} {
-                set status [lindex [dict get $options -errorcode] end]
-            }
-            set log [file rootname $deck].log
-            set channel [open $log w]
-            puts -nonewline $channel $output
-            close $channel
-            set channel [open [file rootname $deck].err r]
-            set errors [read $channel]
-            close $channel
-            lappend results [parse_points $output $errors $deck $log $status $count]
-        }
+    foreach deck $decks count $expected output $pool(output) status $pool(status) {
+        set log [file rootname $deck].log
+        set channel [open $log w]
+        puts -nonewline $channel $output
+        close $channel
+        set channel [open [file rootname $deck].err r]
+        set errors [read $channel]
+        close $channel
+        lappend results [parse_points $output $errors $deck $log $status $count]
     }
     return $results
+}
+
+proc vrefsim::start_deck {index deck} {
+    variable pool
+    spiceinit [file dirname $deck]
+    # stderr goes to its own file, because its notes can land in the
+    # middle of a printed line when both streams share one pipe.
+    set command [list sh -c {cd "$1" && exec ngspice -b "$2" 2>"$3"} sh \
+            [file dirname $deck] [file tail $deck] [file rootname $deck].err]
+    set pipe [open |$command r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list ::vrefsim::read_deck $index $pipe]
+    incr pool(running)
+}
+
+proc vrefsim::read_deck {index pipe} {
+    variable pool
+    lset pool(output) $index "[lindex $pool(output) $index][read $pipe]"
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    if {[catch {close $pipe} message options]} {
+        lset pool(status) $index [lindex [dict get $options -errorcode] end]
+    }
+    incr pool(running) -1
 }
 
 proc vrefsim::parse_points {output errors deck log status count} {
@@ -158,6 +184,95 @@ proc vrefsim::parse_points {output errors deck log status count} {
         error "$deck gave [llength $points] operating points of $count, see $log"
     }
     return $points
+}
+
+# OWN TARGET
+# A corner's own target is the VREF at 27 C of the code whose fitted slope at
+# 30 C is zero, interpolated between swept codes on either side of zero. One
+# deck takes every code at 27 C; the temperature sweeps take every fourth
+# code, since the slope at 30 C is smooth in the code.
+namespace eval vrefsim {
+    variable swept {0 4 8 12 16 20 24 28 31}
+}
+
+# Writes the decks of one corner into work. Returns {decks expected}.
+proc vrefsim::target_decks {corner netlist work} {
+    variable swept
+    set temps {}
+    for {set celsius -20} {$celsius <= 85} {incr celsius 15} {
+        lappend temps $celsius
+    }
+    set header [file join $work header.spice]
+    file mkdir $work
+    set channel [open $header w]
+    puts $channel [corner_header $corner]
+    close $channel
+    set vdd [dict get $corner vdd]
+
+    set decks [list [file join $work curve sweep.sp]]
+    file mkdir [file dirname [lindex $decks 0]]
+    sweep_deck [lindex $decks 0] $header $netlist [lmap code [lsequence 32] {list $code 27}] $vdd
+    set expected [list 32]
+    foreach code $swept {
+        set deck [file join $work code$code sweep.sp]
+        file mkdir [file dirname $deck]
+        sweep_deck $deck $header $netlist [lmap celsius $temps {list $code $celsius}] $vdd
+        lappend decks $deck
+        lappend expected [llength $temps]
+    }
+    return [list $decks $expected]
+}
+
+# From the results of those decks, in order, a dict with curve (VREF at 27 C
+# of codes 0 to 31) and target.
+proc vrefsim::target_from {name results} {
+    variable swept
+    set curve [lmap point [lindex $results 0] {lindex $point 2}]
+    set slopes {}
+    foreach points [lrange $results 1 end] {
+        set fit [measure::fit_abc [lmap point $points {lindex $point 1}] [lmap point $points {lindex $point 2}]]
+        lappend slopes [measure::fit_slope $fit 30.0]
+    }
+    for {set i 0} {$i < [llength $swept] - 1} {incr i} {
+        set low [lindex $slopes $i]
+        set high [lindex $slopes $i+1]
+        if {$low == 0 || ($low < 0) != ($high < 0)} {
+            set code [expr {[lindex $swept $i] + $low / ($low - $high) * ([lindex $swept $i+1] - [lindex $swept $i])}]
+            set below [expr {min(int(floor($code)), 30)}]
+            set target [expr {[lindex $curve $below] + ($code - $below) * ([lindex $curve $below+1] - [lindex $curve $below])}]
+            return [dict create curve $curve target $target]
+        }
+    }
+    error "corner $name: the slope at 30 C does not change sign between codes 0 and 31 ([format %.3g [lindex $slopes 0]] to [format %.3g [lindex $slopes end]] V/K)"
+}
+
+# Own targets of several corners in one pool of runs, as a list of dicts.
+proc vrefsim::own_targets {corners netlist work jobs} {
+    set decks {}
+    set expected {}
+    set counts {}
+    foreach corner $corners {
+        lassign [target_decks $corner $netlist [file join $work [dict get $corner name]]] some counts_of
+        lappend decks {*}$some
+        lappend expected {*}$counts_of
+        lappend counts [llength $some]
+    }
+    set results [run_decks $decks $expected $jobs]
+    set found {}
+    set first 0
+    foreach corner $corners count $counts {
+        lappend found [target_from [dict get $corner name] [lrange $results $first [expr {$first + $count - 1}]]]
+        incr first $count
+    }
+    return $found
+}
+
+proc vrefsim::lsequence {count} {
+    set values {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend values $i
+    }
+    return $values
 }
 
 package provide vrefsim 1.0

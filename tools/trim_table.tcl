@@ -10,9 +10,6 @@ set output [expr {$argc > 0 ? [lindex $argv 0] : [file join $root trim trim_tabl
 set jobs [expr {$argc > 1 ? [lindex $argv 1] : 8}]
 set limits [file join $root signoff subvref.limits.toml]
 set work [file join $root build trim_table]
-set target_c 30.0
-set read_c 27
-set codes 32
 
 # SWEEPS
 set netlist [list $vrefsim::stdcells]
@@ -23,66 +20,55 @@ foreach cell $vrefsim::cells {
     }
     lappend netlist $file
 }
-set temps [list $read_c]
-for {set celsius -20} {$celsius <= 85} {incr celsius 5} {
-    lappend temps $celsius
-}
 
-set corners [limits::read_corners $limits]
-set decks {}
-set expected {}
-foreach corner $corners {
-    set name [dict get $corner name]
-    set header [file join $work $name header.spice]
-    file mkdir [file dirname $header]
-    set channel [open $header w]
-    puts $channel [vrefsim::corner_header $corner]
-    close $channel
-    for {set code 0} {$code < $codes} {incr code} {
-        set deck [file join $work $name code$code sweep.sp]
-        file mkdir [file dirname $deck]
-        vrefsim::sweep_deck $deck $header $netlist [lmap celsius $temps {list $code $celsius}] [dict get $corner vdd]
-        lappend decks $deck
-        lappend expected [llength $temps]
-    }
-}
-set results [vrefsim::run_decks $decks $expected $jobs]
-
-# TARGETS
-# The target is the VREF at 27 C of the code whose fitted slope at 30 C is
-# zero, interpolated between the two codes on either side of zero.
-set rows {}
-set index 0
-foreach corner $corners {
-    set name [dict get $corner name]
-    set curve {}
-    set slopes {}
-    for {set code 0} {$code < $codes} {incr code} {
-        set points [lindex $results $index]
-        incr index
-        lappend curve [lindex $points 0 2]
-        set fit [measure::fit_abc [lmap point [lrange $points 1 end] {lindex $point 1}] \
-                                 [lmap point [lrange $points 1 end] {lindex $point 2}]]
-        lappend slopes [measure::fit_slope $fit $target_c]
-    }
-    set target ""
-    for {set code 0} {$code < $codes - 1} {incr code} {
-        set low [lindex $slopes $code]
-        set high [lindex $slopes $code+1]
-        if {$low == 0 || ($low < 0) != ($high < 0)} {
-            set weight [expr {$low / ($low - $high)}]
-            set target [expr {[lindex $curve $code] + $weight * ([lindex $curve $code+1] - [lindex $curve $code])}]
-            break
+# CORNERS
+# The specification's corners, then its MOS corners crossed with the other
+# passive corners, each at its MOS corner's supply. A die's MOS and passives
+# sit at independent corners, so the target is fitted over all of them.
+set spec_corners [limits::read_corners $limits]
+set corners $spec_corners
+foreach {name process passives} {tt_wcs tt wcs tt_bcs tt bcs ss_bcs ss bcs ff_wcs ff wcs} {
+    set vdd ""
+    foreach corner $spec_corners {
+        if {[dict get $corner process] eq $process} {
+            set vdd [dict get $corner vdd]
         }
     }
-    if {$target eq ""} {
-        error "corner $name: the slope at $target_c C does not change sign between codes 0 and [expr {$codes - 1}] ([format %.3g [lindex $slopes 0]] to [format %.3g [lindex $slopes end]] V/K)"
+    if {$vdd eq ""} {
+        error "no corner of process $process in $limits"
     }
-    lappend rows [dict create corner $name vmid [lindex $curve 16] target $target curve $curve]
+    lappend corners [dict create name $name process $process vdd $vdd res $passives cap $passives hbt $passives]
 }
+
+# OWN TARGETS
+set rows {}
+foreach corner $corners found [vrefsim::own_targets $corners $netlist $work $jobs] {
+    lappend rows [dict create corner [dict get $corner name] vmid [lindex [dict get $found curve] 16] \
+            own [dict get $found target] curve [dict get $found curve]]
+}
+
+# TARGET FIT
+# The tester has one reading, so the target is a straight line in it, chosen
+# to make the worst gap to the corners' own targets smallest. The table's
+# target column holds that line at each corner's reading, which the lookup's
+# interpolation between corners reproduces exactly.
+set fit [trimtable::minimax_line [lmap row $rows {dict get $row vmid}] [lmap row $rows {dict get $row own}]]
+lassign $fit intercept slope worst
+set rows [lmap row $rows {
+    dict set row target [expr {$intercept + $slope * [dict get $row vmid]}]
+}]
 
 # TABLE
 file mkdir [file dirname $output]
-trimtable::write $output $rows
+set notes [list [format "target_v = %.6f + %.6f * vmid_v, worst gap %.2f mV to the own targets" $intercept $slope [expr {$worst * 1e3}]]]
+foreach row $rows {
+    lappend notes [format "own_target_v %s %.5f" [dict get $row corner] [dict get $row own]]
+}
+trimtable::write $output $rows 5 $notes
 set step [trimtable::largest_step $rows]
 puts "wrote $output, largest step [format %.3f [dict get $step step_pct]] % at [dict get $step corner] code [dict get $step code]"
+foreach row $rows {
+    puts [format "%-8s vmid %.5f V  own target %.5f V  fitted %.5f V  gap %+.2f %%" [dict get $row corner] \
+            [dict get $row vmid] [dict get $row own] [dict get $row target] \
+            [expr {([dict get $row target] - [dict get $row own]) / [dict get $row own] * 100}]]
+}

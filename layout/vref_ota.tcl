@@ -1,0 +1,489 @@
+# UNIT SIZES AND COUNTS
+set mtr_w 80.0              ;# MTR segment width (um)
+set mtr_l 0.2
+set mtr_segments 15
+set mtr_gap 0.38            ;# uncontacted diffusion between gates
+
+set rtr_w 1.0
+set rtr_l 24.0
+set rtr_units 14
+
+# The kit's PMOS model sets the threshold of a 100 um finger about 0.17 V above
+# that of a 25 um one, so the schematic must carry the pair as these fingers
+# for its simulation to agree with the extracted layout.
+set pair_w 25.0             ;# MPA and MPB finger width
+set pair_l 2.0
+set pair_fingers 4          ;# fingers to a device, in drain-sharing pairs
+
+set sink_w 4.0              ;# MSA and MSB
+set sink_l 30.0
+set cascode_n_w 2.0         ;# MCA and MCB
+set cascode_n_l 15.0
+set msd_w 4.0
+set msd_l 30.0
+set mbp1_w 1.0
+set mbp1_l 30.0
+set mbn_w 0.5
+set mbn_l 32.5
+
+set bias_w 4.0              ;# finger of MTD, MT, MSI and MBI
+set bias_l 4.0
+set bias_row {ntr 1 tail 2 nsd 2 vbn 1}    ;# drain and fingers of MTD, MT, MSI, MBI
+set mirror_w 3.0            ;# MMA and MMB, two fingers each
+set mirror_l 12.0
+set cascode_p_w 4.0         ;# MKA and MKB, two fingers each
+set cascode_p_l 1.0
+set mbp2_w 2.0
+set mbp2_l 20.0
+set mo_w 4.0
+set mo_l 1.0
+
+set cc_w 21.0
+set cc_l 21.0
+set rz_w 1.0
+set rz_l 25.0
+set rz_units 16             ;# in series, 400 um in all
+
+# PATHS
+set root [file dirname [file dirname [file normalize [info script]]]]
+set gds_file [file join $root build gds vref_ota.gds]
+
+# HELPERS
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+    paint $layer
+}
+
+proc pad {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# One cut between metal n and n+1 at (x, y), with square landing pads.
+proc via {n x y} {
+    pad via$n $x $y 0.1
+    pad m$n $x $y [expr {$n == 1 ? 0.15 : 0.2}]
+    pad m[expr {$n + 1}] $x $y 0.2
+}
+
+proc via_stack {from to x y} {
+    for {set n $from} {$n < $to} {incr n} {
+        via $n $x $y
+    }
+}
+
+# Tie strip: diffusion, contacts down the middle, metal 1 over all.
+proc tap {kind x1 y1 x2 y2} {
+    if {$kind eq "n"} {
+        set diffusion psd
+        set contact psc
+    } else {
+        set diffusion nsd
+        set contact nsc
+    }
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc place_cell {cell name x y} {
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [on_grid $x] [on_grid $y]
+    identify $name
+    select clear
+}
+
+proc vertical {layer x y1 y2 {half 0.2}} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+proc horizontal {layer y x1 x2 {half 0.2}} {
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+# BANDS
+# Each band is a row of devices with its tie strip at the bottom, metal 2
+# tracks for diffusion nets below the devices and for gate nets above them.
+# Metal 1 stubs drop from the devices onto the tracks, and every track runs
+# right to its net's metal 3 trunk.
+set track_pitch 0.8
+set tap_w 0.3
+set tap_space 0.4
+
+set bands {
+    1 {vss ntr vbn}                                 {ntrx a vbn}    9.0
+    2 {vss vg2 fa fb x}                             {vbn nsd}       4.0
+    3 {vss nsd vbp}                                 {nsd}           4.0
+    4 {vdd vbn ntr tail nsd ya yb vg2 x vbp vref}   {ntr x vbp vg2} 4.0
+    5 {vss tail fa fb ntrx ntrs nz vref vg2}        {inp inn tail}  28.0
+}
+
+set y 0.0
+foreach {band bottom top height} $bands {
+    set band_base($band) $y
+    set band_height($band) $height
+    set k 0
+    foreach net $bottom {
+        set track_y($band,bottom,$net) [expr {$y + $tap_w + 0.9 + $k * $track_pitch}]
+        incr k
+    }
+    set band_dev($band) [expr {$y + $tap_w + 0.9 + ($k - 1) * $track_pitch + 1.0}]
+    set k 0
+    foreach net $top {
+        set track_y($band,top,$net) [expr {$band_dev($band) + $height + 1.3 + $k * $track_pitch}]
+        incr k
+    }
+    set y [expr {$band_dev($band) + $height + 1.3 + ($k - 1) * $track_pitch + 1.0}]
+}
+set layout_top [expr {$y - 1.0 + 0.6}]
+
+proc track {band side net} {
+    global track_y
+    if {![info exists track_y($band,$side,$net)]} {
+        error "band $band has no $side track for $net"
+    }
+    return $track_y($band,$side,$net)
+}
+
+proc touch {band side net x} {
+    global track_x
+    lappend track_x($band,$side,$net) $x
+}
+
+# Metal 1 from (x, y) to the net's track, with the via onto the track.
+proc stub {band side net x y {half 0.08}} {
+    set ty [track $band $side $net]
+    rect m1 [expr {$x - $half}] [expr {min($y, $ty)}] [expr {$x + $half}] [expr {max($y, $ty)}]
+    via 1 $x $ty
+    touch $band $side $net $x
+}
+
+# Ties at both sides of a device and under its tracks, for its bulk net.
+proc island_ties {band kind bulk x_left x_right y_top} {
+    global band_base tap_w
+    set y_base $band_base($band)
+    set left [expr {$x_left - $tap_w}]
+    tap $kind $left $y_base $x_left $y_top
+    tap $kind $x_right $y_base [expr {$x_right + $tap_w}] $y_top
+    tap $kind $left $y_base [expr {$x_right + $tap_w}] [expr {$y_base + $tap_w}]
+    foreach x [list [expr {$left + $tap_w / 2.0}] [expr {$x_right + $tap_w / 2.0}]] {
+        via 1 $x [track $band bottom $bulk]
+        touch $band bottom $bulk $x
+    }
+    if {$kind eq "p"} {
+        rect nwell [expr {$left - 0.4}] [expr {$y_base - 0.4}] \
+            [expr {$x_right + $tap_w + 0.4}] [expr {$y_top + 0.4}]
+    }
+}
+
+# MOS ROW
+# Gates run vertically over one diffusion strip, each with a poly contact
+# above the strip. diffs lists the net of every diffusion from left to right
+# ("-" leaves it uncontacted), gates and lengths the gate between each pair.
+# Returns the right edge of the right tie.
+proc mos_island {band kind x0 w lengths diffs gates bulk} {
+    global band_dev band_height tap_space
+    if {[llength $diffs] != [llength $gates] + 1} {
+        error "a row needs one diffusion more than it has gates"
+    }
+    if {$w > $band_height($band)} {
+        error "a $w um device does not fit in band $band"
+    }
+    if {[llength $lengths] == 1} {
+        set lengths [lrepeat [llength $gates] [lindex $lengths 0]]
+    }
+    if {$kind eq "n"} {
+        set diffusion ndiff
+        set contact ndc
+    } else {
+        set diffusion pdiff
+        set contact pdc
+    }
+    set yb $band_dev($band)
+    set top [expr {$yb + $w}]
+
+    set gate_x {}
+    set x [expr {$x0 + 0.34}]
+    foreach length $lengths {
+        lappend gate_x $x
+        set x [expr {$x + $length + 0.38}]
+    }
+    set x1 [expr {$x - 0.38 + 0.34}]
+    rect $diffusion $x0 $yb $x1 $top
+
+    # diffusion contacts down to the bottom tracks
+    for {set i 0} {$i < [llength $diffs]} {incr i} {
+        set net [lindex $diffs $i]
+        if {$net eq "-"} continue
+        if {$i == 0} {
+            set cx [expr {$x0 + 0.15}]
+        } elseif {$i == [llength $gates]} {
+            set cx [expr {$x1 - 0.15}]
+        } else {
+            set cx [expr {[lindex $gate_x [expr {$i - 1}]] + [lindex $lengths [expr {$i - 1}]] + 0.19}]
+        }
+        rect $contact [expr {$cx - 0.08}] [expr {$yb + 0.07}] [expr {$cx + 0.08}] [expr {$top - 0.07}]
+        rect m1 [expr {$cx - 0.08}] [expr {$yb + 0.02}] [expr {$cx + 0.08}] [expr {$top - 0.02}]
+        stub $band bottom $net $cx [expr {$yb + 0.02}]
+    }
+
+    # gates up to the top tracks
+    foreach gx $gate_x length $lengths net $gates {
+        rect poly $gx [expr {$yb - 0.18}] [expr {$gx + $length}] [expr {$top + 0.48}]
+        set gc [expr {$gx + $length / 2.0}]
+        rect pc [expr {$gc - 0.08}] [expr {$top + 0.25}] [expr {$gc + 0.08}] [expr {$top + 0.41}]
+        rect m1 [expr {$gc - 0.13}] [expr {$top + 0.2}] [expr {$gc + 0.13}] [expr {$top + 0.46}]
+        stub $band top $net $gc [expr {$top + 0.46}]
+    }
+
+    island_ties $band $kind $bulk [expr {$x0 - $tap_space}] [expr {$x1 + $tap_space}] $top
+    return [expr {$x1 + $tap_space + 0.3}]
+}
+
+# Diffusions of a row of devices that share their source, each device given as
+# its drain and finger count. Only the first and last device can have an odd
+# count, since each other one must end on the source again.
+proc common_source {source devices} {
+    set diffs [list $source]
+    set count [expr {[llength $devices] / 2}]
+    set k 0
+    foreach {drain fingers} $devices {
+        if {$fingers % 2 && $k == 0} {
+            set diffs [list $drain $source]
+            incr fingers -1
+        } elseif {$fingers % 2 && $k != $count - 1} {
+            error "only the first and last device of a row can have an odd finger count"
+        }
+        for {set f 0} {$f < $fingers / 2} {incr f} {
+            lappend diffs $drain $source
+        }
+        if {$fingers % 2} {
+            lappend diffs $drain
+        }
+        incr k
+    }
+    return $diffs
+}
+
+# MTR
+# The stack is drawn on its side: gates run horizontally across an 80 um
+# diffusion, the drain is the bottom edge and the source the top edge, and the
+# gates meet a poly and metal 1 bar at the right end.
+proc mtr_stack {band x0} {
+    global band_dev band_height mtr_w mtr_l mtr_segments mtr_gap tap_space
+    set yb $band_dev($band)
+    set height [expr {0.68 + $mtr_segments * $mtr_l + ($mtr_segments - 1) * $mtr_gap}]
+    if {$height > $band_height($band)} {
+        error "MTR does not fit in band $band"
+    }
+    set x1 [expr {$x0 + $mtr_w}]
+    set top [expr {$yb + $height}]
+    rect ndiff $x0 $yb $x1 $top
+
+    for {set k 0} {$k < $mtr_segments} {incr k} {
+        set gy [expr {$yb + 0.34 + $k * ($mtr_l + $mtr_gap)}]
+        rect poly [expr {$x0 - 0.18}] $gy [expr {$x1 + 0.18}] [expr {$gy + $mtr_l}]
+        set gc [expr {$gy + $mtr_l / 2.0}]
+        rect poly [expr {$x1 + 0.18}] [expr {$gc - 0.15}] [expr {$x1 + 0.48}] [expr {$gc + 0.15}]
+        rect pc [expr {$x1 + 0.25}] [expr {$gc - 0.08}] [expr {$x1 + 0.41}] [expr {$gc + 0.08}]
+    }
+    set first [expr {$yb + 0.34 + $mtr_l / 2.0}]
+    set last [expr {$first + ($mtr_segments - 1) * ($mtr_l + $mtr_gap)}]
+    rect poly [expr {$x1 + 0.18}] [expr {$first - 0.15}] [expr {$x1 + 0.48}] [expr {$last + 0.15}]
+    rect m1 [expr {$x1 + 0.2}] [expr {$first - 0.13}] [expr {$x1 + 0.46}] [expr {$last + 0.13}]
+
+    rect ndc [expr {$x0 + 0.07}] [expr {$yb + 0.07}] [expr {$x1 - 0.07}] [expr {$yb + 0.23}]
+    rect m1 [expr {$x0 + 0.02}] [expr {$yb + 0.07}] [expr {$x1 - 0.02}] [expr {$yb + 0.23}]
+    rect ndc [expr {$x0 + 0.07}] [expr {$top - 0.23}] [expr {$x1 - 0.07}] [expr {$top - 0.07}]
+    rect m1 [expr {$x0 + 0.02}] [expr {$top - 0.23}] [expr {$x1 - 0.02}] [expr {$top - 0.07}]
+
+    stub $band bottom ntr [expr {$x0 + 1.0}] [expr {$yb + 0.15}]
+    stub $band top ntrx [expr {$x0 + 1.0}] [expr {$top - 0.15}]
+    stub $band top a [expr {$x1 + 0.33}] [expr {$last + 0.13}]
+
+    island_ties $band n vss [expr {$x0 - $tap_space}] [expr {$x1 + 0.48 + $tap_space}] $top
+    return [expr {$x1 + 0.48 + $tap_space + 0.3}]
+}
+
+# RESISTOR ARRAYS
+# Units are joined in series by metal 2 links between their end pads, first
+# at the top and then alternating, so that an even count leaves both chain
+# ends at the bottom. Each end leaves the guard ring in metal 2 and meets a
+# metal 1 stub below it.
+proc resistor_array {band name x0 w l units first_net last_net} {
+    global band_dev band_height
+    if {$units % 2} {
+        error "$name needs an even unit count to end at the bottom of the array"
+    }
+    set pitch [expr {$w + 0.48}]
+    set half_x [expr {(($units - 1) * $pitch + $w) / 2.0 + 0.71}]
+    set xc [expr {$x0 + $half_x}]
+    set yc [expr {$band_dev($band) + $l / 2.0 + 1.4}]
+    if {$l + 2.6 > $band_height($band)} {
+        error "$name does not fit in band $band"
+    }
+    set cell [magic::gencell_makecell sg13g2::rppd w $w l $l nx $units guard 1 bar 0 doports 0]
+    place_cell $cell $name $xc $yc
+
+    set end [expr {$l / 2.0 + 0.24}]
+    for {set k 0} {$k < $units - 1} {incr k} {
+        set xa [expr {$xc + ($k - ($units - 1) / 2.0) * $pitch}]
+        set xb [expr {$xa + $pitch}]
+        set ye [expr {$k % 2 == 0 ? $yc + $end : $yc - $end}]
+        rect m2 $xa [expr {$ye - 0.185}] $xb [expr {$ye + 0.185}]
+    }
+
+    set y_exit [expr {$band_dev($band) - 0.2}]
+    foreach k [list 0 [expr {$units - 1}]] net [list $first_net $last_net] {
+        set x [expr {$xc + ($k - ($units - 1) / 2.0) * $pitch}]
+        rect m2 [expr {$x - 0.2}] [expr {$y_exit - 0.2}] [expr {$x + 0.2}] [expr {$yc - $end + 0.18}]
+        via 1 $x $y_exit
+        stub $band bottom $net $x $y_exit
+    }
+
+    # guard ring to vss from its left side
+    set ring_x [expr {$x0 + 0.15}]
+    stub $band bottom vss $ring_x [expr {$yc - $l / 2.0 - 0.99}]
+    return [expr {$x0 + 2.0 * $half_x}]
+}
+
+cellname create vref_ota
+load vref_ota
+select top cell
+
+# BAND 1: MTR AND MBN
+set x [mtr_stack 1 1.0]
+set x [mos_island 1 n [expr {$x + $tap_space}] $mbn_w $mbn_l {vbn vss} {vbn} vss]
+set band_right(1) $x
+
+# BAND 2: FOLDING SINKS AND CASCODES
+# Sinks share vss in the middle, each cascode sits beside its own sink.
+set x [mos_island 2 n 1.0 $cascode_n_w $cascode_n_l {vg2 fa} {vbn} vss]
+set x [mos_island 2 n [expr {$x + $tap_space}] $sink_w $sink_l {fa vss fb} {nsd nsd} vss]
+set x [mos_island 2 n [expr {$x + $tap_space}] $cascode_n_w $cascode_n_l {fb x} {vbn} vss]
+set band_right(2) $x
+
+# BAND 3: NMOS BIAS
+set x [mos_island 3 n 1.0 $msd_w $msd_l {nsd vss} {nsd} vss]
+set x [mos_island 3 n [expr {$x + $tap_space}] $mbp1_w $mbp1_l {vbp vss} {nsd} vss]
+set band_right(3) $x
+
+# BAND 4: PMOS BIAS, MIRROR, CASCODES AND OUTPUT STAGE
+set bias_diffs [common_source vdd $bias_row]
+set bias_gates [lrepeat [expr {[llength $bias_diffs] - 1}] ntr]
+set x [mos_island 4 p 1.0 $bias_w $bias_l $bias_diffs $bias_gates vdd]
+set x [mos_island 4 p [expr {$x + $tap_space}] $mirror_w $mirror_l {ya vdd yb vdd ya} \
+    {x x x x} vdd]
+set x [mos_island 4 p [expr {$x + $tap_space}] $cascode_p_w $cascode_p_l {vg2 ya vg2} {vbp vbp} vdd]
+set x [mos_island 4 p [expr {$x + $tap_space}] $cascode_p_w $cascode_p_l {x yb x} {vbp vbp} vdd]
+set x [mos_island 4 p [expr {$x + $tap_space}] $mbp2_w $mbp2_l {vbp vdd} {vbp} vdd]
+set x [mos_island 4 p [expr {$x + $tap_space}] $mo_w $mo_l {vref vdd} {vg2} vdd]
+set band_right(4) $x
+
+# BAND 5: INPUT PAIR
+# Drain-sharing finger pairs in ABBA order between a dummy gate at each end.
+# Dummies have every terminal on tail so that LVS drops them.
+if {$pair_fingers % 2} {
+    error "the pair needs an even finger count to share its drains"
+}
+set pair_diffs {tail tail}
+set pair_gates {tail}
+for {set k 0} {$k < $pair_fingers} {incr k} {
+    if {[lindex {a b b a} [expr {$k % 4}]] eq "a"} {
+        lappend pair_diffs fa tail
+        lappend pair_gates inp inp
+    } else {
+        lappend pair_diffs fb tail
+        lappend pair_gates inn inn
+    }
+}
+lappend pair_diffs tail
+lappend pair_gates tail
+set x [mos_island 5 p 1.0 $pair_w $pair_l $pair_diffs $pair_gates tail]
+
+# BAND 5: RTR, RZ AND CC
+set x [resistor_array 5 rtr [expr {$x + 2.5}] $rtr_w $rtr_l $rtr_units ntrx ntrs]
+set x [resistor_array 5 rz [expr {$x + 2.0}] $rz_w $rz_l $rz_units nz vref]
+
+# The top plate (TopMetal1) is vg2 and meets a via stack left of the plate.
+# The bottom plate (Metal5) is nz and leaves through a tab on the right. The
+# generator draws Metal5 0.6 um beyond the MIM and TopMetal1 0.2 um inside it.
+set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cc_w l $cc_l doports 0]
+set cap_half_x [expr {$cc_w / 2.0 + 0.6}]
+set cap_half_y [expr {$cc_l / 2.0 + 0.6}]
+set link_x [expr {$x + 3.0}]
+set cap_x [expr {$link_x + 2.7 + $cap_half_x}]
+set cap_y [expr {$band_dev(5) + 0.5 + $cap_half_y}]
+place_cell $cap_cell cc $cap_x $cap_y
+set plate_bottom [expr {$cap_y - $cap_half_y + 0.8}]
+set link_y [expr {$plate_bottom + 1.0}]
+via_stack 1 5 $link_x $link_y
+pad m5 $link_x $link_y 0.7
+pad via5 $link_x $link_y 0.31
+rect m6 [expr {$link_x - 1.0}] $plate_bottom [expr {$cap_x - $cap_half_x + 0.8}] [expr {$link_y + 1.0}]
+stub 5 bottom vg2 $link_x $link_y
+
+set tab_x [expr {$cap_x + $cap_half_x + 1.0}]
+set tab_y [expr {$cap_y - $cap_half_y + 2.0}]
+rect m5 [expr {$cap_x + $cap_half_x - 0.1}] [expr {$tab_y - 0.5}] [expr {$tab_x + 0.5}] [expr {$tab_y + 0.5}]
+via_stack 1 5 $tab_x $tab_y
+stub 5 bottom nz $tab_x $tab_y
+set band_right(5) [expr {$tab_x + 0.5}]
+
+# TRUNKS
+set trunks {vss vdd a ntr ntrx ntrs tail nsd vbn vbp fa fb x ya yb vg2 nz vref inp inn}
+set ports {vdd vss inp inn a vref vg2 ntr ntrs}
+set spine_left 0.0
+foreach band [array names band_right] {
+    set spine_left [expr {max($spine_left, $band_right($band) + 2.0)}]
+}
+set k 0
+foreach net $trunks {
+    set trunk_x($net) [expr {$spine_left + $k * $track_pitch}]
+    incr k
+}
+
+foreach key [array names track_x] {
+    lassign [split $key ,] band side net
+    if {![info exists trunk_x($net)]} {
+        error "net $net has no trunk"
+    }
+    set y [track $band $side $net]
+    set xs [lsort -real $track_x($key)]
+    horizontal m2 $y [lindex $xs 0] $trunk_x($net)
+    via 2 $trunk_x($net) $y
+    lappend trunk_y($net) $y
+}
+
+foreach net $trunks {
+    if {![info exists trunk_y($net)]} {
+        error "net $net has a trunk but no track"
+    }
+    set ys [lsort -real $trunk_y($net)]
+    set low [lindex $ys 0]
+    set high [expr {max([lindex $ys end], $low + 1.0)}]
+    vertical m3 $trunk_x($net) $low $high
+    if {$net in $ports} {
+        pin $net m3 [expr {$trunk_x($net) - 0.2}] [expr {$high - 0.2}] \
+            [expr {$trunk_x($net) + 0.2}] [expr {$high + 0.2}]
+    }
+}
+
+# OUTPUT
+select top cell
+file mkdir [file dirname $gds_file]
+gds write $gds_file
+quit -noprompt

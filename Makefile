@@ -7,7 +7,7 @@ BENCHES := trim wake startup latch line loop current
 JOBS ?= $(shell nproc)
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/vref_ctrl.spice
 
-.PHONY: all netlists sim mc signoff trim-table trim-table-check trim test \
+.PHONY: all netlists sim mc signoff trim-table trim-table-check trim crossings test \
         layout drc lvs pex model-check datasheet clean
 
 all: netlists
@@ -45,6 +45,11 @@ trim-table-check: netlists
 trim:
 	@test -n "$(VMEAS)" || { echo "usage: make trim VMEAS=<volts>" >&2; exit 2; }
 	@tclsh tools/trim.tcl $(VMEAS)
+
+# CROSSINGS
+# Outside CI: the shortest benches at the crossings of the ranges, into doc/crossings.md.
+crossings: netlists
+	tclsh tools/crossings.tcl $(JOBS)
 
 test:
 	tclsh tests/run.tcl

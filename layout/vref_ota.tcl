@@ -23,7 +23,7 @@ set msd_w 4.0
 set msd_l 30.0
 set mbp1_w 1.0
 set mbp1_l 30.0
-set mbn_w 0.5
+set mbn_w 0.6
 set mbn_l 32.5
 
 set bias_w 4.0              ;# finger of MTD, MT, MSI and MBI
@@ -128,7 +128,7 @@ set bands {
     2 {vss vg2 fa fb x}                             {vbn nsd}       4.0
     3 {vss nsd vbp}                                 {nsd}           4.0
     4 {vdd vbn ntr tail nsd ya yb vg2 x vbp vref}   {ntr x vbp vg2} 4.0
-    5 {vss tail fa fb ntrx ntrs nz vref vg2}        {inp inn tail}  28.0
+    5 {vss vdd tail fa fb ntrx ntrs nz vref vg2}    {inp inn tail}  28.0
 }
 
 set y 0.0
@@ -395,7 +395,8 @@ set band_right(4) $x
 
 # BAND 5: INPUT PAIR
 # Drain-sharing finger pairs in ABBA order between a dummy gate at each end.
-# Dummies have every terminal on tail so that LVS drops them.
+# Dummies have gate, drain and source on tail so that LVS drops them. The
+# n-well is tied to vdd, as the pair's bulk is in the schematic.
 if {$pair_fingers % 2} {
     error "the pair needs an even finger count to share its drains"
 }
@@ -412,7 +413,7 @@ for {set k 0} {$k < $pair_fingers} {incr k} {
 }
 lappend pair_diffs tail
 lappend pair_gates tail
-set x [mos_island 5 p 1.0 $pair_w $pair_l $pair_diffs $pair_gates tail]
+set x [mos_island 5 p 1.0 $pair_w $pair_l $pair_diffs $pair_gates vdd]
 
 # BAND 5: RTR, RZ AND CC
 set x [resistor_array 5 rtr [expr {$x + 2.5}] $rtr_w $rtr_l $rtr_units ntrx ntrs]

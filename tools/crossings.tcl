@@ -24,8 +24,8 @@ set cases {
     ff_wcs_cold_high ff wcs 1.32 -20 ff_wcs
     ff_wcs_hot_low   ff wcs 1.08 85  ff_wcs
     ff_wcs_hot_high  ff wcs 1.32 85  ff_wcs
-    tt_wcs           tt wcs 1.2  27  tt_wcs
-    tt_bcs           tt bcs 1.2  27  tt_bcs
+    tt_wcs_27        tt wcs 1.2  27  tt_wcs
+    tt_bcs_27        tt bcs 1.2  27  tt_bcs
 }
 set row_vdd {ff_hot 1.32 ss_bcs 1.08 ff_wcs 1.32 tt_wcs 1.2 tt_bcs 1.2}
 

@@ -37,3 +37,35 @@ In the first whole `signoff run`, tc at ff_hot came out at 204 ppm/C and line at
 ## Sweep points lost to ngspice notes
 
 One mismatch sample of the trim bench at ff_hot failed with 25 operating points of 26. ngspice had written a gmin-stepping note on stderr into the middle of a printed POINT line, because both streams shared one pipe. The sweep runner now reads stderr from its own file, and a test keeps the split line as a failure.
+
+## Weak-inversion core too low with long devices
+
+The first weak-inversion core used single long devices (W/L 10 to 20 at L of 3 to 4 um). The long-channel threshold of sg13_lv_nmos is near 0.18 V, so at about 1 uA node A sat near 0.07 V at tt and 27 C and fell to the millivolt range at 85 C. M2's drain-source voltage, A less the 40 mV across R3, vanished and the loop fell into its zero-current state above 60 C in a run with an ideal amplifier. The core devices are now series stacks of fifteen 40 um by 0.2 um segments. A stack keeps the higher threshold of the short gate and has the W/L and area of a 3 um device, and node A sits at 0.18 V at ff, 85 C. In a DC run at 1.2 uA and ff, 85 C, a stack of fifteen 30 um by 0.2 um segments sat at 0.19 V and a single 30 um by 3 um device at 0.05 V.
+
+## OTA bias from a long replica of M1
+
+With the stacked core, node A rose to 0.28 V at tt, and the OTA's bias replica (MTR, 44 um by 2 um with its gate on A) carried several times its planned current. The macro drew 12 to 15 uA. MTR is now a stack like M1, 80 um wide, with 14 rppd units of degeneration, and the macro draws 7 to 11 uA.
+
+## Systematic offset from the PMOS cascode in triode
+
+At ff, 85 C, A and B parted by 0.9 mV with the OTA matched, which alone would have tilted the TC by more than 100 ppm/C. VG2 sat 0.3 V below VDD because the output device was in weak inversion, and MKA was left with 14 mV across it. The output device is now 4 um by 1 um, so VG2 sits lower, and the PMOS cascode bias diode is 2 um by 20 um. The systematic offset is below 0.1 mV at every corner in operating-point runs from -20 to 85 C.
+
+## Folding nodes tracking the wrong voltage
+
+The first cut's NMOS cascode bias, a 1 um by 20 um diode, put the folding nodes of the new core's OTA at 0.31 V at ss_cold and 0.51 V at ff, 85 C, 84 mV below the tail, so the pair left saturation again. A diode with a resistor above the sink bias then gave 0.15 V at ss_cold, below the sinks' saturation, because the weak-inversion cascodes' VGS falls faster with temperature than the sinks' saturation voltage rises. The cascode bias is now a wide-swing diode (MBN) at a higher current density than the cascodes, and the cascodes were shortened from 30 um to 15 um, which also moved the folding-node pole out of the loop's crossover.
+
+## Start-up detector that never let go
+
+A detector whose pull-up mirrors the OTA bias (to track the core current) held DET high at the working point when its M1 copy was a quarter of M1's width. At a few tens of millivolts across it, the stack carries far less than its saturated current. The copy is now as wide as M1, and its pull-up is a small mirror of the OTA bias plus a weak always-on path. An earlier attempt with a strong kick device (a stack of short gates) drove VREF to 1.2 V, where the macro stayed with the detector released.
+
+## Wake overshoot
+
+The first cut's wake overshot by 60 to 80 %. The kick now also pulls the OTA's bias line (MKB), so the OTA is biased while the kick acts, and DET is lifted at the pd release by a small MIM from pd_n. The remaining overshoot comes from node A lagging VREF: its capacitance against R1 gives about 1 us, so the detector sees the core current late and lets go at about 0.8 of the working current. With the final OTA, kick devices of 0.15 um by 12 to 24 um were tried in wake transients at the three corners: 12 um overshoots by 44 % at ff_hot, 24 um takes 10.3 us at ss_cold. The design uses 0.15 um by 20 um, which overshot by at most 4.5 % in those runs, with the signed-off figures in the README.
+
+## Mismatch of the reading
+
+The sigma of the code-16 reading is 6 mV at tt with folding sinks of 4 um by 30 um, and 8 mV with 2 um by 15 um sinks, against the 4 mV aimed at. A run at tt with the OTA's mismatch switched off gave 4.4 mV from the core alone, so the core stacks and resistors already exceed the aim, and halving the OTA's share would not reach it. Four times the core area would, but it puts about 16 pF on node B.
+
+## PMOS pair fingers
+
+The kit's PMOS model gives a 100 um finger a threshold about 0.17 V above that of a 25 um finger. The schematic had the pair as one 100 um finger, and the layout drew four 25 um fingers, so the extracted OTA lost its headroom at ff, 85 C (42.9 dB of gain against 71.7 dB). The schematic now carries the fingers as drawn, and the pair's bulk is on VDD, which raises its threshold by body effect and gives the pair 0.17 V at ff, 85 C in an operating-point run.

@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/vref_ctrl.spice
 
 .PHONY: all netlists sim mc signoff trim-table trim-table-check trim crossings test \
-        layout drc lvs pex model-check datasheet clean
+        layout drc lvs pex layout-plots model-check datasheet clean
 
 all: netlists
 
@@ -85,6 +85,12 @@ pex: layout netlists
 	status=0; for block in $(LAYOUT_BLOCKS); do \
 	    signoff extract signoff/$$block.toml $$block || status=1; \
 	done; exit $$status
+
+# The committed layout pictures, doc/vref_core_layout.png and doc/vref_ota_layout.png.
+layout-plots: layout
+	for block in $(LAYOUT_BLOCKS); do \
+	    $(PYTHON_EXE) layout/plot_gds.py build/gds/$$block.gds doc/$${block}_layout.png $(PDK_ROOT) || exit 1; \
+	done
 
 # NOT BUILT YET
 model-check datasheet:

@@ -9,8 +9,9 @@ source [file join $root tcl limits.tcl]
 # The table holds VREF at 27 C and at the corner's own supply. The window adds
 # the drift that the specification's TC and line regulation limits allow
 # between that point and the deck's temperature and supply, and the shift of
-# an untrimmed mismatch sample (3 sigma of the code-16 reading at tt, 7.3 mV,
-# from the 40-sample trim run).
+# an untrimmed mismatch sample: 3 sigma of the code-16 reading at tt, 7.3 mV
+# in the first design's 40-sample trim run. The present design's 6.0 mV at tt
+# would give 18 mV, so the 22 mV kept here is the wider window.
 set table_temp 27.0
 set tc_ppm_per_c 150.0
 set line_v_per_v 4e-3

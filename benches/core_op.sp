@@ -15,6 +15,10 @@ rpd pd 0 1k
 xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 vref vref_top
 cload vref 0 2p
 
+* The operating point goes straight to source stepping, because gmin
+* stepping fails on this macro and takes minutes before it gives up.
+.option gminsteps=0
+
 .control
 set num_threads=1
 option method=gear

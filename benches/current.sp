@@ -12,6 +12,10 @@ rpd pds pd 1k
 xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 vref vref_top
 cload vref 0 2p
 
+* The operating point goes straight to source stepping, because gmin
+* stepping fails on this macro and takes minutes before it gives up.
+.option gminsteps=0
+
 .control
 set num_threads=1
 option method=gear
@@ -19,7 +23,9 @@ save v(vref) i(vsup)
 
 * The power-down average starts 100 us after the edge, once VG2, VREF and the
 * core nodes have discharged.
-tran 10n 160u
+* Steps of up to 1 us: with ngspice's default, one print step, the run on the
+* extracted core and OTA took 20 to 30 minutes for the same averages.
+tran 10n 160u 0 1u
 meas tran vref_op_v find v(vref) at=0
 meas tran supply_active avg i(vsup) from=30u to=40u
 meas tran supply_pd avg i(vsup) from=140u to=160u

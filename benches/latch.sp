@@ -16,13 +16,18 @@ cload vref 0 2p
 * solution only.
 .ic v(vref)={vdd} v(xdut.xmacro.vg2)=0
 
+* The operating point goes straight to source stepping, because gmin
+* stepping fails on this macro and takes minutes before it gives up.
+.option gminsteps=0
+
 .control
 set num_threads=1
 option method=gear
 save v(vref) v(xdut.xmacro.vg2) v(xdut.xmacro.xstartup.det)
 
 * RELEASE FROM THE RAIL
-tran 10n 60u
+* Steps of up to 200 ns: the deck reads only the settled VREF and DET.
+tran 10n 60u 0 200n
 meas tran vref_v avg v(vref) from=58u to=60u
 meas tran vref_start find v(vref) at=0
 meas tran vg2_start find v(xdut.xmacro.vg2) at=0

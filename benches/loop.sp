@@ -17,6 +17,10 @@ vprobe vref vref_drive dc 0 ac {1-sw}
 iprobe 0 vref dc 0 ac {sw}
 cload vref 0 2p
 
+* The operating point goes straight to source stepping, because gmin
+* stepping fails on this macro and takes minutes before it gives up.
+.option gminsteps=0
+
 .control
 set num_threads=1
 option itl1=1000

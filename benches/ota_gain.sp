@@ -29,6 +29,10 @@ cinn inn driven 1
 vdrivep drivep 0 dc 0 ac 0.5
 vdriven driven 0 dc 0 ac 0.5 180
 
+* The operating point goes straight to source stepping, because gmin
+* stepping fails on this macro and takes minutes before it gives up.
+.option gminsteps=0
+
 .control
 set num_threads=1
 option method=gear

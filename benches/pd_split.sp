@@ -22,13 +22,18 @@ xstartup vdd_startup 0 a vg2 pd pd_n ntr vref_startup
 xpdsw vdd_pdsw 0 vg2 vref pd pd_n ntr ntrs vref_pdsw
 cload vref 0 2p
 
+* The operating point goes straight to source stepping, because gmin
+* stepping fails on this macro and takes minutes before it gives up.
+.option gminsteps=0
+
 .control
 set num_threads=1
 option method=gear
 save v(vref) i(vctrl) i(vota) i(vstartup) i(vpdsw)
 
 * The averages start 100 us after the edge, as in the current bench.
-tran 10n 160u
+* Steps of up to 1 us, as in the current bench.
+tran 10n 160u 0 1u
 meas tran vref_op_v find v(vref) at=0
 meas tran ctrl avg i(vctrl) from=140u to=160u
 meas tran ota avg i(vota) from=140u to=160u

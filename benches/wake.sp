@@ -12,6 +12,17 @@ rpd pds pd 1k
 xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 vref vref_top
 cload vref 0 2p
 
+* M1 CURRENT PROBE
+* A copy of the M1 stack, diode-connected at the voltage of node A, carries
+* the current of M1 without the charging current of CA that R1 also carries.
+.include $ROOT/benches/core_stack.spice
+eprobe probe 0 xdut.xmacro.a 0 1
+xprobe probe probe 0 core_stack
+
+* The operating point goes straight to source stepping, because gmin
+* stepping fails on this macro and takes minutes before it gives up.
+.option gminsteps=0
+
 .control
 set num_threads=1
 option method=gear
@@ -28,7 +39,9 @@ alterparam pd_high = $&supply
 let det_half = supply/2
 set det_half_keep = $&det_half
 reset
-tran 5n 60u
+* Steps of up to 20 ns, against 5 ns by ngspice's default: the wake takes
+* microseconds, and the run on the extracted core and OTA took 10 minutes.
+tran 5n 60u 0 20n
 meas tran vref_v avg v(vref) from=58u to=60u
 let found = 0
 if length(vref_v) > 0
@@ -53,25 +66,26 @@ let det_end = det[length(det) - 1]
 echo "det_v = $&det_end"
 
 * RELEASE
-* The core current is (VREF - A)/R1. The kick lets go where DET last falls
-* through half the supply; the ratio compares the current there with the
-* settled one.
-let core_drop = v(vref) - v(xdut.xmacro.a)
+* The kick lets go where DET last falls through half the supply. The ratio
+* compares the M1 current there with the settled one.
+let m1_current = -i(eprobe)
 meas tran t_release when v(xdut.xmacro.xstartup.det)=$det_half_keep fall=last
-meas tran drop_release find core_drop when v(xdut.xmacro.xstartup.det)=$det_half_keep fall=last
-meas tran drop_settled avg core_drop from=58u to=60u
+meas tran current_release find m1_current when v(xdut.xmacro.xstartup.det)=$det_half_keep fall=last
+meas tran current_settled avg m1_current from=58u to=60u
 let found = 0
-if length(drop_release) > 0
+if length(current_release) > 0
   let found = 1
 end
 if found = 0
   echo "error: the start-up detector never released"
   quit 1
 end
-let release_ratio = drop_release/drop_settled
+let release_ratio = current_release/current_settled
 let t_release_us = (t_release - 20.01e-6)*1e6
+let m1_settled_ua = current_settled*1e6
 echo "release_ratio = $&release_ratio"
 echo "t_release_us = $&t_release_us"
+echo "m1_settled_ua = $&m1_settled_ua"
 
 * WAVEFORM FOR THE POST SCRIPT
 write wake.raw v(vref)

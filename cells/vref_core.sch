@@ -6,14 +6,15 @@ S {}
 E {}
 T {CORE} -420 -720 0 0 0.4 0.4 {}
 T {No scaling divider: with stacked devices the core's own
-inflection-target voltage is 0.54 V at tt, inside 0.55 V +-3 %.} -420 -680 0 0 0.25 0.25 {}
-T {R1 = R2 = 34 units of 6.24 k (212 k), R1/R3 = 6.0 at mid code} -420 -620 0 0 0.25 0.25 {}
-T {M1: 15 segments of 40 u / 0.2 u in series, W/L 13 over 120 um2.
-A single long device has a threshold near 0.18 V here, so in weak
-inversion node A would sit near 0.05 V at ff, 85 C and M2 would lose
-saturation. The short segments keep the higher threshold of a 0.2 u
-gate with the W/L and area of a 3 u one: node A is 0.18 V at ff, 85 C.
-Vth sigma of M1 against M2 is 0.40 mV.} -420 -180 0 0 0.25 0.25 {}
+inflection-target voltage is 0.56 V at tt, inside 0.55 V +-3 %.} -420 -680 0 0 0.25 0.25 {}
+T {R1 = R2 = 36 units of 6.24 k (225 k), R1/R3 = 6.4 at mid code} -420 -620 0 0 0.25 0.25 {}
+T {M1: 15 segments of 60 u / 0.17 u in series, W/L 23.5 over 153 um2,
+inversion coefficient 0.06 to 0.09 at code 31. A single long device
+has a threshold near 0.18 V here, so node A would sit near 0.05 V at
+ff, 85 C and M2 would lose saturation. The short segments keep the
+higher threshold of a short gate with the W/L of a long one. With
+0.2 u segments at this W/L node A fell to 0.135 V at ff, 85 C and M2
+had 2.5 UT across it. Vth sigma of M1 against M2 is 0.35 mV.} -420 -180 0 0 0.25 0.25 {}
 T {M2: four unit copies of M1, S2 = 4 S1} 300 -180 0 0 0.25 0.25 {}
 T {CA with the mirror gates on node A puts the node-A pole near the node-B pole} -420 60 0 0 0.25 0.25 {}
 T {TRIM} 700 -720 0 0 0.4 0.4 {}
@@ -34,53 +35,53 @@ C {ipin.sym} -560 -700 0 0 {name=p7 lab=seg4}
 C {ipin.sym} -560 -680 0 0 {name=p8 lab=seg8a}
 C {ipin.sym} -560 -660 0 0 {name=p9 lab=seg8b}
 C {ipin.sym} -560 -640 0 0 {name=p10 lab=seg8c}
-C {sg13g2_pr/rppd.sym} 100 -560 0 0 {name=R1[34:1] w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 100 -590 0 0 {name=l1 lab=vref,r1n[33:1]}
-C {lab_pin.sym} 100 -530 0 0 {name=l2 lab=r1n[33:1],a}
-C {sg13g2_pr/rppd.sym} 360 -560 0 0 {name=R2[34:1] w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 -590 0 0 {name=l3 lab=vref,r2n[33:1]}
-C {lab_pin.sym} 360 -530 0 0 {name=l4 lab=r2n[33:1],b}
+C {sg13g2_pr/rppd.sym} 100 -560 0 0 {name=R1[36:1] w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 100 -590 0 0 {name=l1 lab=vref,r1n[35:1]}
+C {lab_pin.sym} 100 -530 0 0 {name=l2 lab=r1n[35:1],a}
+C {sg13g2_pr/rppd.sym} 360 -560 0 0 {name=R2[36:1] w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 -590 0 0 {name=l3 lab=vref,r2n[35:1]}
+C {lab_pin.sym} 360 -530 0 0 {name=l4 lab=r2n[35:1],b}
 C {sg13g2_pr/rppd.sym} 760 -560 0 0 {name=R3F[5:1] w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 -590 0 0 {name=l5 lab=d,r3n[4:1]}
 C {lab_pin.sym} 760 -530 0 0 {name=l6 lab=r3n[4:1],u[31]}
 C {sg13g2_pr/rppd.sym} 760 -400 0 0 {name=RU[31:1] w=1e-6 l=0.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 -430 0 0 {name=l7 lab=u[31:1]}
 C {lab_pin.sym} 760 -370 0 0 {name=l8 lab=u[30:1],vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 -260 0 0 {name=M1[15:1] l=0.2u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=13.6e-12 ad=13.6e-12
-ps=80.68e-6 pd=80.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 -260 0 0 {name=M1[15:1] l=0.17u w=60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=20.4e-12 ad=20.4e-12
+ps=120.7e-6 pd=120.7e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 100 -290 0 0 {name=l9 lab=a,m1n[14:1]}
 C {lab_pin.sym} 60 -260 0 0 {name=l10 lab=a}
 C {lab_pin.sym} 100 -230 0 0 {name=l11 lab=m1n[14:1],vss}
 C {lab_pin.sym} 100 -260 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 -260 0 0 {name=M2A[15:1] l=0.2u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=13.6e-12 ad=13.6e-12
-ps=80.68e-6 pd=80.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 -260 0 0 {name=M2A[15:1] l=0.17u w=60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=20.4e-12 ad=20.4e-12
+ps=120.7e-6 pd=120.7e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 360 -290 0 0 {name=l13 lab=b,m2an[14:1]}
 C {lab_pin.sym} 320 -260 0 0 {name=l14 lab=b}
 C {lab_pin.sym} 360 -230 0 0 {name=l15 lab=m2an[14:1],d}
 C {lab_pin.sym} 360 -260 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -260 0 0 {name=M2B[15:1] l=0.2u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=13.6e-12 ad=13.6e-12
-ps=80.68e-6 pd=80.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -260 0 0 {name=M2B[15:1] l=0.17u w=60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=20.4e-12 ad=20.4e-12
+ps=120.7e-6 pd=120.7e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 460 -290 0 0 {name=l17 lab=b,m2bn[14:1]}
 C {lab_pin.sym} 420 -260 0 0 {name=l18 lab=b}
 C {lab_pin.sym} 460 -230 0 0 {name=l19 lab=m2bn[14:1],d}
 C {lab_pin.sym} 460 -260 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 -260 0 0 {name=M2C[15:1] l=0.2u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=13.6e-12 ad=13.6e-12
-ps=80.68e-6 pd=80.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -260 0 0 {name=M2C[15:1] l=0.17u w=60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=20.4e-12 ad=20.4e-12
+ps=120.7e-6 pd=120.7e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 560 -290 0 0 {name=l21 lab=b,m2cn[14:1]}
 C {lab_pin.sym} 520 -260 0 0 {name=l22 lab=b}
 C {lab_pin.sym} 560 -230 0 0 {name=l23 lab=m2cn[14:1],d}
 C {lab_pin.sym} 560 -260 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -260 0 0 {name=M2D[15:1] l=0.2u w=40u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=13.6e-12 ad=13.6e-12
-ps=80.68e-6 pd=80.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -260 0 0 {name=M2D[15:1] l=0.17u w=60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=20.4e-12 ad=20.4e-12
+ps=120.7e-6 pd=120.7e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 660 -290 0 0 {name=l25 lab=b,m2dn[14:1]}
 C {lab_pin.sym} 620 -260 0 0 {name=l26 lab=b}

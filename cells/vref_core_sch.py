@@ -1,7 +1,7 @@
 import os, sys
 
-P = dict(r_unit_l="24e-6", r1_units=34, r3f_units=5, lsb_l="0.7e-6", m_w="40u", m_seg="0.2u", m_stack=15,
-         sw_w="40u", ng_sw=8, ca="26.0e-6")
+P = dict(r_unit_l="24e-6", r1_units=36, r3f_units=5, lsb_l="0.7e-6", m_w="60u", m_seg="0.17u", m_stack=15,
+         sw_w="40u", ng_sw=8, ca_w="26.0e-6", ca_l="26.0e-6")
 for arg in sys.argv[1:]:
     key, value = arg.split("=", 1)
     P[key] = value
@@ -13,14 +13,15 @@ add = lines.append
 add("v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}")
 add("""T {CORE} -420 -720 0 0 0.4 0.4 {}
 T {No scaling divider: with stacked devices the core's own
-inflection-target voltage is 0.54 V at tt, inside 0.55 V +-3 %.} -420 -680 0 0 0.25 0.25 {}
-T {R1 = R2 = 34 units of 6.24 k (212 k), R1/R3 = 6.0 at mid code} -420 -620 0 0 0.25 0.25 {}
-T {M1: 15 segments of 40 u / 0.2 u in series, W/L 13 over 120 um2.
-A single long device has a threshold near 0.18 V here, so in weak
-inversion node A would sit near 0.05 V at ff, 85 C and M2 would lose
-saturation. The short segments keep the higher threshold of a 0.2 u
-gate with the W/L and area of a 3 u one: node A is 0.18 V at ff, 85 C.
-Vth sigma of M1 against M2 is 0.40 mV.} -420 -180 0 0 0.25 0.25 {}
+inflection-target voltage is 0.56 V at tt, inside 0.55 V +-3 %.} -420 -680 0 0 0.25 0.25 {}
+T {R1 = R2 = 36 units of 6.24 k (225 k), R1/R3 = 6.4 at mid code} -420 -620 0 0 0.25 0.25 {}
+T {M1: 15 segments of 60 u / 0.17 u in series, W/L 23.5 over 153 um2,
+inversion coefficient 0.06 to 0.09 at code 31. A single long device
+has a threshold near 0.18 V here, so node A would sit near 0.05 V at
+ff, 85 C and M2 would lose saturation. The short segments keep the
+higher threshold of a short gate with the W/L of a long one. With
+0.2 u segments at this W/L node A fell to 0.135 V at ff, 85 C and M2
+had 2.5 UT across it. Vth sigma of M1 against M2 is 0.35 mV.} -420 -180 0 0 0.25 0.25 {}
 T {M2: four unit copies of M1, S2 = 4 S1} 300 -180 0 0 0.25 0.25 {}
 T {CA with the mirror gates on node A puts the node-A pole near the node-B pole} -420 60 0 0 0.25 0.25 {}
 T {TRIM} 700 -720 0 0 0.4 0.4 {}
@@ -78,7 +79,7 @@ for i, unit in enumerate("ABCD"):
     node = f"m2{unit.lower()}n"
     nmos(340 + 100 * i, -260, f"M2{unit}[{k}:1]", f"b,{node}[{k - 1}:1]", "b", f"{node}[{k - 1}:1],d",
          P["m_w"], P["m_seg"], 1, areas, perimeters)
-add(f"C {{sg13g2_pr/cap_cmim.sym}} -200 120 0 0 {{name=CA model=cap_cmim w={P['ca']} l={P['ca']} m=1 spiceprefix=X}}")
+add(f"C {{sg13g2_pr/cap_cmim.sym}} -200 120 0 0 {{name=CA model=cap_cmim w={P['ca_w']} l={P['ca_l']} m=1 spiceprefix=X}}")
 label(-200, 90, "a")
 label(-200, 150, "vss")
 

@@ -4,6 +4,22 @@ K {}
 V {}
 S {}
 E {}
+T {BIAS} -820 -520 0 0 0.4 0.4 {}
+T {MTR: a stack like M1 at 80 u segments of 0.2 u, over 14 rppd units
+(RTR), so the bias follows the core current. The degeneration keeps
+this second path from node A into the first stage weak.} -820 -480 0 0 0.25 0.25 {}
+T {MBN 0.6 u / 32.5 u: a wide-swing diode at a higher current density
+than the cascodes, so the folding nodes track the sinks' saturation voltage} -820 220 0 0 0.25 0.25 {}
+T {FIRST STAGE} -80 -560 0 0 0.4 0.4 {}
+T {MPA, MPB: four 25 u / 2 u fingers a side, as drawn. The kit gives a
+100 u finger a threshold 0.17 V higher. Bulk on VDD for headroom at
+ff, 85 C.} -80 -520 0 0 0.25 0.25 {}
+T {MSA, MSB 4 u / 30 u in strong inversion, so their mismatch reaches
+the inputs scaled down by their gm against the pair's} -80 160 0 0 0.25 0.25 {}
+T {MO 4 u / 1 u keeps VG2 low enough for the PMOS cascodes} 1000 -520 0 0 0.25 0.25 {}
+T {RZ 1000 u of rppd puts the zero of CC in the left half plane near
+the crossover. 1000 u gave 65 to 69 degrees with 10.6 dB of gain margin
+on the extracted OTA and core, 1200 u only 9.2 dB.} 1000 -40 0 0 0.25 0.25 {}
 C {iopin.sym} -820 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -820 -680 0 0 {name=p2 lab=vss}
 C {ipin.sym} -820 -660 0 0 {name=p3 lab=inp}
@@ -179,6 +195,6 @@ C {lab_pin.sym} 1080 -420 0 1 {name=l82 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 1060 -240 0 0 {name=CC model=cap_cmim w=21.0e-6 l=21.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -270 0 0 {name=l83 lab=vg2}
 C {lab_pin.sym} 1060 -210 0 0 {name=l84 lab=nz}
-C {sg13g2_pr/rppd.sym} 1060 -120 0 0 {name=RZ w=1e-6 l=400e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1060 -120 0 0 {name=RZ w=1e-6 l=1000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1060 -150 0 0 {name=l85 lab=nz}
 C {lab_pin.sym} 1060 -90 0 0 {name=l86 lab=vref}

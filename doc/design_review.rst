@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second reading of the plan added DR-13 and DR-14. Each finding keeps its failing case, its severity, the fix that went into the design, and the test or run that covers it. Every run named here is ``signoff run signoff/subvref.toml`` on the schematic netlists unless it says otherwise. Where the covering run is not made yet, the row says so.
+The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second reading of the plan added DR-13 and DR-14. DR-15 to DR-23 came from the first whole sign-off run of the first design and from runs of its benches at the crossings of the ranges. Each finding keeps its failing case, its severity, the fix that went into the design, and the test or run that covers it.
+
+Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 (``signoff run signoff/subvref.toml``, the models run), in which vref_core and vref_ota are simulated from their extracted layouts and the other blocks from their schematics. Crossings are the run of ``make crossings`` on the schematic netlists recorded in the crossings note. Where a covering run is not made yet, or a row is missed, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -15,18 +17,18 @@ The plan was reviewed against the specification before any circuit was drawn, by
    * - DR-1
      - VREF at the inflection is set by the process. If the core's voltage at a 30 C inflection is far from 0.55 V, no trim reaches both.
      - serious
-     - Measured at tt: the core's own output at the trimmed code is 0.293 V with the inflection at 32 C. VREF is scaled up by RT and RB inside the loop, and the target is the scaled voltage.
-     - Trim bench prints core_v, vref_mid_v and target_v at every corner. The README gives the figure and the targets.
+     - The first design scaled a 0.29 V core up by a divider inside the loop. The weak-inversion core of stacked devices (DR-17) has its own inflection-target voltage at 0.539 V at tt, 0.566 V at ss_cold and 0.509 V at ff_hot, so the divider was removed and VREF is the core's own output.
+     - The trim table holds each corner's target, built by ``make trim-table`` and checked in CI. Rows vref_trim_typical and vref_trim judge the trimmed VREF against it.
    * - DR-2
      - Offset gain of 7.9, not 5, and 48 ppm/C of tilt a millivolt, so a 0.7 mV sigma misses tc_mismatch.
      - serious
-     - M1 88 um2, M2 four unit copies, pair devices 200 um2 each, folding sinks 4 um by 30 um in strong inversion. The divider multiplies the offset gain by its ratio of 1.72, to about 13.
-     - Rows tc_mismatch and vref_trim_mismatch, 40 samples at each corner. tc_mismatch is met at tt (136 ppm/C) and ss_cold (68) and missed at ff_hot (369), listed in signoff/pending.
+     - M1 a stack of fifteen 40 um by 0.2 um segments (120 um2), M2 four such stacks, PMOS pair four 25 um by 2 um fingers a side, folding sinks 4 um by 30 um in strong inversion, PMOS mirror 3 um by 12 um pairs.
+     - Rows tc_mismatch and vref_trim_mismatch, 40 samples at each corner. See DR-16 for the reading's sigma.
    * - DR-3
      - Switch resistance with twenty times the resistor's TC, and a step that grows toward code 31.
      - moderate
-     - R3 is about 120 k here, so 40 ohm a switch is 0.2 % of R3 at ss_cold. The range was set from the spread. The review's note that switch leakage is small did not hold: wide off switches in parallel with their segments broke the code curve at ff_hot, so the switches are now 20 um by 0.13 um.
-     - Trim bench at codes 0 and 31 at every corner (range_margin_pct). make trim-table checks every code curve for monotonicity and prints the largest step, 0.61 % at ff_hot code 29.
+     - Switches 40 um by 0.13 um in eight fingers, about 20 ohm on at ss_cold against R3 of about 35 k at code 16, and still over 1 Mohm off at ff, 85 C. Wider switches at longer L leaked across their segments at ff_hot and broke the code curve.
+     - Trim bench at every corner (range_margin_pct). ``make trim-table`` checks every code curve for monotonicity over seven corner rows.
    * - DR-4
      - A failed measure keeps its old value, so a wake that never settles can print an earlier figure.
      - serious
@@ -46,39 +48,84 @@ The plan was reviewed against the specification before any circuit was drawn, by
      - The trim table is product data, and a stale one passes silently.
      - moderate
      - The table is committed with its generator and says so. CI rebuilds it and fails where it differs. The trim bench reads the committed table.
-     - make trim-table-check in .ci/run. Row vref_trim_mismatch, met at every corner (worst 0.26 %).
+     - make trim-table-check in .ci/run. Row vref_trim_mismatch at every corner.
    * - DR-8
      - Minimum-L devices that are off in power-down leak 60 to 80 nA at ff_hot.
      - moderate
-     - Every device with supply voltage across it in power-down has L of 0.5 um or more. The trim switches have minimum L because they see under 13 mV, and none in power-down.
-     - Row idd_powerdown at ff_hot from a transient with the logic as transistors: 94.5 nA, met with little margin. vref_ctrl alone is about 37 nA, over its 15 nA share.
+     - Every device with supply voltage across it in power-down has L of 0.5 um or more. The trim switches have minimum L because they see under 13 mV and their gates are low in power-down (DR-21).
+     - Row idd_powerdown at codes 0 and 31 at every corner, and the split by block from the pd_split bench (DR-21).
    * - DR-9
      - A pair into an NMOS mirror gives 53 to 59 dB, so line regulation is 9 to 18 mV/V.
      - serious
      - Folded-cascode first stage with a cascoded PMOS mirror, VG2 referred to VDD.
-     - Row line at codes 0 and 31 at every corner: 0.87 mV/V at tt, missed at ff_hot (21.5 mV/V), listed in signoff/pending.
+     - Row line at codes 0 and 31 at every corner. Own row loop_gain (DR-15).
    * - DR-10
      - The node-B pole costs twice its simple phase because the net factor is a difference.
      - serious
-     - CA of about 1 pF at node A, which with the mirror gates puts the node-A pole near the node-B pole.
-     - Row phase_margin by Tian's double injection at VREF, codes 0 and 31, every corner: worst 76.7 deg at tt.
+     - CA, a 26 um by 26 um MIM at node A, which with the stack gates puts the node-A pole near the node-B pole. Miller CC with RZ in the output stage.
+     - Row phase_margin by Tian's double injection at VREF, codes 0 and 31, every corner, and at every crossing.
    * - DR-11
      - Wake at ss_cold takes about 4.5 us, so the 3 us stretch fails there.
      - moderate
-     - Budget corrected. No precharge is fitted yet.
-     - Row wake at codes 0 and 31, every corner: worst 5.2 us at ss_cold. wake_stretch is printed and missed.
+     - Budget corrected. No precharge is fitted.
+     - Row wake at codes 0 and 31, every corner and crossing. wake_stretch is printed and missed at ss_cold.
    * - DR-12
      - Supply current and CI time budgets.
      - minor
-     - None needed. The divider adds about 2.9 uA at tt, outside the plan's budget.
-     - Row idd_active at tt: 10.9 uA at code 31. The whole signoff run took about 2 minutes on 8 cores.
+     - None needed for the current. The models run is dominated by the 120 mismatch samples of the trim bench on the extracted core.
+     - Row idd_active at codes 0 and 31, every corner.
    * - DR-13
      - A tail taken from VG2 can exceed both folding sinks after a late start-up release, so VREF latches at VDD and the detector stays off. The wake row would pass because VDD counts as settled.
      - serious
      - The tail and the folding sinks both mirror MTR, which is biased from node A, so the tail stays below the sum of the sinks in every state.
-     - Bench latch starts with VREF at VDD and VG2 at VSS, at both temperature ends and codes 0 and 31, and is judged by the project's own row startup_from_rail. It recovers at every corner, also ss_cold at 1.08 V.
+     - Bench latch starts with VREF at VDD and VG2 at VSS, at both temperature ends and codes 0 and 31, and is judged by the own row startup_from_rail.
    * - DR-14
      - Start-up and wake rows pass a reference that never reaches its operating point: a signed error of -100 % meets a lone maximum, and the wake time is measured against the run's own settled value.
      - serious
-     - The start-up deck prints the magnitude of its error against a second run at the operating point. The wake deck exits non-zero unless its final VREF lies within 1 % of the operating point. A post script checks the operating point of every deck against the trim table's VREF for that corner and code, within 5 %.
-     - Benches startup, wake, latch, line, loop and current with benches/check_op.tcl. In a hand run on a copy of the netlists with the kick's gate tied to VSS, VREF stayed near 0 V for 40 us after the pd release at tt and the wake deck exited non-zero. The same copy still started from both supply ramps at tt and at ss_cold, because leakage pulls VG2 down while the supply rises, so the startup row alone does not show the kick at work.
+     - The start-up deck prints the magnitude of its error against a second run at the operating point. The wake deck exits non-zero unless its final VREF lies within 1 % of the operating point. A post script checks the operating point of every deck against the trim table (DR-22).
+     - Benches startup, wake, latch, line, loop, current and inversion with benches/check_op.tcl, and tests/check_op.test.
+   * - DR-15
+     - The OTA loses its gain at ff_hot: 32 dB, with 76 mV across the pair at 85 C, which gave tc 204 ppm/C, tc_mismatch 369 and line 21.5 mV/V there.
+     - serious
+     - The pair's bulk on VDD, the NMOS cascodes biased by a wide-swing diode (MBN) that tracks the sinks' saturation voltage, the output device 4 um by 1 um so that the PMOS cascode keeps its headroom, and the pair drawn in the same 25 um fingers as the schematic.
+     - Own row loop_gain (at least 60 dB, codes 0 and 31, every corner). The loop bench prints pair_vsd_mv and sink_vds_mv. Rows tc, tc_mismatch and line at ff_hot. Crossing ff, 85 C, 1.08 V with bcs passives in the crossings run. Missed at one crossing: 53.6 dB at ss MOS with bcs passives, 85 C, 1.08 V, code 31, listed in signoff/pending.
+   * - DR-16
+     - The code-16 reading has a sigma of 7.2 to 7.4 mV, twice its budget.
+     - serious
+     - Core stacks of 120 um2 (M1) and 480 um2 (M2), folding sinks 4 um by 30 um. With the OTA's mismatch off, the core alone gives 4.4 mV at tt.
+     - Own row vref_mid_sigma (at most 4 mV, 40 samples a corner). Missed, listed in signoff/pending with its figures and attempts.
+   * - DR-17
+     - M1 and M2 run in moderate inversion (inversion coefficient near 0.7 to 0.9), so R3 moves the curvature as well as the inflection.
+     - serious
+     - Stacks of fifteen 40 um by 0.2 um segments (W/L 13), R1 = R2 = 34 rppd units, R3 of 5 units and the trim, no divider (DR-1). MTR is a stack of the same segments at twice the width, and the start-up detector's copy is a stack like M1.
+     - Bench inversion prints ic_m1, ic_m2, the slope factor, I R3 and UT ln 4 at the deck's corner and code, judged by the own row core_inversion (at most 0.1 at code 31, every corner). Missed at every corner, listed in signoff/pending.
+   * - DR-18
+     - The one-reading trim mistakes a resistor corner for a process shift: a tt die with wcs passives trimmed 4.5 % low, at 237 ppm/C.
+     - serious
+     - The table's target is a line in the code-16 reading, fitted so that the worst error over seven rows (tt, ss_cold and ff_hot, tt with wcs and with bcs passives, ss with bcs and ff with wcs) is smallest. The line is target = 0.1559 V + 0.702 x reading, and it leaves a worst error of about 1.1 % against a row's own target.
+     - The trim bench runs the same procedure at every corner. The crossings run takes the one-reading procedure through the committed table at every passive crossing and compares with that crossing's own target. Two crossings miss 1 % (ff MOS with bcs passives at 1.08 V, +1.27 %, and ff MOS with wcs passives at 1.32 V, -1.07 %), listed in signoff/pending. TC after trim is at most 74 ppm/C at every crossing.
+   * - DR-19
+     - VREF overshoots at every wake, to 1.03 V at ss_cold, because the kick acts while the OTA has no bias.
+     - serious
+     - The kick also pulls the OTA's bias line (MKB), so the OTA is biased while the kick acts, and the detector is lifted at the pd release by a MIM from pd_n.
+     - Own row wake_overshoot (at most 5 %, codes 0 and 31, every corner), from the raw file by benches/wake_post.tcl. Missed at most crossings (up to 31 % at ff MOS with wcs passives, -20 C, 1.32 V), listed in signoff/pending.
+   * - DR-20
+     - The start-up never lets go at a crossing (detector at 0.336 V at ff MOS, -20 C, 1.32 V, wcs), and VREF settles 5 % high.
+     - serious
+     - The detector's pull-up mirrors the OTA bias, which follows the core current, and its pull-down is a copy of M1 as wide as M1.
+     - The start-up, latch and wake decks print det_v, judged by the own row startup_released (at most 0.1 V). The wake deck prints release_ratio, judged by the own row release_ratio (0.1 to 0.3). release_ratio is missed at every corner and crossing, listed in signoff/pending.
+   * - DR-21
+     - Power-down current grows with the trim code and misses at code 31 (121 nA at ff_hot).
+     - serious
+     - The segment lines are low in power-down (seg = trim and not pd), and the buffer that only copied pd is gone.
+     - Row idd_powerdown at codes 0 and 31, every corner. The pd_split bench gives the split by block at ff_hot, shown in the README.
+   * - DR-22
+     - The operating-point check is too tight and too loose, and refuses a code given as "0.0".
+     - moderate
+     - A window derived from the TC and line limits at the deck's own temperature and supply plus the untrimmed mismatch shift, the detector checked released, and codes read as integers when they are whole.
+     - tests/check_op.test, with a code of "0.0", points just inside and just outside the window, and a detector that has not let go.
+   * - DR-23
+     - The tested measurements are not the ones the benches use.
+     - moderate
+     - The wake bench's post script reads the deck's raw file with measure::read_raw and takes the wake time and the overshoot with measure::settling_time and measure::overshoot_pct. The deck's own .meas copy is gone.
+     - tests/measure.test and tests/wake_post.test, which now guard the figures that rows wake and wake_overshoot judge.

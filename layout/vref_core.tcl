@@ -1,6 +1,6 @@
 # UNIT SIZES AND COUNTS
-set segment_w 40.0          ;# M1 and M2 segment width (um)
-set segment_l 0.2
+set segment_w 60.0          ;# M1 and M2 segment width (um)
+set segment_l 0.17
 set segments 15             ;# segments in series in one stack
 set segment_gap 0.38        ;# diffusion between gates, room for a dummy's contacts
 set m2_units 4
@@ -8,8 +8,8 @@ set dummy_stacks 1          ;# at each end of the row
 
 set unit_w 1.0              ;# R1, R2 and R3F unit
 set unit_l 24.0
-set r1_units 34
-set r2_units 34
+set r1_units 36
+set r2_units 36
 set r3_units 5
 set dummy_units 1           ;# at each end of each resistor array
 

@@ -42,7 +42,7 @@ set cc_w 21.0
 set cc_l 21.0
 set rz_w 1.0
 set rz_l 25.0
-set rz_units 16             ;# in series, 400 um in all
+set rz_units 40             ;# in series, 1000 um in all
 
 # PATHS
 set root [file dirname [file dirname [file normalize [info script]]]]

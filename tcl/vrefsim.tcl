@@ -76,11 +76,15 @@ proc vrefsim::sweep_deck {path header netlist points vdd} {
     lappend lines "rpd pds pd 1k"
     lappend lines "xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 vref vref_top"
     lappend lines "cload vref 0 2p"
+    # Source stepping alone, because gmin stepping fails on this macro and
+    # takes minutes before it gives up.
+    lappend lines ".option gminsteps=0"
     lappend lines ".control"
     lappend lines "set num_threads=1"
     set current ""
-    foreach point $points {
-        lassign $point code celsius
+    set index 0
+    foreach run [temperature_runs $points] {
+        lassign $run code temperatures
         if {$code ne $current} {
             foreach bit {0 1 2 3 4} value [bits $code] {
                 lappend lines "alterparam bit$bit=$value"
@@ -88,15 +92,63 @@ proc vrefsim::sweep_deck {path header netlist points vdd} {
             lappend lines "reset"
             set current $code
         }
-        lappend lines "option temp=$celsius"
-        lappend lines "op"
-        lappend lines "echo \"POINT $code $celsius \$&v(vref) \$&v(xdut.xmacro.a)\""
+
+        # An evenly spaced run of temperatures is one DC sweep, which starts
+        # each point from the last. A cold start at every point failed in a
+        # mismatch sample whose source stepping did not converge.
+        if {[llength $temperatures] >= 3} {
+            set first [lindex $temperatures 0]
+            set step [expr {[lindex $temperatures 1] - $first}]
+            lappend lines "dc temp $first [lindex $temperatures end] $step"
+            foreach celsius $temperatures k [lsearch -all $temperatures *] {
+                incr index
+                lappend lines "let point${index}_vref = v(vref)\[$k\]"
+                lappend lines "let point${index}_tap = v(xdut.xmacro.a)\[$k\]"
+                lappend lines "echo \"POINT $code $celsius \$&point${index}_vref \$&point${index}_tap\""
+            }
+            continue
+        }
+        foreach celsius $temperatures {
+            lappend lines "option temp=$celsius"
+            lappend lines "op"
+            lappend lines "echo \"POINT $code $celsius \$&v(vref) \$&v(xdut.xmacro.a)\""
+        }
     }
     lappend lines ".endc"
     lappend lines ".end"
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+# Splits points into runs of one code with evenly rising temperatures.
+# Returns a list of {code temperatures}.
+proc vrefsim::temperature_runs {points} {
+    set runs {}
+    set code ""
+    set temperatures {}
+    foreach point $points {
+        lassign $point next celsius
+        set even 1
+        if {[llength $temperatures] >= 2} {
+            set step [expr {[lindex $temperatures 1] - [lindex $temperatures 0]}]
+            set even [expr {abs($celsius - [lindex $temperatures end] - $step) < 1e-9}]
+        } elseif {[llength $temperatures] == 1} {
+            set even [expr {$celsius > [lindex $temperatures 0]}]
+        }
+        if {$next ne $code || !$even} {
+            if {$code ne ""} {
+                lappend runs [list $code $temperatures]
+            }
+            set code $next
+            set temperatures {}
+        }
+        lappend temperatures $celsius
+    }
+    if {$code ne ""} {
+        lappend runs [list $code $temperatures]
+    }
+    return $runs
 }
 
 # RUNNING

@@ -37,3 +37,19 @@ test trim_bits_both_ends {
     check_equal [vrefsim::bits 19] {1 1 0 0 1}
     check_error {vrefsim::bits 32} "*not an integer from 0 to 31*"
 }
+
+# TEMPERATURE RUNS
+
+test runs_split_by_code_and_step {
+    set points {{16 27} {0 27} {18 27} {18 -20} {18 -15} {18 -10} {18 0} {5 -20} {5 -15}}
+    check_equal [vrefsim::temperature_runs $points] \
+        {{16 27} {0 27} {18 27} {18 {-20 -15 -10}} {18 0} {5 {-20 -15}}}
+}
+
+test runs_deck_sweeps_even_run {
+    set path [scratch_file ""]
+    vrefsim::sweep_deck $path header.spice cells.spice {{18 27} {18 -20} {18 -15} {18 -10}} 1.2
+    set text [read_bytes $path]
+    check [string match "*option temp=27\nop\n*dc temp -20 -10 5\n*v(vref)\\\[2\\\]*POINT 18 -10 *" $text] \
+        "no DC sweep for the even run in:\n$text"
+}

@@ -144,7 +144,7 @@ set targets [vrefsim::own_targets $target_corners $netlist [file join $work targ
 # REPORT
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set text "# Crossings\n\n"
-append text "Each block's shortest bench was run once at the crossings of the specification's ranges, on the schematic netlists, by `make crossings` (tools/crossings.tcl) on $date. "
+append text "Each block's shortest bench was run once at the crossings of the specification's ranges, with vref_core and vref_ota simulated from their extracted layouts and the other blocks from their schematics, by `make crossings` (tools/crossings.tcl) on $date. "
 append text "Every case has its own MOS corner, passive corner (res, cap and hbt together), supply and temperature. "
 append text "The benches run as in sign-off: loop and wake at codes 0 and 31, start-up at both temperature ends, both ramps and codes 0 and 31, current at codes 0 and 31. "
 append text "The trim case reads VREF at code 16 and 27 C, takes the code from the committed trim table, and compares the trimmed VREF with the case's own target, the VREF at 27 C that puts the inflection at 30 C for that case's corners and supply.\n\n"

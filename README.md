@@ -1,38 +1,38 @@
 # quadtrim_subvref
 
-A 0.55 V trimmed voltage reference macro for the receiver and laser-driver bias of an optical-link transceiver, on IHP SG13G2 with sg13_lv devices only. It runs from 1.08 to 1.32 V over -20 to 85 C, wakes from power-down within 10 us into a 2 pF load, and is trimmed once by the tester through five static pins.
+A trimmed voltage reference near 0.55 V for the receiver and laser-driver bias of an optical-link transceiver, on IHP SG13G2 with sg13_lv devices only. It runs from 1.08 to 1.32 V over -20 to 85 C, wakes from power-down within 10 us into a 2 pF load, and is trimmed once by the tester through five static pins.
 
-The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit copies of M1) run in weak inversion, R1 = R2 carry equal currents, and R3 in the source of M2 sets the PTAT current. R3 holds the 5-bit segmented trim. A two-stage Miller OTA with a folded-cascode first stage closes the loop, a start-up circuit kicks the macro out of its zero-current state, and power-down switches hold VREF at VSS.
+The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit copies of M1) are stacks of fifteen 60 um by 0.17 um segments in weak inversion, R1 = R2 carry equal currents, and R3 in the source of M2 sets the PTAT current. R3 holds the 5-bit segmented trim. A two-stage Miller OTA with a folded-cascode first stage closes the loop, a start-up circuit kicks the macro out of its zero-current state, and power-down switches hold VREF at VSS. VREF is the core's own output: there is no scaling divider (see the design review, DR-1).
 
 ## Block diagram
 
 ```
- pd, trim[4:0] --> vref_ctrl --> seg1 .. seg8c (trim switches), pd_buf, pd_n
+ pd, trim[4:0] --> vref_ctrl --> seg1 .. seg8c (trim switches), pd_n
 
-                 vref_ota                                vref_core
-             +--------------+   VG2                      VREF --+
-  A ---------| +            |----+----- MO --+-------------------+---> vref, 2 pF
-  B ---------| -  two-stage |    |           |                   RT
-             |  Miller OTA  |    |         CC, RZ                +----- T
-             +--------------+    |                          +----+----+----+
-                                 |                          R1   RB   R2
-      vref_startup: kick on VG2 -+                          |    |    |
-      vref_pdsw: VG2 to vdd, VREF to vss                    A   vss   B
-                                                            M1        M2 (4 units)
-                                                            |         |
-                                                           vss        R3 + trim
-                                                                      |
-                                                                     vss
+                 vref_ota                              vref_core
+             +--------------+   VG2                    VREF ---+-----------+
+  A ---------| +            |----+----- MO ------------+        |           |
+  B ---------| -  two-stage |    |                     |        R1          R2
+             |  Miller OTA  |    |      CC, RZ         |        |           |
+             +--------------+    |                     |        A -- CA     B
+                                 |               vref, 2 pF     |           |
+      vref_startup: kick on VG2 -+                              M1          M2 (4 units)
+      vref_pdsw: VG2 to vdd, VREF to vss                        |           |
+                                                               vss          R3 + trim
+                                                                            |
+                                                                           vss
 ```
 
-| Block | Source | Contents |
-|---|---|---|
-| vref_core | cells/vref_core.sch (xschem) | scaling divider RT, RB, the core M1, M2, R1, R2, R3 with its trim switches, CA at node A |
-| vref_ota | cells/vref_ota.sch (xschem) | PMOS pair, folded cascode with cascoded PMOS mirror, PMOS output stage, Miller CC with RZ, bias from node A |
-| vref_startup | cells/vref_startup.sch (xschem) | core-current detector and kick device |
-| vref_pdsw | cells/vref_pdsw.sch (xschem) | power-down switches |
-| vref_ctrl | rtl/vref_ctrl.sv, synthesised by Yosys to sg13g2 cells | trim decoder and power-down drive |
-| vref_top | spice/vref_top.spice | the macro |
+| Block | Source | Contents | In the sign-off |
+|---|---|---|---|
+| vref_core | cells/vref_core.sch (xschem), layout/vref_core.tcl (Magic) | M1, M2, R1, R2, R3 with its trim switches, CA at node A | extracted layout |
+| vref_ota | cells/vref_ota.sch (xschem), layout/vref_ota.tcl (Magic) | PMOS pair, folded cascode with cascoded PMOS mirror, PMOS output stage MO, Miller CC with RZ, bias from node A | extracted layout |
+| vref_startup | cells/vref_startup.sch (xschem) | core-current detector, buffer, kick device, OTA bias hold | schematic |
+| vref_pdsw | cells/vref_pdsw.sch (xschem) | power-down switches | schematic |
+| vref_ctrl | rtl/vref_ctrl.sv, synthesised by Yosys to sg13g2 cells | trim decoder and power-down drive | synthesised netlist |
+| vref_top | spice/vref_top.spice | the macro | |
+
+The .sch files are written by the scripts beside them (cells/*_sch.py), which hold the sizes and the notes on them.
 
 ## Ports
 
@@ -42,52 +42,55 @@ The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit
 | vss | supply | ground |
 | pd | input | power-down, active high |
 | trim[4:0] | input | static trim code, mid code 16 |
-| vref | output | 0.55 V nominal, 2 pF load, held at vss in power-down |
+| vref | output | 2 pF load, held at vss in power-down |
 
 ## Results
 
-Every figure below is from the schematic netlists (junction areas and estimated wire loads, no layout), printed by `signoff run signoff/subvref.toml` through the bench named in the last column. The worst of the three corners (tt, ss_cold, ff_hot) is given unless a row names its corner.
+RESULTS_TABLE
 
-| Row | Limit | Result | Bench |
-|---|---|---|---|
-| Trimmed VREF error at 27 C, tt | within 1 % | 0.018 % | trim |
-| Trimmed VREF error at 27 C, all corners | within 1 % | 0.20 % (ss_cold) | trim |
-| Trimmed VREF error, 40 mismatch samples a corner | within 1 % | 0.26 % (ff_hot) | trim |
-| Trim range margin, 40 samples a corner | at least 0 % | 2.5 % (ff_hot) | trim |
-| Box TC after trim | at most 150 ppm/C | 27 (tt), 19 (ss_cold), **204 (ff_hot), missed** | trim |
-| Box TC after trim, 40 samples a corner | at most 150 ppm/C | 136 (tt), 68 (ss_cold), **369 (ff_hot), missed** | trim |
-| Wake to 1 % of settled VREF, codes 0 and 31 | at most 10 us | 5.2 us (ss_cold) | wake |
-| Start-up, 1 us and 1 ms ramps, -20 and 85 C | at most 1 % | below 1e-4 % | startup |
-| Recovery from VREF at VDD and VG2 at VSS | at most 1 % | below 1e-4 % | latch |
-| Line regulation, 1.08 to 1.32 V | at most 4 mV/V | 0.87 (tt), **21.5 (ff_hot), missed** | line |
-| Net loop phase margin | at least 50 deg | 76.7 deg (tt) | loop |
-| Active supply current, tt | at most 12 uA | 10.9 uA | current |
-| Power-down current, ff_hot | at most 100 nA | 94.5 nA | current |
-| Stretch: TC at tt | at most 60 ppm/C | 27 ppm/C | trim |
-| Stretch: wake | at most 3 us | 3.1 to 5.2 us, missed | wake |
+## Power-down current by block
 
-The sign-off verdict is SIGNOFF OPEN. The rows that are missed, and every part not built yet (the real-number model, the logic bench and flow, the layout, the planted faults), stand in signoff/pending with their reasons. CI prints that list.
+POWERDOWN_SPLIT
 
-## Scaling of the core (DR-1)
+## Layout
 
-The voltage at which the core's inflection sits near 30 C is set by the process, not by R1/R3. At tt the trim bench prints the core's own output (the tap T that the core hangs from) at the trimmed code as core_v = 0.293 V, with the inflection at 32 C. That is far outside 0.55 V +-3 %, so VREF is scaled up by a divider inside the loop. The OTA drives RT (72 k) from VREF to T and RB (100 k) from T to VSS, both from the same rppd unit as R1 to R3, and VREF = 1.72 V(T) plus the core current in RT. The trim target is the scaled voltage, 0.564 V at tt, 0.612 V at ss_cold and 0.508 V at ff_hot (trim/trim_table.txt). RB carries core_v / RB, about 2.9 uA at tt. The divider also multiplies the offset gain by its ratio, from the plan's 7.9 to about 13.
+vref_core and vref_ota are drawn by short Magic scripts (layout/vref_core.tcl, layout/vref_ota.tcl) that place the kit's own device generators and wire them. `make layout` writes the GDS into build/gds, `make drc` and `make lvs` run DRC and LVS through the analog configurations signoff/vref_core.toml and signoff/vref_ota.toml, and `make pex` extracts capacitance only. The sign-off simulates both blocks from their extracted netlists.
+
+LAYOUT_FIGURES
+
+![vref_core layout](doc/vref_core_layout.png)
+
+![vref_ota layout](doc/vref_ota_layout.png)
+
+The pictures are written by `make layout-plots` (layout/plot_gds.py) from the GDS of `make layout`.
+
+- vref_core: M1 and the four M2 stacks in common centroid with dummy stacks on both sides, one orientation and gate direction; R1, R2 and the fixed part of R3 as equal rppd units interdigitated in one array with dummies at both ends, the trim units beside it, CA beside node A.
+- vref_ota: the input pair as an ABBA array of 25 um fingers with dummies, the folding sinks and the PMOS mirror interleaved, CC and RZ beside the output stage.
+- layout/kit_rules.py measures LU.b and the wide-line spacing rules on each drawn GDS; its figures are own rows of the models run (tests in tests/kit_rules.test).
+- The layout fault of signoff/vref_core.toml (tests/faults/core_ms1_wrong_segment.patch) wires the seg1 trim switch across the three lowest ladder units instead of one, and LVS of the analog configuration refuses it.
 
 ## Trim
 
-The trim table, trim/trim_table.txt, is the tester's product file. It holds for each corner the VREF at 27 C at code 16, the target and the VREF at 27 C of every code. `make trim-table` builds it from temperature sweeps of all 32 codes at tt, ss_cold and ff_hot (tools/trim_table.tcl), checks that each code curve is monotonic, and rounds to 10 uV so that a rerun gives the same file. CI rebuilds it and fails where it differs from the committed one.
+The trim table, trim/trim_table.txt, is the tester's product file. `make trim-table` builds it from temperature sweeps of all 32 codes (tools/trim_table.tcl) and says so in its first line. It holds for each row the VREF at 27 C at code 16 (the reading), the target, and the VREF at 27 C of every code. CI rebuilds it and fails where it differs from the committed one.
 
-`make trim VMEAS=<volts>` takes one reading at 27 C at code 16 and prints the 5-bit code. A reading outside the table, or a target beyond codes 0 and 31, stops with a message that names the reading and the table's range.
+One reading at 27 C cannot tell a resistor corner from a MOS corner, so the target is not looked up by corner. It is a line in the reading, fitted so that the worst gap to the rows' own targets is smallest over seven rows: tt, ss_cold and ff_hot, and tt with wcs and with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives. A row's own target is the VREF at 27 C that puts the inflection of its curve at 30 C. TRIM_FIT
+
+`make trim VMEAS=<volts>` takes the reading at 27 C and code 16 and prints the 5-bit code: the code whose VREF at 27 C lies nearest the target, interpolated between the table's rows. A reading outside the table, or a target beyond codes 0 and 31, stops with a message that names the reading and the table's range. The tester reads at 27 C at the part's own supply; the table's rows were simulated at their corner's supply (1.08 V for ss, 1.2 V for tt, 1.32 V for ff), and with a line regulation of at most LINE_MAX mV/V the supply moves the reading by at most LINE_SHIFT mV.
+
+## Crossings
+
+`make crossings` (outside CI) runs the loop, wake, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. CROSSINGS_SUMMARY
 
 ## Running
 
 signoff is a tool that this project needs. It judges the benches against the specification's limits, and only its last line SIGNOFF PASS means signed off. On a fresh machine with the EDA tools and the ihp-sg13g2 kit under PDK_ROOT:
 
 ```
-make signoff     # netlists from source, then signoff run signoff/subvref.toml
-make test        # the Tcl tests, ending in "N passed, N failed"
+make signoff     # netlists and layouts from source, then signoff run signoff/subvref.toml
+make test        # the Tcl and Python tests, ending in "N passed, N failed"
 ```
 
-.ci/run does both, rebuilds the trim table and prints signoff/pending.
+.ci/run installs what it uses, runs the tests, rebuilds the trim table and compares it with the committed one, runs the sign-off and prints signoff/pending.
 
 | Target | Does |
 |---|---|
@@ -96,4 +99,14 @@ make test        # the Tcl tests, ending in "N passed, N failed"
 | make mc | the trim bench with 40 mismatch samples at tt |
 | make trim-table, make trim-table-check | build the trim table, or build it and compare with the committed one |
 | make trim VMEAS=v | the trim code for one reading |
-| make layout drc lvs pex model-check datasheet | not built yet, each exits non-zero |
+| make layout, drc, lvs, pex | the GDS of vref_core and vref_ota, then DRC, LVS or extraction through their analog configurations |
+| make layout-plots | the two layout pictures in doc/ |
+| make crossings | the crossings run into doc/crossings.md |
+| make model-check, make datasheet | not built yet, each exits non-zero |
+
+## Documents
+
+- doc/design_review.rst: the review of the plan and of the first design, each finding with its fix and the test or run that covers it.
+- doc/failures.md: each design failure met on the way, with its cause and fix.
+- doc/crossings.md: the crossings run.
+- signoff/pending: every figure not met yet and every part not built yet, with its best figure and the attempts made.

@@ -60,12 +60,50 @@ A detector whose pull-up mirrors the OTA bias (to track the core current) held D
 
 ## Wake overshoot
 
-The first cut's wake overshot by 60 to 80 %. The kick now also pulls the OTA's bias line (MKB), so the OTA is biased while the kick acts, and DET is lifted at the pd release by a small MIM from pd_n. The remaining overshoot comes from node A lagging VREF: its capacitance against R1 gives about 1 us, so the detector sees the core current late and lets go at about 0.8 of the working current. With the final OTA, kick devices of 0.15 um by 12 to 24 um were tried in wake transients at the three corners: 12 um overshoots by 44 % at ff_hot, 24 um takes 10.3 us at ss_cold. The design uses 0.15 um by 20 um, which overshot by at most 4.5 % in those runs, with the signed-off figures in the README.
+The first cut's wake overshot by 60 to 80 %. The kick now also pulls the OTA's bias line (MKB), so the OTA is biased while the kick acts, and DET is lifted at the pd release by a small MIM from pd_n. The remaining overshoot comes from node A lagging VREF: its capacitance against R1 gives about 1 us, so the detector sees the core current late and lets go at about 0.8 of the working current. With the OTA of that time, kick devices of 0.15 um by 12 to 24 um were tried in wake transients at the three corners: 12 um overshoots by 44 % at ff_hot, 24 um takes 10.3 us at ss_cold. 0.15 um by 20 um overshot by at most 4.5 % in those runs, with the OTA and core of that time; with the later core and OTA it did not, see the start-up notes below.
 
 ## Mismatch of the reading
 
-The sigma of the code-16 reading is 6 mV at tt with folding sinks of 4 um by 30 um, and 8 mV with 2 um by 15 um sinks, against the 4 mV aimed at. A run at tt with the OTA's mismatch switched off gave 4.4 mV from the core alone, so the core stacks and resistors already exceed the aim, and halving the OTA's share would not reach it. Four times the core area would, but it puts about 16 pF on node B.
+The sigma of the code-16 reading is 6 mV at tt with folding sinks of 4 um by 30 um, and 8 mV with 2 um by 15 um sinks, against the 4 mV aimed at. A run at tt with the OTA's mismatch switched off gave 4.4 mV from the core alone, so the core stacks and resistors already exceed the aim, and halving the OTA's share would not reach it.
+
+The third attempt came with the weak-inversion core below (stacks of 60 um by 0.17 um, 1.3 times the gate area). The trim bench at tt with 40 samples gave 6.5 mV. Operating points at code 16 over the same 40 seeds, with the kit's mismatch left on in one group of devices at a time (mm_ok), split it into 4.46 mV from M1 and M2, 3.52 mV from the OTA (0.40 mV at its inputs, a gain of 8.75 to VREF) and 0.52 mV from the resistors. A core of 2.5 times the gate area at the same W/L (24 segments of 96 um) would bring the core's share near 2.8 mV, but in loop runs on the schematic its gate load on node B cut the phase margin to 23 to 30 degrees with the present CA and to 36 to 42 degrees with CA scaled with it. The row stays open.
 
 ## PMOS pair fingers
 
 The kit's PMOS model gives a 100 um finger a threshold about 0.17 V above that of a 25 um finger. The schematic had the pair as one 100 um finger, and the layout drew four 25 um fingers, so the extracted OTA lost its headroom at ff, 85 C (42.9 dB of gain against 71.7 dB). The schematic now carries the fingers as drawn, and the pair's bulk is on VDD, which raises its threshold by body effect and gives the pair 0.17 V at ff, 85 C in an operating-point run.
+
+## Core stacks still in moderate inversion
+
+The 40 um by 0.2 um stacks ran at an inversion coefficient of 0.13 to 0.16 at code 31 (inversion bench on the extracted core). Widening the segments to 80 um at 0.2 um brought it to 0.06, but node A fell to 0.135 V at ff, 85 C, M2 was left with 2.5 UT across it, and VREF at code 16 fell by 14 mV between 25 and 85 C. The segments are now 60 um by 0.17 um. The shorter gate has a higher threshold, so node A stays at 0.18 V at ff, 85 C and the coefficient is 0.06 to 0.09.
+
+## Phase margin with the wider core
+
+With the wider stacks, the node-B pole moved down and the phase margin at code 0 fell to 48 to 49 degrees at tt and ff_hot with the 26 um square CA and 400 um of RZ. Loop runs with CA of 29, 32, 35, 40 and 45 um square gave 49 to 55 degrees at ff_hot, but the larger CA slowed the wake at ss_cold to 9.5, 10.4, 11.1, 12.3 and 13.7 us. CA went back to 26 um square and RZ was lengthened instead, which moves the Miller zero into the left half plane near the crossover: 800 um gave 61 to 69 degrees, 1200 um only 9.2 dB of gain margin, and the 1000 um used gave 64.8 to 73 degrees with at least 10.6 dB in loop runs on the extracted core and OTA at the three corners.
+
+## Operating points that take minutes
+
+gmin stepping never converged on this macro, and ngspice spent one to two minutes on it before it went to source stepping, which did. Every deck now sets gminsteps to zero as a netlist option (the control-language option is not read for the first operating point). The extracted operating point went from about 100 s to 12 s and the trimmed sweep from 531 s to 37 s, with results within 20 uV.
+
+## Trim sweep point lost to a failed operating point
+
+One mismatch sample of the trim bench at tt failed with 25 points of 26. At -15 C and code 18, source stepping and the transient operating point both failed from a cold start. The sweep runner now writes each evenly spaced run of temperatures at one code as one DC temperature sweep, which starts each point from the last, and a test checks the deck it writes.
+
+## Kick held on by the OTA bias
+
+A detector pull-up (MD) that mirrored NTR, so that the trip would follow the core current, held the kick on: MKB pulls NTR during the kick, which raised MD's current with it, and DET stayed high until the core current had overshot its working value. MD was removed. With only a fixed pull-up and a copy of M1 as wide as M1, the kick let go at 0.44 of the working current at tt, 0.80 at ss_cold and 0.35 at ff_hot in wake runs on the schematic, and the wake overshot by 11 % at ff_hot.
+
+## Release ratio read from the wrong current
+
+The wake bench first took the core current at the release from the drop across R1. During the wake that drop also carries the charging current of CA at node A, so the ratio read high. The bench now drives a copy of the M1 stack from node A in the bench (not in the macro) and reads its current at the last fall of DET through half the supply.
+
+## Late release and overshoot
+
+The detector now has a narrower copy of M1 (three 20 um by 0.17 um segments) against a 90 um pull-up, and two inverters between DET and the kick, so the kick lets go at a sharp trip, and MKB takes its gate from a node (KB) that holds the OTA bias for a few microseconds after the release. In wake runs on the schematic (sch_wake runs of signoff sim at tt, ss_cold and ff_hot) the kick lets go at 0.21 to 0.28 of the working current at every corner, the wake takes at most 8.5 us, and the overshoot is 0.1 to 0.9 % at tt and ss_cold but 7.6 % at ff_hot. The hold capacitor CF sets the overshoot at ff_hot, with an optimum near 10 um square: 5, 7, 16 and 25 um gave 10.1, 9.9, 13.1 and 52.7 %, and the smaller plates also stretched the ss_cold wake past 10 us. A weaker kick (0.15 um by 80 um) gave 8.4 % at ff_hot and 9.7 us at ss_cold. The row wake_overshoot stays open at ff_hot.
+
+## Wake slower on the extracted blocks
+
+With the kick of two 0.15 um by 60 um devices, the models run on the extracted core and OTA took 10.6 and 10.9 us to wake at ss_cold (codes 0 and 31), against 8.4 and 8.5 us on the schematic. The kick let go 1.8 us later than on the schematic (7.7 against 5.9 us after the pd release). In the transient, VREF jumps to about 0.4 V while node A lags behind it under CA, and the OTA, biased through MKB, pulls VG2 back up until node A catches up. Wake runs of the extracted netlists with other kick lengths, at tt, ss_cold and ff_hot at code 0: 30 um woke in 7.0 us at ss_cold but overshot by 14 % there and 9.7 % at ff_hot; 40 um woke in 8.7 us at ss_cold but overshot by 12 % at tt; 50 um overshot by 0.16 % at tt but took 9.9 us at ss_cold. 45 um woke in 8.6 to 8.7 us at ss_cold but overshot by 4.5 % at tt (4.95 % with the 20 ns step below); 47 um let go at 0.32 of the working current at ss_cold. 48 um woke in 9.0 us at ss_cold and overshot by 1.0 % at tt and 3.8 % at ff_hot, and is the design. Neither figure varies smoothly with the kick (the overshoot at tt was 0.2, 12, 4.5, 2.3, 1.0 and 0.16 % at 60, 40, 45, 47, 48 and 50 um), so the margins at the crossings are small.
+
+## Transients that ran into the time-out
+
+The current bench at tt had not finished after 30 minutes in the models run, and a run of it alone took more than 25 minutes. ngspice takes the print step (10 ns) as the largest step when none is given, so the 160 us run on the extracted core and OTA took more than 16000 steps. With a largest step of 1 us the same run took 35 s and gave the same figures (7.49 uA active, 1.97 nA in power-down at tt, code 0). The current, power-down split, latch and wake decks now set their largest step.

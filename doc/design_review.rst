@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second reading of the plan added DR-13 and DR-14. DR-15 to DR-23 came from the first whole sign-off run of the first design and from runs of its benches at the crossings of the ranges. Each finding keeps its failing case, its severity, the fix that went into the design, and the test or run that covers it.
 
-Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 (``signoff run signoff/subvref.toml``, the models run), in which vref_core and vref_ota are simulated from their extracted layouts and the other blocks from their schematics. Crossings are the run of ``make crossings`` on the schematic netlists recorded in the crossings note. Where a covering run is not made yet, or a row is missed, the row says so.
+Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 (``signoff run signoff/subvref.toml``, the models run), in which vref_core and vref_ota are simulated from their extracted layouts and the other blocks from their schematics. Crossings are the run of ``make crossings`` recorded in the crossings note, with the same netlists as the models run. Where a covering run is not made yet, or a row is missed, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -17,12 +17,12 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
    * - DR-1
      - VREF at the inflection is set by the process. If the core's voltage at a 30 C inflection is far from 0.55 V, no trim reaches both.
      - serious
-     - The first design scaled a 0.29 V core up by a divider inside the loop. The weak-inversion core of stacked devices (DR-17) has its own inflection-target voltage at 0.539 V at tt, 0.566 V at ss_cold and 0.509 V at ff_hot, so the divider was removed and VREF is the core's own output.
+     - The first design scaled a 0.29 V core up by a divider inside the loop. The weak-inversion core of stacked devices (DR-17) has its own inflection-target voltage at 0.562 V at tt, 0.587 V at ss_cold and 0.529 V at ff_hot (the trim table's own targets), so the divider was removed and VREF is the core's own output.
      - The trim table holds each corner's target, built by ``make trim-table`` and checked in CI. Rows vref_trim_typical and vref_trim judge the trimmed VREF against it.
    * - DR-2
      - Offset gain of 7.9, not 5, and 48 ppm/C of tilt a millivolt, so a 0.7 mV sigma misses tc_mismatch.
      - serious
-     - M1 a stack of fifteen 40 um by 0.2 um segments (120 um2), M2 four such stacks, PMOS pair four 25 um by 2 um fingers a side, folding sinks 4 um by 30 um in strong inversion, PMOS mirror 3 um by 12 um pairs.
+     - M1 a stack of fifteen 60 um by 0.17 um segments (153 um2), M2 four such stacks (612 um2), PMOS pair four 25 um by 2 um fingers a side, folding sinks 4 um by 30 um in strong inversion, PMOS mirror 3 um by 12 um pairs.
      - Rows tc_mismatch and vref_trim_mismatch, 40 samples at each corner. See DR-16 for the reading's sigma.
    * - DR-3
      - Switch resistance with twenty times the resistor's TC, and a step that grows toward code 31.
@@ -62,7 +62,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
    * - DR-10
      - The node-B pole costs twice its simple phase because the net factor is a difference.
      - serious
-     - CA, a 26 um by 26 um MIM at node A, which with the stack gates puts the node-A pole near the node-B pole. Miller CC with RZ in the output stage.
+     - CA, a 26 um by 26 um MIM at node A, which with the stack gates puts the node-A pole near the node-B pole. Miller CC (21 um square) with RZ of 1000 um of rppd, which puts the zero in the left half plane near the crossover; a larger CA slowed the ss_cold wake past 10 us.
      - Row phase_margin by Tian's double injection at VREF, codes 0 and 31, every corner, and at every crossing.
    * - DR-11
      - Wake at ss_cold takes about 4.5 us, so the 3 us stretch fails there.
@@ -72,7 +72,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
    * - DR-12
      - Supply current and CI time budgets.
      - minor
-     - None needed for the current. The models run is dominated by the 120 mismatch samples of the trim bench on the extracted core.
+     - None needed for the current. The models run is dominated by the 120 mismatch samples of the trim bench and the 24 start-up transients on the extracted core and OTA. The transient decks set their largest step, since ngspice's default (the print step) took the current bench past the 30-minute time-out.
      - Row idd_active at codes 0 and 31, every corner.
    * - DR-13
      - A tail taken from VG2 can exceed both folding sinks after a late start-up release, so VREF latches at VDD and the detector stays off. The wake row would pass because VDD counts as settled.
@@ -92,12 +92,12 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
    * - DR-16
      - The code-16 reading has a sigma of 7.2 to 7.4 mV, twice its budget.
      - serious
-     - Core stacks of 120 um2 (M1) and 480 um2 (M2), folding sinks 4 um by 30 um. With the OTA's mismatch off, the core alone gives 4.4 mV at tt.
+     - Core stacks of 153 um2 (M1) and 612 um2 (M2), folding sinks 4 um by 30 um. At tt on the schematic, operating points over 40 seeds with the kit's mismatch left on in one group at a time split the 6.5 mV into 4.46 mV from M1 and M2, 3.52 mV from the OTA and 0.52 mV from the resistors.
      - Own row vref_mid_sigma (at most 4 mV, 40 samples a corner). Missed, listed in signoff/pending with its figures and attempts.
    * - DR-17
      - M1 and M2 run in moderate inversion (inversion coefficient near 0.7 to 0.9), so R3 moves the curvature as well as the inflection.
      - serious
-     - Stacks of fifteen 40 um by 0.2 um segments (W/L 13), R1 = R2 = 34 rppd units, R3 of 5 units and the trim, no divider (DR-1). MTR is a stack of the same segments at twice the width, and the start-up detector's copy is a stack like M1.
+     - Stacks of fifteen 60 um by 0.17 um segments (W/L 23.5), R1 = R2 = 36 rppd units, R3 of 5 units and the trim, no divider (DR-1). MTR, the OTA's bias replica, is a stack of fifteen 80 um by 0.2 um segments over 14 rppd units. The start-up detector's copy is three 20 um by 0.17 um segments.
      - Bench inversion prints ic_m1, ic_m2, the slope factor, I R3 and UT ln 4 at the deck's corner and code, judged by the own row core_inversion (at most 0.1 at code 31, every corner). Missed at every corner, listed in signoff/pending.
    * - DR-18
      - The one-reading trim mistakes a resistor corner for a process shift: a tt die with wcs passives trimmed 4.5 % low, at 237 ppm/C.

@@ -46,17 +46,54 @@ The .sch files are written by the scripts beside them (cells/*_sch.py), which ho
 
 ## Results
 
-RESULTS_TABLE
+Every figure in this table is from the models run of `.ci/run` on a clean clone of main on 2026-12-25 (`signoff run signoff/subvref.toml`, SIGNOFF OPEN), in which vref_core and vref_ota are simulated from their extracted layouts (capacitance only) and vref_startup, vref_pdsw and vref_ctrl from their netlists. signoff's own table calls this mixed run "on the schematic", since not every block is drawn. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
+
+| Row | Limit | Result | Bench |
+|---|---|---|---|
+| Trimmed VREF at 27 C against the table's target, all corners | within 1 % | -0.16 % (tt) | trim |
+| Trimmed VREF, 40 mismatch samples a corner | within 1 % | 0.48 % (ff_hot) | trim |
+| Trim range margin, 40 samples a corner | at least 0 % | 2.8 % (ss_cold) | trim |
+| Box TC after trim, -20 to 85 C | at most 150 ppm/C | 61.4 (ff_hot); 35.3 at tt | trim |
+| Box TC after trim, 40 samples a corner | at most 150 ppm/C | 81.6 (ff_hot) | trim |
+| Wake to 1 % of settled VREF, codes 0 and 31 | at most 10 us | 9.47 us (ss_cold), 4.7 to 5.1 us at tt and ff_hot | wake |
+| Start-up, 1 us and 1 ms ramps, -20 and 85 C | at most 1 % | 0.0017 % | startup |
+| Line regulation, 1.08 to 1.32 V | at most 4 mV/V | 1.07 mV/V (ff_hot, code 31) | line |
+| Net loop phase margin, codes 0 and 31 | at least 50 deg | 58.2 deg (ff_hot, code 0) | loop |
+| Active supply current | at most 12 uA | 8.53 uA (tt, code 31) | current |
+| Power-down current, codes 0 and 31 | at most 100 nA | 79.5 nA (ff_hot, code 31) | current |
+| Own row: recovery from VREF at VDD and VG2 at VSS | at most 1 % | 0.0017 % | latch |
+| Own row: net loop gain at 1 Hz, codes 0 and 31 | at least 60 dB | 62.3 dB (ff_hot) | loop |
+| Own row: wake overshoot, codes 0 and 31 | at most 5 % | 3.79 % (ff_hot) | wake |
+| Own row: start-up detector released at the end of the ramp | at most 0.1 V | 3.7 mV | startup |
+| Own row: core current at the kick's release over the working current | 0.1 to 0.3 | 0.127 to 0.242 | wake |
+| Own row: sigma of the code-16 reading, 40 samples a corner | at most 4 mV | **5.39 mV (ss_cold), missed** | trim |
+| Own row: inversion coefficient of M1 at code 31 | at most 0.1 | 0.094 (ss_cold) | inversion |
+| Own rows: LU.b and wide-line spacing on both GDS | kit rules | all met (LU.b 4.7 um core, 8.2 um OTA, against 20 um) | kit_rules_core, kit_rules_ota |
+| Stretch: TC at tt | at most 60 ppm/C | 35.3 ppm/C | trim |
+| Stretch: wake | at most 3 us | 4.7 to 9.5 us, missed | wake |
+| Real-number model, logic bench, reset test, flow slack and violations | | not built yet, listed in signoff/pending | |
+
+The same run's analog configurations signed off both drawn blocks: `signoff run signoff/vref_core.toml` and `signoff run signoff/vref_ota.toml` each end in SIGNOFF PASS (DRC, LVS, extraction, the layout fault, VREF at code 16 of the extracted core against the trim table, open-loop gain of the extracted OTA at least 60 dB at every corner).
 
 ## Power-down current by block
 
-POWERDOWN_SPLIT
+The bench pd_split (benches/pd_split.sp) gives each block its own supply source and averages each current from 100 to 120 us after pd rises, in one transient at ff_hot (ff MOS, bcs passives, 85 C, 1.32 V) and code 16, with vref_core and vref_ota extracted (`signoff sim signoff/subvref.toml pd_split --corner ff_hot`, run on 2026-12-25). The core has no supply pin: it hangs from VREF, which the switches hold at VSS.
+
+| Block | Power-down current at ff_hot, code 16 |
+|---|---|
+| vref_ctrl | 30.1 nA |
+| vref_pdsw | 20.5 nA |
+| vref_ota | 7.5 nA |
+| vref_startup | 5.6 nA |
+| total | 63.7 nA |
+
+The logic's share is leakage of the synthesised sg13g2 cells, whose segment outputs are low in power-down (DR-21).
 
 ## Layout
 
 vref_core and vref_ota are drawn by short Magic scripts (layout/vref_core.tcl, layout/vref_ota.tcl) that place the kit's own device generators and wire them. `make layout` writes the GDS into build/gds, `make drc` and `make lvs` run DRC and LVS through the analog configurations signoff/vref_core.toml and signoff/vref_ota.toml, and `make pex` extracts capacitance only. The sign-off simulates both blocks from their extracted netlists.
 
-LAYOUT_FIGURES
+In that run, vref_core covers 13667 um2 and vref_ota 15730 um2.
 
 ![vref_core layout](doc/vref_core_layout.png)
 
@@ -73,13 +110,13 @@ The pictures are written by `make layout-plots` (layout/plot_gds.py) from the GD
 
 The trim table, trim/trim_table.txt, is the tester's product file. `make trim-table` builds it from temperature sweeps of all 32 codes (tools/trim_table.tcl) and says so in its first line. It holds for each row the VREF at 27 C at code 16 (the reading), the target, and the VREF at 27 C of every code. CI rebuilds it and fails where it differs from the committed one.
 
-One reading at 27 C cannot tell a resistor corner from a MOS corner, so the target is not looked up by corner. It is a line in the reading, fitted so that the worst gap to the rows' own targets is smallest over seven rows: tt, ss_cold and ff_hot, and tt with wcs and with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives. A row's own target is the VREF at 27 C that puts the inflection of its curve at 30 C. TRIM_FIT
+One reading at 27 C cannot tell a resistor corner from a MOS corner, so the target is not looked up by corner. It is a line in the reading, fitted so that the worst gap to the rows' own targets is smallest over seven rows: tt, ss_cold and ff_hot, and tt with wcs and with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives. A row's own target is the VREF at 27 C that puts the inflection of its curve at 30 C. The table's build (`make trim-table`, 2026-12-25) fitted target = 0.220156 V + 0.610617 x reading. Against the rows' own targets it leaves gaps from -0.85 % (ff MOS with wcs passives) to +0.85 % (ff_hot), -0.27 % at tt and -0.77 % at ss_cold, so a die trims to within about 0.85 % of its own inflection target plus half a code step (at most 0.29 %) at these rows. The crossings run checks the procedure at the other crossings.
 
-`make trim VMEAS=<volts>` takes the reading at 27 C and code 16 and prints the 5-bit code: the code whose VREF at 27 C lies nearest the target, interpolated between the table's rows. A reading outside the table, or a target beyond codes 0 and 31, stops with a message that names the reading and the table's range. The tester reads at 27 C at the part's own supply; the table's rows were simulated at their corner's supply (1.08 V for ss, 1.2 V for tt, 1.32 V for ff), and with a line regulation of at most LINE_MAX mV/V the supply moves the reading by at most LINE_SHIFT mV.
+`make trim VMEAS=<volts>` takes the reading at 27 C and code 16 and prints the 5-bit code: the code whose VREF at 27 C lies nearest the target, interpolated between the table's rows. A reading outside the table, or a target beyond codes 0 and 31, stops with a message that names the reading and the table's range. The tester reads at 27 C at the part's own supply; the table's rows were simulated at their corner's supply (1.08 V for ss, 1.2 V for tt, 1.32 V for ff), and with a line regulation of at most 1.07 mV/V in the models run, a reading at 1.2 V instead moves by at most 0.13 mV (0.02 %).
 
 ## Crossings
 
-`make crossings` (outside CI) runs the loop, wake, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. CROSSINGS_SUMMARY
+`make crossings` (outside CI) runs the loop, wake, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. The cases that miss a row are listed in signoff/pending with their figures.
 
 ## Running
 

@@ -88,32 +88,32 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
      - The OTA loses its gain at ff_hot: 32 dB, with 76 mV across the pair at 85 C, which gave tc 204 ppm/C, tc_mismatch 369 and line 21.5 mV/V there.
      - serious
      - The pair's bulk on VDD, the NMOS cascodes biased by a wide-swing diode (MBN) that tracks the sinks' saturation voltage, the output device 4 um by 1 um so that the PMOS cascode keeps its headroom, and the pair drawn in the same 25 um fingers as the schematic.
-     - Own row loop_gain (at least 60 dB, codes 0 and 31, every corner). The loop bench prints pair_vsd_mv and sink_vds_mv. Rows tc, tc_mismatch and line at ff_hot. Crossing ff, 85 C, 1.08 V with bcs passives in the crossings run. Missed at one crossing: 53.6 dB at ss MOS with bcs passives, 85 C, 1.08 V, code 31, listed in signoff/pending.
+     - Own row loop_gain (at least 60 dB, codes 0 and 31, every corner). The loop bench prints pair_vsd_mv and sink_vds_mv. Rows tc, tc_mismatch and line at ff_hot. Crossing ff, 85 C, 1.08 V with bcs passives in the crossings run. In the models run 62.3 to 66.1 dB. Missed at one crossing: 55.3 dB at ss MOS with bcs passives, 85 C, 1.08 V, code 31, listed in signoff/pending.
    * - DR-16
      - The code-16 reading has a sigma of 7.2 to 7.4 mV, twice its budget.
      - serious
      - Core stacks of 153 um2 (M1) and 612 um2 (M2), folding sinks 4 um by 30 um. At tt on the schematic, operating points over 40 seeds with the kit's mismatch left on in one group at a time split the 6.5 mV into 4.46 mV from M1 and M2, 3.52 mV from the OTA and 0.52 mV from the resistors.
-     - Own row vref_mid_sigma (at most 4 mV, 40 samples a corner). Missed, listed in signoff/pending with its figures and attempts.
+     - Own row vref_mid_sigma (at most 4 mV, 40 samples a corner). Missed: 4.93 to 5.39 mV in the models run, listed in signoff/pending with its figures and attempts.
    * - DR-17
      - M1 and M2 run in moderate inversion (inversion coefficient near 0.7 to 0.9), so R3 moves the curvature as well as the inflection.
      - serious
      - Stacks of fifteen 60 um by 0.17 um segments (W/L 23.5), R1 = R2 = 36 rppd units, R3 of 5 units and the trim, no divider (DR-1). MTR, the OTA's bias replica, is a stack of fifteen 80 um by 0.2 um segments over 14 rppd units. The start-up detector's copy is three 20 um by 0.17 um segments.
-     - Bench inversion prints ic_m1, ic_m2, the slope factor, I R3 and UT ln 4 at the deck's corner and code, judged by the own row core_inversion (at most 0.1 at code 31, every corner). Missed at every corner, listed in signoff/pending.
+     - Bench inversion prints ic_m1, ic_m2, the slope factor, I R3 and UT ln 4 at the deck's corner and code, judged by the own row core_inversion (at most 0.1 at code 31, every corner): 0.062 to 0.094 in the models run.
    * - DR-18
      - The one-reading trim mistakes a resistor corner for a process shift: a tt die with wcs passives trimmed 4.5 % low, at 237 ppm/C.
      - serious
-     - The table's target is a line in the code-16 reading, fitted so that the worst error over seven rows (tt, ss_cold and ff_hot, tt with wcs and with bcs passives, ss with bcs and ff with wcs) is smallest. The line is target = 0.1559 V + 0.702 x reading, and it leaves a worst error of about 1.1 % against a row's own target.
-     - The trim bench runs the same procedure at every corner. The crossings run takes the one-reading procedure through the committed table at every passive crossing and compares with that crossing's own target. Two crossings miss 1 % (ff MOS with bcs passives at 1.08 V, +1.27 %, and ff MOS with wcs passives at 1.32 V, -1.07 %), listed in signoff/pending. TC after trim is at most 74 ppm/C at every crossing.
+     - The table's target is a line in the code-16 reading, fitted so that the worst error over seven rows (tt, ss_cold and ff_hot, tt with wcs and with bcs passives, ss with bcs and ff with wcs) is smallest. The line is target = 0.2202 V + 0.6106 x reading, and it leaves a worst gap of 0.85 % against a row's own target.
+     - The trim bench runs the same procedure at every corner. The crossings run takes the one-reading procedure through the committed table at every passive crossing and compares with that crossing's own target: within 1 % except at ff MOS with bcs passives, 85 C, 1.08 V (+1.05 %) and ff MOS with wcs passives at 1.32 V (-1.10 %), listed in signoff/pending. TC after trim is at most 89.4 ppm/C at every crossing.
    * - DR-19
      - VREF overshoots at every wake, to 1.03 V at ss_cold, because the kick acts while the OTA has no bias.
      - serious
-     - The kick also pulls the OTA's bias line (MKB), so the OTA is biased while the kick acts, and the detector is lifted at the pd release by a MIM from pd_n.
-     - Own row wake_overshoot (at most 5 %, codes 0 and 31, every corner), from the raw file by benches/wake_post.tcl. Missed at most crossings (up to 31 % at ff MOS with wcs passives, -20 C, 1.32 V), listed in signoff/pending.
+     - The kick (MK, two 0.15 um by 48 um in series) acts through a two-inverter buffer on the detector, and MKB pulls the OTA's bias line from a node held by CF for a few microseconds after the release, so the OTA is biased while the kick acts and while node A catches up. The detector is lifted at the pd release by a MIM from pd_n.
+     - Own row wake_overshoot (at most 5 %, codes 0 and 31, every corner), from the raw file by benches/wake_post.tcl: at most 3.8 % in the models run, with the wake at most 9.5 us. Missed at 7 of 11 crossings (up to 51 % at ff MOS with wcs passives, -20 C, 1.32 V), listed in signoff/pending.
    * - DR-20
      - The start-up never lets go at a crossing (detector at 0.336 V at ff MOS, -20 C, 1.32 V, wcs), and VREF settles 5 % high.
      - serious
-     - The detector's pull-up mirrors the OTA bias, which follows the core current, and its pull-down is a copy of M1 as wide as M1.
-     - The start-up, latch and wake decks print det_v, judged by the own row startup_released (at most 0.1 V). The wake deck prints release_ratio, judged by the own row release_ratio (0.1 to 0.3). release_ratio is missed at every corner and crossing, listed in signoff/pending.
+     - The detector's pull-down is three 20 um by 0.17 um segments on node A against a 0.15 um by 90 um pull-up that, like M1, draws more at ff and less at ss, so the DC trip stays near 5 % of the working current. A pull-up mirrored from the OTA bias held the kick on (MKB pulls that line) and was removed.
+     - The start-up, latch and wake decks print det_v, judged by the own row startup_released (at most 0.1 V): at most 3.7 mV in the models run. The wake deck prints release_ratio from a bench copy of the M1 stack, judged by the own row release_ratio (0.1 to 0.3): 0.127 to 0.242 in the models run. Missed at 7 of 11 crossings (0.055 to 0.47), listed in signoff/pending.
    * - DR-21
      - Power-down current grows with the trim code and misses at code 31 (121 nA at ff_hot).
      - serious

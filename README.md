@@ -32,7 +32,7 @@ The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit
 | vref_ctrl | rtl/vref_ctrl.sv, synthesised by Yosys to sg13g2 cells | trim decoder and power-down drive | synthesised netlist |
 | vref_top | spice/vref_top.spice | the macro | |
 
-The .sch files are written by the scripts beside them (cells/*_sch.py), which hold the sizes and the notes on them.
+The .sch files of vref_core, vref_ota and vref_startup are written by the scripts beside them (cells/*_sch.py), which hold the sizes and the notes on them; vref_pdsw.sch has no generator in the project and is edited as it stands.
 
 ## Ports
 
@@ -116,7 +116,7 @@ One reading at 27 C cannot tell a resistor corner from a MOS corner, so the targ
 
 ## Crossings
 
-`make crossings` (outside CI) runs the loop, wake, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. The cases that miss a row are listed in signoff/pending with their figures.
+`make crossings` (outside CI) runs the loop, wake, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. In the run of 2026-12-25, the one-reading trim landed within 1 % of each crossing's own target except at two (+1.05 % at ff MOS with bcs passives, 85 C, 1.08 V, and -1.10 % at ff MOS with wcs passives, 1.32 V), with a TC after trim of at most 89.4 ppm/C everywhere; the loop gain missed at one crossing (55.3 dB), and the wake overshoot and the start-up release ratio missed at seven of eleven. These cases stand in signoff/pending with their figures.
 
 ## Running
 
@@ -124,7 +124,7 @@ signoff is a tool that this project needs. It judges the benches against the spe
 
 ```
 make signoff     # netlists and layouts from source, then signoff run signoff/subvref.toml
-make test        # the Tcl and Python tests, ending in "N passed, N failed"
+make test        # the tests, ending in "N passed, N failed"
 ```
 
 .ci/run installs what it uses, runs the tests, rebuilds the trim table and compares it with the committed one, runs the sign-off and prints signoff/pending.

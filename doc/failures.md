@@ -107,3 +107,11 @@ With the kick of two 0.15 um by 60 um devices, the models run on the extracted c
 ## Transients that ran into the time-out
 
 The current bench at tt had not finished after 30 minutes in the models run, and a run of it alone took more than 25 minutes. ngspice takes the print step (10 ns) as the largest step when none is given, so the 160 us run on the extracted core and OTA took more than 16000 steps. With a largest step of 1 us the same run took 35 s and gave the same figures (7.49 uA active, 1.97 nA in power-down at tt, code 0). The current, power-down split, latch and wake decks now set their largest step.
+
+## Wake and release at the crossings
+
+The crossings run on the extracted core and OTA found the wake overshooting where the MOS and the passives sit at opposite corners: 51 and 34 % at ff MOS with wcs passives, -20 C, 1.32 V (codes 0 and 31), 33 and 17 % at the same corners and 1.08 V, 28 and 29 % at ss MOS with bcs passives, -20 C, 1.32 V, 7.7 to 13.8 % with ss and bcs at 85 C, and 6.4 to 6.7 % at ff, 85 C, 1.08 V with bcs passives. The release ratio leaves its band at several of the same cases (0.09 to 0.47). The kick's current and the detector's trip follow the MOS corner, while the working core current follows R3, so at these crossings the kick lets go too early or too late; and in every case VREF runs ahead of node A while the kick acts. The three corners of the models run meet wake, wake_overshoot and release_ratio, and the crossing cases stay listed in signoff/pending. A kick that bounds the slew of VREF, or a detector that compares the core current with a current made by a resistor of the same rppd, are the next things to try.
+
+## Loop gain at ss MOS with bcs passives, 85 C, 1.08 V
+
+The net loop gain at code 31 is 55.3 dB at this crossing against 60 dB, in the crossings run on the extracted core and OTA; every other case and code gives 60.5 dB or more, and every OTA device keeps its headroom there. An output device of 8 um by 2 um in place of 4 um by 1 um did not raise it. The case stays listed in signoff/pending.

@@ -10,8 +10,9 @@ source [file join $root tcl limits.tcl]
 # the drift that the specification's TC and line regulation limits allow
 # between that point and the deck's temperature and supply, and the shift of
 # an untrimmed mismatch sample: 3 sigma of the code-16 reading at tt, 7.3 mV
-# in the first design's 40-sample trim run. The present design's 6.0 mV at tt
-# would give 18 mV, so the 22 mV kept here is the wider window.
+# in the first design's 40-sample trim run. The present design's 6.5 mV at tt
+# on the schematic (4.9 mV in the models run of 2026-12-25) would give 19.5 mV,
+# so the 22 mV kept here is the wider window.
 set table_temp 27.0
 set tc_ppm_per_c 150.0
 set line_v_per_v 4e-3

@@ -100,11 +100,13 @@ proc vrefsim::sweep_deck {path header netlist points vdd} {
             set first [lindex $temperatures 0]
             set step [expr {[lindex $temperatures 1] - $first}]
             lappend lines "dc temp $first [lindex $temperatures end] $step"
-            foreach celsius $temperatures k [lsearch -all $temperatures *] {
+            set k 0
+            foreach celsius $temperatures {
                 incr index
                 lappend lines "let point${index}_vref = v(vref)\[$k\]"
                 lappend lines "let point${index}_tap = v(xdut.xmacro.a)\[$k\]"
                 lappend lines "echo \"POINT $code $celsius \$&point${index}_vref \$&point${index}_tap\""
+                incr k
             }
             continue
         }

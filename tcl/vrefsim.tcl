@@ -77,8 +77,9 @@ proc vrefsim::sweep_deck {path header netlist points vdd} {
     lappend lines "xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 vref vref_top"
     lappend lines "cload vref 0 2p"
     # Source stepping alone, because gmin stepping fails on this macro and
-    # takes minutes before it gives up.
-    lappend lines ".option gminsteps=0"
+    # takes minutes before it gives up. KLU solves the extracted netlists
+    # about four times faster than Sparse, to the same printed digits.
+    lappend lines ".option gminsteps=0 klu"
     lappend lines ".control"
     lappend lines "set num_threads=1"
     set current ""

@@ -115,3 +115,19 @@ The crossings run on the extracted core and OTA found the wake overshooting wher
 ## Loop gain at ss MOS with bcs passives, 85 C, 1.08 V
 
 The net loop gain at code 31 is 55.3 dB at this crossing against 60 dB, in the crossings run on the extracted core and OTA; every other case and code gives 60.5 dB or more, and every OTA device keeps its headroom there. An output device of 8 um by 2 um in place of 4 um by 1 um did not raise it. The case stays listed in signoff/pending.
+
+## Model with one curvature for every code
+
+The first model held c fixed at the mean of its fits at codes 0 and 31, as the ideal core has it (R3 moves only the PTAT term). At ff_hot the fits put c 5 % apart between the end codes, and the curve at 85 C departs from the three-term form by 0.6 mV, so at the trimmed code 24 the model missed the extracted core and OTA by 15.5 mV (model bench, 2026-12-25). At tt the same model was within 1.1 mV. The model now takes a, b and c each along the conductance of R3 between the two fits, and the model bench gives 0.40 to 0.71 mV at code 16 and at the trimmed code (`make model-check`, 2026-12-25).
+
+## Benches slow on the extracted blocks
+
+The whole models run took 43 minutes of eight cores, of which the trim searches took 2.6 hours of CPU and one line transient 10 minutes. Each operating point spent about 8 s in source stepping on the extracted core and OTA with ngspice's Sparse solver. With KLU (`options = "klu"` in the models configuration and in the trim table's sweeps), a trim run took 7 s instead of 29 s, the line bench at tt 28 s for both codes, and the operating points agreed to the printed digit. The trim table moved by 0.00001 V in one entry and in three own targets, and was built again. The noise deck of the datasheet keeps Sparse, because .noise breaks with KLU.
+
+## Polarity fault that no row could catch
+
+With the OTA inputs exchanged, VREF latches near the supply, and every deck's operating-point check refuses the run before it prints its figure. signoff counts a run that stops as a crash, not a catch, so a row fault on phase_margin or vref_trim_typical gives nothing. The fault is an own test instead: `make model-check` must fail with the trim procedure's refusal of the reading (about 1.17 V at tt against a table from 0.48 to 0.63 V).
+
+## Flow timing its own synthesis
+
+The stock flow first synthesised the RTL itself, with a plain inverter for pd_n where syn/vref_ctrl.tcl maps a NOR3 with tied inputs for its stacked leakage, so the routed logic was not the netlist that the SPICE benches simulate. The flow now takes build/syn/vref_ctrl.v through SYNTH_NETLIST_FILES, and the flow bench refuses a netlist older than the RTL or the synthesis script.

@@ -13,10 +13,12 @@ xdut vdd 0 pd trim0 trim1 trim2 trim3 trim4 vref vref_top
 cload vref 0 2p
 
 * M1 CURRENT PROBE
-* A copy of the M1 stack, diode-connected at the voltage of node A, carries
-* the current of M1 without the charging current of CA that R1 also carries.
+* A copy of the M1 stack on its own source gives the DC current of M1 at a
+* node-A voltage taken from the transient. A copy that followed node A in the
+* transient carried its own gate charging current as well, and the ratio at
+* ss_cold moved from 0.21 to 0.31 with the largest step.
 .include $ROOT/benches/core_stack.spice
-eprobe probe 0 xdut.xmacro.a 0 1
+vprobe probe 0 0
 xprobe probe probe 0 core_stack
 
 * The operating point goes straight to source stepping, because gmin
@@ -67,27 +69,40 @@ echo "det_v = $&det_end"
 
 * RELEASE
 * The kick lets go where DET last falls through half the supply. The ratio
-* compares the M1 current there with the settled one.
-let m1_current = -i(eprobe)
+* compares the M1 current at node A's voltage there with the settled one.
 meas tran t_release when v(xdut.xmacro.xstartup.det)=$det_half_keep fall=last
-meas tran current_release find m1_current when v(xdut.xmacro.xstartup.det)=$det_half_keep fall=last
-meas tran current_settled avg m1_current from=58u to=60u
+meas tran va_release find v(xdut.xmacro.a) when v(xdut.xmacro.xstartup.det)=$det_half_keep fall=last
+meas tran va_settled avg v(xdut.xmacro.a) from=58u to=60u
 let found = 0
-if length(current_release) > 0
+if length(va_release) > 0
   let found = 1
 end
 if found = 0
   echo "error: the start-up detector never released"
   quit 1
 end
-let release_ratio = current_release/current_settled
 let t_release_us = (t_release - 20.01e-6)*1e6
-let m1_settled_ua = current_settled*1e6
-echo "release_ratio = $&release_ratio"
 echo "t_release_us = $&t_release_us"
-echo "m1_settled_ua = $&m1_settled_ua"
+echo "va_release_v = $&va_release"
+set va_release_keep = $&va_release
+set va_settled_keep = $&va_settled
 
 * WAVEFORM FOR THE POST SCRIPT
 write wake.raw v(vref)
+
+* M1 CURRENT AT THOSE VOLTAGES
+* Each operating point is the power-down state, since pd starts high.
+alter vprobe dc = $va_release_keep
+op
+let current_release = -i(vprobe)
+set current_release_keep = $&current_release
+alter vprobe dc = $va_settled_keep
+op
+let current_settled = -i(vprobe)
+let current_release = $current_release_keep
+let release_ratio = current_release/current_settled
+let m1_settled_ua = current_settled*1e6
+echo "release_ratio = $&release_ratio"
+echo "m1_settled_ua = $&m1_settled_ua"
 .endc
 .end

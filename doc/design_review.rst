@@ -38,7 +38,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
      - The combinational vref_ctrl has no clock, so the flow reports no slack and a script could map it to zero.
      - serious
      - A virtual clock of 20 ns with input and output delays on every pin, and a flow script that fails when it finds no timed path.
-     - Not built yet. Rows flow_slack_slow, flow_slack_fast and flow_violations stand in signoff/pending.
+     - The flow bench (benches/flow.tcl) routes the Yosys netlist of vref_ctrl with the stock OpenROAD flow, times it at the slow and fast Liberty with a 5 % derate, prints the timed endpoints of each corner, and fails where a report is missing or an output is untimed. Rows flow_slack_slow, flow_slack_fast and flow_violations. tests/flow.test holds a report with no paths, which must fail. Outside CI, the flow with an SDC holding only current_design reported a worst slack of INF, and the bench's reader refused it.
    * - DR-6
      - make trim clamps a dead die's reading to a code and the part ships.
      - moderate
@@ -72,7 +72,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
    * - DR-12
      - Supply current and CI time budgets.
      - minor
-     - None needed for the current. The models run is dominated by the 120 mismatch samples of the trim bench and the 24 start-up transients on the extracted core and OTA. The transient decks set their largest step, since ngspice's default (the print step) took the current bench past the 30-minute time-out.
+     - None needed for the current. The models run was dominated by the 120 mismatch samples of the trim bench and the 24 start-up transients on the extracted core and OTA, 43 minutes of eight cores with ngspice's Sparse solver. Every simulation of the models run and the trim table's sweeps now solve with KLU, which took a trim run from 29 s to 7 s with the same printed operating points. The transient decks set their largest step, since ngspice's default (the print step) took the current bench past the 30-minute time-out.
      - Row idd_active at codes 0 and 31, every corner.
    * - DR-13
      - A tail taken from VG2 can exceed both folding sinks after a late start-up release, so VREF latches at VDD and the detector stays off. The wake row would pass because VDD counts as settled.
@@ -113,7 +113,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
      - The start-up never lets go at a crossing (detector at 0.336 V at ff MOS, -20 C, 1.32 V, wcs), and VREF settles 5 % high.
      - serious
      - The detector's pull-down is three 20 um by 0.17 um segments on node A against a 0.15 um by 90 um pull-up that, like M1, draws more at ff and less at ss, so the DC trip stays near 5 % of the working current. A pull-up mirrored from the OTA bias held the kick on (MKB pulls that line) and was removed.
-     - The start-up, latch and wake decks print det_v, judged by the own row startup_released (at most 0.1 V): at most 3.7 mV in the models run. The wake deck prints release_ratio from a bench copy of the M1 stack, judged by the own row release_ratio (0.1 to 0.3): 0.127 to 0.242 in the models run. Missed at 7 of 11 crossings (0.055 to 0.47), listed in signoff/pending.
+     - The start-up, latch and wake decks print det_v, judged by the own row startup_released (at most 0.1 V): at most 3.7 mV in the models run. The wake deck prints release_ratio, the DC current of a bench copy of the M1 stack at the node-A voltage where DET falls over that at the settled node-A voltage, judged by the own row release_ratio (0.1 to 0.3): 0.143 to 0.236 at tt and ss_cold, and 0.091 to 0.116 at ff_hot, missed at code 31 and listed in signoff/pending with its attempts. Missed at 7 of 11 crossings (0.055 to 0.47, read with an earlier probe that followed node A), listed in signoff/pending.
    * - DR-21
      - Power-down current grows with the trim code and misses at code 31 (121 nA at ff_hot).
      - serious

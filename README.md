@@ -31,6 +31,7 @@ The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit
 | vref_pdsw | cells/vref_pdsw.sch (xschem) | power-down switches | schematic |
 | vref_ctrl | rtl/vref_ctrl.sv, synthesised by Yosys to sg13g2 cells | trim decoder and power-down drive | synthesised netlist |
 | vref_top | spice/vref_top.spice | the macro | |
+| vref_model | model/vref_model.sv | real-number model of the macro | fitted at each corner by the model bench |
 
 The .sch files of vref_core, vref_ota and vref_startup are written by the scripts beside them (cells/*_sch.py), which hold the sizes and the notes on them; vref_pdsw.sch has no generator in the project and is edited as it stands.
 
@@ -114,6 +115,37 @@ One reading at 27 C cannot tell a resistor corner from a MOS corner, so the targ
 
 `make trim VMEAS=<volts>` takes the reading at 27 C and code 16 and prints the 5-bit code: the code whose VREF at 27 C lies nearest the target, interpolated between the table's rows. A reading outside the table, or a target beyond codes 0 and 31, stops with a message that names the reading and the table's range. The tester reads at 27 C at the part's own supply; the table's rows were simulated at their corner's supply (1.08 V for ss, 1.2 V for tt, 1.32 V for ff), and with a line regulation of at most 1.07 mV/V in the models run, a reading at 1.2 V instead moves by at most 0.13 mV (0.02 %).
 
+## Model
+
+model/vref_model.sv is a real-number SystemVerilog model of the macro. It takes pd, the six segment lines of vref_ctrl and the temperature, and gives
+
+VREF(T) = a + b T - c T ln T, with T in kelvin,
+
+where each of a, b and c is taken at its share of the way from code 0 to code 31 in the conductance 1/R3, since R3 sets the PTAT current. R3 is rebuilt from the segment lines with the schematic's units (31.2 kohm fixed, 250 ohm a step). VREF is 0 V while pd is high, and after the release it settles exponentially with the time constant that puts it within 1 % at the fitted wake time.
+
+The model bench (benches/model.tcl, a command bench of the models configuration) simulates the macro through the sign-off's own header and netlists at each corner: codes 0 and 31 over -20 to 85 C every 5 C, which it fits with measure::fit_abc, and one wake transient at code 16, whose wake time it takes with measure::settling_time. It then reads code 16 at 27 C, picks the code through the committed trim table as the tester would, runs the model in Icarus with the fitted parameters, and prints max_error_mv, the largest gap between model and transistors over temperature at code 16 and at the picked code, which the fit never saw. `make model-check` runs it at the three corners and writes the tt fit into model/vref_model_tt.svh, the defaults that the logic testbench reads.
+
+## Control logic
+
+vref_ctrl decodes trim[4:3] into the thermometer lines seg8a to seg8c, passes trim[2:0] to seg1, seg2 and seg4, holds every segment line low in power-down and drives pd_n. It has no clock.
+
+- The logic bench (benches/logic.tcl) runs tb/vref_ctrl_tb.sv in Icarus around vref_ctrl and the model: every code with pd low and high, each segment line against the code, VREF rising with the code, 0 V in power-down and settled at the fitted wake time. It prints failures and the number of checks.
+- The reset test (tb/vref_ctrl_reset_tb.sv) holds every trim input unknown with pd high, then steps through every code with pd low, and counts unknown outputs of the RTL and of the Yosys netlist with the kit's cell models.
+- The flow bench (benches/flow.tcl, flow/) places and routes the Yosys netlist with the kit's stock OpenROAD flow against a 20 ns virtual clock with input and output delays on every pin, at the slow and fast Liberty with a 5 % derate. It prints the worst slack of each corner, the number of timed endpoints and the router's violations, and fails where a report is missing or an output is untimed.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project. Its first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| core_ms1_wrong_segment (signoff/vref_core.toml) | the seg1 switch drawn across three ladder units | LVS of vref_core |
+| startup_kick_tied_off | the kick device's gate on vss | row wake: 34 us at ss_cold |
+| ota_inputs_swapped | the OTA's inputs exchanged in vref_top, so the positive path of the loop wins | `make model-check`, whose trim procedure refuses a reading near the supply |
+| ctrl_thermometer_slip | seg8b decoded as coarse > 2 | row logic_bench: 9 failures |
+
+The exchanged inputs latch VREF near the supply, where every deck's operating-point check stops the run before it prints a figure. signoff counts such a stop as a crash, not a catch, so that fault is judged by an own test.
+
 ## Crossings
 
 `make crossings` (outside CI) runs the loop, wake, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. In the run of 2026-12-25, the one-reading trim landed within 1 % of each crossing's own target except at two (+1.05 % at ff MOS with bcs passives, 85 C, 1.08 V, and -1.10 % at ff MOS with wcs passives, 1.32 V), with a TC after trim of at most 89.4 ppm/C everywhere; the loop gain missed at one crossing (55.3 dB), and the wake overshoot and the start-up release ratio missed at seven of eleven. These cases stand in signoff/pending with their figures.
@@ -139,11 +171,13 @@ make test        # the tests, ending in "N passed, N failed"
 | make layout, drc, lvs, pex | the GDS of vref_core and vref_ota, then DRC, LVS or extraction through their analog configurations |
 | make layout-plots | the two layout pictures in doc/ |
 | make crossings | the crossings run into doc/crossings.md |
-| make model-check, make datasheet | not built yet, each exits non-zero |
+| make model-check | the model bench at the three corners, and the tt fit into model/vref_model_tt.svh |
+| make datasheet | doc/datasheet.md and its plots, from the last sign-off run (made first if missing) and hand runs at tt; installs gnuplot-nox where gnuplot is missing |
 
 ## Documents
 
 - doc/design_review.rst: the review of the plan and of the first design, each finding with its fix and the test or run that covers it.
 - doc/failures.md: each design failure met on the way, with its cause and fix.
 - doc/crossings.md: the crossings run.
+- doc/datasheet.md: the datasheet, written by `make datasheet`.
 - signoff/pending: every figure not met yet and every part not built yet, with its best figure and the attempts made.

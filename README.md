@@ -47,7 +47,7 @@ The .sch files of vref_core, vref_ota and vref_startup are written by the script
 
 ## Results
 
-Every figure in this table is from the models run of `.ci/run` on a clean clone of main on 2026-12-25 (`signoff run signoff/subvref.toml`, SIGNOFF OPEN), in which vref_core and vref_ota are simulated from their extracted layouts (capacitance only) and vref_startup, vref_pdsw and vref_ctrl from their netlists. signoff's own table calls this mixed run "on the schematic", since not every block is drawn. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
+Every figure in this table is from the models run of `.ci/run` on a clean clone of main on 2026-12-25 (commit 53a2dc4, `signoff run signoff/subvref.toml`, SIGNOFF OPEN, the whole .ci/run in 608 s on 8 cores), in which vref_core and vref_ota are simulated from their extracted layouts (capacitance only) and vref_startup, vref_pdsw and vref_ctrl from their netlists. signoff's own table calls this mixed run "on the schematic", since not every block is drawn. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
@@ -56,7 +56,7 @@ Every figure in this table is from the models run of `.ci/run` on a clean clone 
 | Trim range margin, 40 samples a corner | at least 0 % | 2.8 % (ss_cold) | trim |
 | Box TC after trim, -20 to 85 C | at most 150 ppm/C | 61.4 (ff_hot); 35.3 at tt | trim |
 | Box TC after trim, 40 samples a corner | at most 150 ppm/C | 81.6 (ff_hot) | trim |
-| Wake to 1 % of settled VREF, codes 0 and 31 | at most 10 us | 9.47 us (ss_cold), 4.7 to 5.1 us at tt and ff_hot | wake |
+| Wake to 1 % of settled VREF, codes 0 and 31 | at most 10 us | 9.67 us (ss_cold), 4.7 to 5.1 us at tt and ff_hot | wake |
 | Start-up, 1 us and 1 ms ramps, -20 and 85 C | at most 1 % | 0.0017 % | startup |
 | Line regulation, 1.08 to 1.32 V | at most 4 mV/V | 1.07 mV/V (ff_hot, code 31) | line |
 | Net loop phase margin, codes 0 and 31 | at least 50 deg | 58.2 deg (ff_hot, code 0) | loop |
@@ -66,13 +66,17 @@ Every figure in this table is from the models run of `.ci/run` on a clean clone 
 | Own row: net loop gain at 1 Hz, codes 0 and 31 | at least 60 dB | 62.3 dB (ff_hot) | loop |
 | Own row: wake overshoot, codes 0 and 31 | at most 5 % | 3.79 % (ff_hot) | wake |
 | Own row: start-up detector released at the end of the ramp | at most 0.1 V | 3.7 mV | startup |
-| Own row: core current at the kick's release over the working current | 0.1 to 0.3 | 0.127 to 0.242 | wake |
+| Own row: core current at the kick's release over the working current | 0.1 to 0.3 | **0.091 (ff_hot, code 31), missed**; 0.116 to 0.236 elsewhere | wake |
 | Own row: sigma of the code-16 reading, 40 samples a corner | at most 4 mV | **5.39 mV (ss_cold), missed** | trim |
 | Own row: inversion coefficient of M1 at code 31 | at most 0.1 | 0.094 (ss_cold) | inversion |
 | Own rows: LU.b and wide-line spacing on both GDS | kit rules | all met (LU.b 4.7 um core, 8.2 um OTA, against 20 um) | kit_rules_core, kit_rules_ota |
 | Stretch: TC at tt | at most 60 ppm/C | 35.3 ppm/C | trim |
-| Stretch: wake | at most 3 us | 4.7 to 9.5 us, missed | wake |
-| Real-number model, logic bench, reset test, flow slack and violations | | not built yet, listed in signoff/pending | |
+| Stretch: wake | at most 3 us | 4.7 to 9.7 us, missed | wake |
+| Real-number model against the transistors, -20 to 85 C, code 16 and the trimmed code | at most 2 mV | 0.71 mV (ff_hot), 0.40 at tt | model |
+| Logic testbench around the model (607 checks) | no failure | 0 | logic |
+| Reset test, RTL and Yosys netlist | no unknown output | 0 | logic |
+| Worst slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | 8.65 ns slow, 8.27 ns fast | flow |
+| Routing violations of the logic | none | 0 | flow |
 
 The same run's analog configurations signed off both drawn blocks: `signoff run signoff/vref_core.toml` and `signoff run signoff/vref_ota.toml` each end in SIGNOFF PASS (DRC, LVS, extraction, the layout fault, VREF at code 16 of the extracted core against the trim table, open-loop gain of the extracted OTA at least 60 dB at every corner).
 
@@ -148,7 +152,11 @@ The exchanged inputs latch VREF near the supply, where every deck's operating-po
 
 ## Crossings
 
-`make crossings` (outside CI) runs the loop, wake, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. In the run of 2026-12-25, the one-reading trim landed within 1 % of each crossing's own target except at two (+1.05 % at ff MOS with bcs passives, 85 C, 1.08 V, and -1.10 % at ff MOS with wcs passives, 1.32 V), with a TC after trim of at most 89.4 ppm/C everywhere; the loop gain missed at one crossing (55.3 dB), and the wake overshoot and the start-up release ratio missed at seven of eleven. These cases stand in signoff/pending with their figures.
+`make crossings` (outside CI) runs the loop, wake, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. In the run of 2026-12-25, the one-reading trim landed within 1 % of each crossing's own target except at two (+1.05 % at ff MOS with bcs passives, 85 C, 1.08 V, and -1.10 % at ff MOS with wcs passives, 1.32 V), with a TC after trim of at most 89.4 ppm/C everywhere; the loop gain missed at one crossing (55.3 dB), and the wake overshoot and the start-up release ratio missed at seven of eleven. These cases stand in signoff/pending with their figures. That run read the release ratio with an earlier probe that followed node A and carried its own charging current (doc/failures.md).
+
+## Release check
+
+`signoff run signoff/subvref.toml --release` was run once on a clean clone of commit 53a2dc4 on 2026-12-25. It ends in SIGNOFF FAIL (exit 1): the lock and the three planted faults pass, and 36 of the 38 spec items pass. The two that fail are the rows in signoff/pending, release_ratio (0.091 at ff_hot, code 31, against at least 0.1) and vref_mid_sigma (5.39 mV at ss_cold against at most 4 mV). Neither row carries an out_of_reach record, so the release bars refuse both. The project's own crossing rows in signoff/pending are not judged by signoff.
 
 ## Running
 

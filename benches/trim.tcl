@@ -9,15 +9,10 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set"
-    }
+if {[catch {vrefsim::signoff_run} run]} {
+    fail $run
 }
-set dir $::env(SIGNOFF_DIR)
-set header $::env(SIGNOFF_HEADER)
-set netlist [list $::env(SIGNOFF_NETLIST)]
-set vdd $::env(SIGNOFF_VDD)
+lassign $run dir header netlist vdd
 set table [expr {[info exists ::env(TRIM_TABLE)] ? $::env(TRIM_TABLE) : [file join $root trim trim_table.txt]}]
 set mid 16
 set sweep {}
@@ -36,11 +31,7 @@ set vmid [lindex $result 0 0 2]
 puts "vref_mid_v = $vmid"
 
 # CODE FROM THE TABLE
-if {[catch {trimtable::read $table} loaded]} {
-    fail $loaded
-}
-lassign $loaded rows margin
-if {[catch {trimtable::lookup $rows $margin $vmid} found]} {
+if {[catch {vrefsim::pick_code $table $vmid} found]} {
     fail $found
 }
 set code [dict get $found code]

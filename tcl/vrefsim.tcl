@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
+source [file join [file dirname [file normalize [info script]]] trimtable.tcl]
 
 namespace eval vrefsim {
     namespace export spiceinit corner_header sweep_deck run_decks bits
@@ -41,6 +42,23 @@ proc vrefsim::corner_header {corner} {
     lappend lines ".include [file join $lib sg13g2_bondpad.lib]"
     lappend lines ".param vdd=[dict get $corner vdd]"
     return [join $lines \n]
+}
+
+# COMMAND BENCH SETTINGS
+# Returns {dir header netlist vdd} of a sign-off command bench, netlist as a list.
+proc vrefsim::signoff_run {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set"
+        }
+    }
+    return [list $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) [list $::env(SIGNOFF_NETLIST)] $::env(SIGNOFF_VDD)]
+}
+
+# The tester's step: the dict of trimtable::lookup for a code-16 reading.
+proc vrefsim::pick_code {table vmid} {
+    lassign [trimtable::read $table] rows margin
+    return [trimtable::lookup $rows $margin $vmid]
 }
 
 # The five trim bits of a code, LSB first.

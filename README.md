@@ -152,7 +152,7 @@ The exchanged inputs latch VREF near the supply, where every deck's operating-po
 
 ## Crossings
 
-`make crossings` (outside CI) runs the loop, wake, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. In the run of 2026-12-25, the one-reading trim landed within 1 % of each crossing's own target except at two (+1.05 % at ff MOS with bcs passives, 85 C, 1.08 V, and -1.10 % at ff MOS with wcs passives, 1.32 V), with a TC after trim of at most 89.4 ppm/C everywhere; the loop gain missed at one crossing (55.3 dB), and the wake overshoot and the start-up release ratio missed at seven of eleven. These cases stand in signoff/pending with their figures. That run read the release ratio with an earlier probe that followed node A and carried its own charging current (doc/failures.md).
+`make crossings` (outside CI) runs the loop, wake, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. In the run of 2026-12-25, the one-reading trim landed within 1 % of each crossing's own target except at two (+1.05 % at ff MOS with bcs passives, 85 C, 1.08 V, and -1.10 % at ff MOS with wcs passives, 1.32 V), with a TC after trim of at most 89.4 ppm/C everywhere; the loop gain missed at one crossing (55.3 dB), the wake overshoot at seven of eleven (5.9 to 51 %) and the start-up release ratio at six (0.041 to 0.40). These cases stand in signoff/pending with their figures.
 
 ## Release check
 

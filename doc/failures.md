@@ -134,4 +134,4 @@ The stock flow first synthesised the RTL itself, with a plain inverter for pd_n 
 
 ## Release ratio read from a moving probe
 
-The wake deck took the M1 current from a copy of the M1 stack whose gate and drain followed node A through a controlled source. During the wake that copy also carried the charging current of its own gate and junctions, so the figure at ss_cold moved from 0.21 to 0.31 with the largest transient step (10 and 20 ns) and from 0.24 to 0.31 between the Sparse and KLU solvers, and the first CI run with KLU failed the row at 0.309. The copy now sits on its own source, and after the transient two operating points give its DC current at the node-A voltages where DET falls and where VREF has settled. The figures became 0.143 to 0.236 at tt and ss_cold and 0.091 to 0.116 at ff_hot, below the row's 0.1 at code 31. At ff_hot the kick lets go about 1 us after the pd release, before node A is half way up, and neither a stronger pull-up MW (80 to 50 um long) nor a weaker copy MC (3 x 16 um, 3 x 14 um), nor a larger lift capacitor CK (6 and 8 um square) moved the ratio there above 0.098 without a larger overshoot at ff_hot or a ratio far above 0.3 at ss_cold (signoff sim of the wake bench at the three corners, extracted core and OTA, 2026-12-25). The row stands in signoff/pending with these attempts. The release ratios of the crossings run were read with the old probe.
+The wake deck took the M1 current from a copy of the M1 stack whose gate and drain followed node A through a controlled source. During the wake that copy also carried the charging current of its own gate and junctions, so the figure at ss_cold moved from 0.21 to 0.31 with the largest transient step (10 and 20 ns) and from 0.24 to 0.31 between the Sparse and KLU solvers, and the first CI run with KLU failed the row at 0.309. The copy now sits on its own source, and after the transient two operating points give its DC current at the node-A voltages where DET falls and where VREF has settled. The figures became 0.143 to 0.236 at tt and ss_cold and 0.091 to 0.116 at ff_hot, below the row's 0.1 at code 31. At ff_hot the kick lets go about 1 us after the pd release, before node A is half way up, and neither a stronger pull-up MW (80 to 50 um long) nor a weaker copy MC (3 x 16 um, 3 x 14 um), nor a larger lift capacitor CK (6 and 8 um square) moved the ratio there above 0.098 without a larger overshoot at ff_hot or a ratio far above 0.3 at ss_cold (signoff sim of the wake bench at the three corners, extracted core and OTA, 2026-12-25). The row stands in signoff/pending with these attempts. The crossings run was made again with the new probe, and the ratio misses at six crossings (0.041 to 0.40).

@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
-source [file join $root tcl trimtable.tcl]
 source [file join $root tcl vrefsim.tcl]
 
 proc fail {message} {

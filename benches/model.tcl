@@ -110,9 +110,7 @@ if {[catch {
     }
     set times [dict get $vectors time]
     set values [dict get $vectors v(vref)]
-    set end_s [lindex $times end]
-    set settled [measure::window_mean $times $values [expr {$end_s - $settled_span_s}] $end_s]
-    set wake_s [measure::settling_time $times $values $settled 0.01 $release_s]
+    set wake_s [dict get [measure::wake $times $values $release_s $settled_span_s 0.01] wake_s]
 } message]} {
     fail $message
 }

@@ -39,12 +39,9 @@ set vref [dict get $vectors v(vref)]
 
 # FIGURES
 if {[catch {
-    set end_s [lindex $times end]
-    set settled [measure::window_mean $times $vref [expr {$end_s - $settled_span_s}] $end_s]
-    set wake_s [measure::settling_time $times $vref $settled $band $release_s]
-    set overshoot [measure::overshoot_pct $times $vref $settled $release_s]
+    set figures [measure::wake $times $vref $release_s $settled_span_s $band]
 } message]} {
     fail "$raw: $message"
 }
-puts "t_wake_us = [expr {$wake_s * 1e6}]"
-puts "overshoot_pct = $overshoot"
+puts "t_wake_us = [expr {[dict get $figures wake_s] * 1e6}]"
+puts "overshoot_pct = [dict get $figures overshoot_pct]"

@@ -512,6 +512,29 @@ proc measure::overshoot_pct {times values final {t0 ""}} {
     return [expr {max($peak - $final, 0.0) / abs($final) * 100}]
 }
 
+# WAKE
+
+# Wake figures of a waveform released at t_release: the settled value is the
+# time average of the last settled_span up to the last sample, the wake time
+# runs from t_release to the last entry into the band tol around it, and the
+# overshoot is the peak above it from t_release on, in percent.
+proc measure::wake {times values t_release settled_span tol} {
+    lassign [waveform $times $values wake] times values
+    set settled_span [number $settled_span "settled span"]
+    if {$settled_span <= 0} {
+        error "wake: settled span $settled_span must be positive"
+    }
+    set end [lindex $times end]
+    set settled [window_mean $times $values [expr {$end - $settled_span}] $end]
+    set t_release [number $t_release "release time"]
+    if {$t_release >= $end - $settled_span} {
+        error "wake: release time $t_release is not before the settled span from [expr {$end - $settled_span}]"
+    }
+    return [dict create settled $settled \
+        wake_s [settling_time $times $values $settled $tol $t_release] \
+        overshoot_pct [overshoot_pct $times $values $settled $t_release]]
+}
+
 # WORST CASE
 
 proc measure::worst {values mode} {

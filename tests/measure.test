@@ -242,6 +242,53 @@ test overshoot_errors {
     check_error {measure::overshoot_pct {0} {1} 1} "*at least 2*"
 }
 
+# WAKE
+
+# A step released at 2 us, 0.55 (1 - exp(-(t - 2 us)/tau)) with tau = 1 us,
+# to 60 us: it is flat over the last 2 us, enters the 1% band at
+# tau ln 100 = 4.60517 us after the release, and never overshoots.
+test wake_exponential {
+    set tau 1e-6
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 6000} {incr i} {
+        set t [expr {$i * 1e-8}]
+        lappend times $t
+        lappend values [expr {$t < 2e-6 ? 0.0 : 0.55 * (1 - exp(-($t - 2e-6) / $tau))}]
+    }
+    set figures [measure::wake $times $values 2e-6 2e-6 0.01]
+    check_near [dict get $figures settled] 0.55 1e-9
+    check_near [dict get $figures wake_s] [expr {$tau * log(100)}] [expr {0.002 * $tau}]
+    check_near [dict get $figures overshoot_pct] 0.0 1e-9
+}
+
+# A release at 1 s to 2.0, down to 0.9 and then 1.0 from 4 s: settled at
+# 1.0, last outside the 5% band at 0.9 (3 s), back in at 0.95, 3.5 s, so
+# 2.5 s after the release, and 100% over. Rising through 0.9 to 1.2 and then
+# 1.0 instead, it is last outside at 1.2 (3 s), back in at 1.05, 3.75 s, so
+# 2.75 s, and 20% over.
+test wake_overshoot_and_order {
+    set times {0 1 2 3 4 5 6 7 8 9 10}
+    set figures [measure::wake $times {0 0 2.0 0.9 1.0 1.0 1.0 1.0 1.0 1.0 1.0} 1 3 0.05]
+    check_near [dict get $figures settled] 1.0 1e-12
+    check_near [dict get $figures wake_s] 2.5 1e-9
+    check_near [dict get $figures overshoot_pct] 100.0 1e-9
+    set figures [measure::wake $times {0 0 0.9 1.2 1.0 1.0 1.0 1.0 1.0 1.0 1.0} 1 3 0.05]
+    check_near [dict get $figures wake_s] 2.75 1e-9
+    check_near [dict get $figures overshoot_pct] 20.0 1e-9
+}
+
+test wake_errors {
+    set times {0 1 2 3 4 5}
+    set values {0 0 1 1 1 1}
+    check_error {measure::wake $times {0 0 1 x 1 1} 1 2 0.01} "*not a number*"
+    check_error {measure::wake $times {0 0 1 1 1} 1 2 0.01} "*equal length*"
+    check_error {measure::wake $times $values 1 0 0.01} "*must be positive*"
+    check_error {measure::wake $times $values 1 9 0.01} "*window_mean*"
+    check_error {measure::wake $times $values 4 2 0.01} "*not before the settled span*"
+    check_error {measure::wake $times {0 0 1 1 1 2} 1 0.5 0.01} "*never settles*"
+}
+
 # WORST CASE
 
 test worst_max {

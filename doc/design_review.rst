@@ -93,7 +93,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
      - The code-16 reading has a sigma of 7.2 to 7.4 mV, twice its budget.
      - serious
      - Core stacks of 153 um2 (M1) and 612 um2 (M2), folding sinks 4 um by 30 um. At tt on the schematic, operating points over 40 seeds with the kit's mismatch left on in one group at a time split the 6.5 mV into 4.46 mV from M1 and M2, 3.52 mV from the OTA and 0.52 mV from the resistors.
-     - Own row vref_mid_sigma (at most 4 mV, 40 samples a corner). Missed: 4.93 to 5.39 mV in the models run, listed in signoff/pending with its figures and attempts, which the row carries as its out_of_reach record.
+     - Own row vref_mid_sigma (at most 4 mV, 40 samples a corner). Missed: 4.93 to 5.39 mV in the models run, listed in signoff/pending with its figures and attempts, which the row carries as its out_of_reach record (doc/attempts/).
    * - DR-17
      - M1 and M2 run in moderate inversion (inversion coefficient near 0.7 to 0.9), so R3 moves the curvature as well as the inflection.
      - serious
@@ -113,7 +113,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
      - The start-up never lets go at a crossing (detector at 0.336 V at ff MOS, -20 C, 1.32 V, wcs), and VREF settles 5 % high.
      - serious
      - The detector's pull-down is three 20 um by 0.17 um segments on node A against a 0.15 um by 90 um pull-up that, like M1, draws more at ff and less at ss, so the DC trip stays near 5 % of the working current. A pull-up mirrored from the OTA bias held the kick on (MKB pulls that line) and was removed.
-     - The start-up, latch and wake decks print det_v, judged by the own row startup_released (at most 0.1 V): at most 3.7 mV in the models run. The wake deck prints release_ratio, the DC current of a bench copy of the M1 stack at the node-A voltage where DET falls over that at the settled node-A voltage, judged by the own row release_ratio (0.1 to 0.3): 0.143 to 0.236 at tt and ss_cold, and 0.091 to 0.116 at ff_hot, missed at code 31 and listed in signoff/pending with its attempts, which the row carries as its out_of_reach record. A trip mirrored from a resistor current was tried and not kept (doc/failures.md, "Detector referenced to a resistor current"). Missed at 6 of 11 crossings (0.041 to 0.40), listed in signoff/pending.
+     - The start-up, latch and wake decks print det_v, judged by the own row startup_released (at most 0.1 V): at most 3.7 mV in the models run. The wake deck prints release_ratio, the DC current of a bench copy of the M1 stack at the node-A voltage where DET falls over that at the settled node-A voltage, judged by the own row release_ratio (0.1 to 0.3): 0.143 to 0.236 at tt and ss_cold, and 0.091 to 0.116 at ff_hot, missed at code 31 and listed in signoff/pending with its attempts, which the row carries as its out_of_reach record (doc/attempts/). A trip mirrored from a resistor current was tried and not kept (doc/failures.md, "Detector referenced to a resistor current"). Missed at 6 of 11 crossings (0.041 to 0.40), listed in signoff/pending.
    * - DR-21
      - Power-down current grows with the trim code and misses at code 31 (121 nA at ff_hot).
      - serious

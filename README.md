@@ -187,5 +187,6 @@ make test        # the tests, ending in "N passed, N failed"
 - doc/design_review.rst: the review of the plan and of the first design, each finding with its fix and the test or run that covers it.
 - doc/failures.md: each design failure met on the way, with its cause and fix.
 - doc/crossings.md: the crossings run.
+- doc/attempts/: one record for each of the three attempts at each row that stays missed (release_ratio, vref_mid_sigma), named by the row's out_of_reach list in signoff/subvref.toml.
 - doc/datasheet.md: the datasheet, written by `make datasheet`.
 - signoff/pending: every figure not met yet and every part not built yet, with its best figure and the attempts made.

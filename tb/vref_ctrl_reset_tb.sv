@@ -8,17 +8,8 @@ module vref_ctrl_reset_tb;
   logic [4:0] trim = 5'bx;
   wire        seg1, seg2, seg4, seg8a, seg8b, seg8c, pd_n;
 
-  vref_ctrl dut (
-      .pd(pd),
-      .trim(trim),
-      .seg1(seg1),
-      .seg2(seg2),
-      .seg4(seg4),
-      .seg8a(seg8a),
-      .seg8b(seg8b),
-      .seg8c(seg8c),
-      .pd_n(pd_n)
-  );
+  // Each port of vref_ctrl has a signal of its own name here.
+  vref_ctrl dut (.*);
 
   int unknown_outputs = 0;
   int checks = 0;

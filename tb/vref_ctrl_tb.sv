@@ -17,17 +17,8 @@ module vref_ctrl_tb;
   real        temp_c = 27.0;
   real        vref;
 
-  vref_ctrl dut (
-      .pd(pd),
-      .trim(trim),
-      .seg1(seg1),
-      .seg2(seg2),
-      .seg4(seg4),
-      .seg8a(seg8a),
-      .seg8b(seg8b),
-      .seg8c(seg8c),
-      .pd_n(pd_n)
-  );
+  // Each port of vref_ctrl and of vref_model has a signal of its own name here.
+  vref_ctrl dut (.*);
 
   vref_model #(
       .A0_V(FIT_A0_V),
@@ -38,17 +29,7 @@ module vref_ctrl_tb;
       .C31_V_PER_K(FIT_C31_V_PER_K),
       .WAKE_S(FIT_WAKE_S),
       .STEP_NS(STEP_NS)
-  ) reference (
-      .pd(pd),
-      .seg1(seg1),
-      .seg2(seg2),
-      .seg4(seg4),
-      .seg8a(seg8a),
-      .seg8b(seg8b),
-      .seg8c(seg8c),
-      .temp_c(temp_c),
-      .vref(vref)
-  );
+  ) reference (.*);
 
   int failures = 0;
   int checks = 0;

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by cells/vref_core_sch.py from the sizes at its top: edit the script, not this file.} -420 -780 0 0 0.25 0.25 {}
 T {CORE} -420 -720 0 0 0.4 0.4 {}
 T {No scaling divider: with stacked devices the core's own
 inflection-target voltage is 0.56 V at tt, inside 0.55 V +-3 %.} -420 -680 0 0 0.25 0.25 {}

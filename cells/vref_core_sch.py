@@ -11,6 +11,7 @@ add = lines.append
 
 # HEADER AND NOTES
 add("v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}")
+add("T {Written by cells/vref_core_sch.py from the sizes at its top: edit the script, not this file.} -420 -780 0 0 0.25 0.25 {}")
 add("""T {CORE} -420 -720 0 0 0.4 0.4 {}
 T {No scaling divider: with stacked devices the core's own
 inflection-target voltage is 0.56 V at tt, inside 0.55 V +-3 %.} -420 -680 0 0 0.25 0.25 {}

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by cells/vref_ota_sch.py from the sizes at its top: edit the script, not this file.} -820 -760 0 0 0.25 0.25 {}
 T {BIAS} -820 -520 0 0 0.4 0.4 {}
 T {MTR: a stack like M1 at 80 u segments of 0.2 u, over 14 rppd units
 (RTR), so the bias follows the core current. The degeneration keeps

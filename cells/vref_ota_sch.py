@@ -1,12 +1,15 @@
-import os, sys
-P=dict(mtr_w="80u", rtr_n=14, mtd="4u 4u", mt="4u 4u", msi="4u 4u", mbi="4u 4u", mbn="0.6u 32.5u", msd="4u 30u", ms="4u 30u",
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from schgen import Sheet, params  # noqa: E402
+
+P=params(dict(mtr_w="80u", rtr_n=14, mtd="4u 4u", mt="4u 4u", msi="4u 4u", mbi="4u 4u", mbn="0.6u 32.5u", msd="4u 30u", ms="4u 30u",
        mc="2u 15u", mm="3u 12u", mk="4u 1u", mbp2="2u 20u", mbp1="1u 30u", mp="25u 2u", mp_n=4, mp_bulk="vdd", mo="4u 1u",
-       cc="21.0e-6", rz_l="1000e-6")
-for a in sys.argv[1:]:
-    k,v=a.split("=",1); P[k]=v
-mos_fmt='format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'
-L=[]; A=L.append
-A("v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}")
+       cc="21.0e-6", rz_l="1000e-6"))
+sheet=Sheet(__file__)
+A=sheet.add
+A("T {Written by cells/vref_ota_sch.py from the sizes at its top: edit the script, not this file.} -820 -760 0 0 0.25 0.25 {}")
 A("""T {BIAS} -820 -520 0 0 0.4 0.4 {}
 T {MTR: a stack like M1 at 80 u segments of 0.2 u, over 14 rppd units
 (RTR), so the bias follows the core current. The degeneration keeps
@@ -24,20 +27,10 @@ T {RZ 1000 u of rppd puts the zero of CC in the left half plane near
 the crossover. 1000 u gave 65 to 69 degrees with 10.6 dB of gain margin
 on the extracted OTA and core, 1200 u only 9.2 dB.} 1000 -40 0 0 0.25 0.25 {}""")
 pins=[("iopin","vdd"),("iopin","vss"),("ipin","inp"),("ipin","inn"),("ipin","a"),("iopin","vref"),("iopin","vg2"),("iopin","ntr"),("iopin","ntrs")]
-for i,(k,n) in enumerate(pins): A(f"C {{{k}.sym}} -820 {-700+20*i} 0 0 {{name=p{i+1} lab={n}}}")
-lab=[0]
-def lp(x,y,net,flip=0):
-    lab[0]+=1; A(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{lab[0]} lab={net}}}")
-def um(s): return float(s.rstrip("u"))
-def mos(kind,x,y,name,d,g,s,b,wl,ng=1):
-    w,l=wl.split(); W=um(w)
-    asd=f"as={W*0.34:.4g}e-12 ad={W*0.34:.4g}e-12"; psd=f"ps={2*(W+0.34):.4g}e-6 pd={2*(W+0.34):.4g}e-6"
-    A(f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng={ng} m=1 model=sg13_lv_{kind} spiceprefix=X\n{asd}\n{psd}\n{mos_fmt}}}")
-    top,bot=(s,d) if kind=="pmos" else (d,s)
-    lp(x+20,y-30,top); lp(x-20,y,g); lp(x+20,y+30,bot); lp(x+20,y,b,1)
-def res(x,y,name,top,bot,l):
-    A(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w=1e-6 l={l} model=rppd body=vss spiceprefix=X b=0 m=1}}")
-    lp(x,y-30,top); lp(x,y+30,bot)
+sheet.pins(pins,-820,-700)
+lp=sheet.label
+mos=sheet.mos
+res=sheet.rppd
 n=int(P["rtr_n"])
 # bias from node A
 mos("nmos",-600,-300,"MTR[15:1]","ntr,mtrn[14:1]","a","mtrn[14:1],ntrx","vss",P["mtr_w"]+" 0.2u")
@@ -64,7 +57,6 @@ mos("pmos",800,-420,"MBP2","vbp","vbp","vdd","vdd",P["mbp2"])
 mos("nmos",800,-280,"MBP1","vbp","nsd","vss","vss",P["mbp1"])
 # output stage
 mos("pmos",1060,-420,"MO","vref","vg2","vdd","vdd",P["mo"])
-A(f"C {{sg13g2_pr/cap_cmim.sym}} 1060 -240 0 0 {{name=CC model=cap_cmim w={P['cc']} l={P['cc']} m=1 spiceprefix=X}}")
-lp(1060,-270,"vg2"); lp(1060,-210,"nz")
+sheet.cmim(1060,-240,"CC","vg2","nz",P["cc"])
 res(1060,-120,"RZ","nz","vref",P["rz_l"])
-open(P.get("out",os.path.join(os.path.dirname(os.path.abspath(__file__)),"vref_ota.sch")),"w").write("\n".join(L)+"\n")
+sheet.write(P,"vref_ota.sch")

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Written by cells/vref_startup_sch.py from the sizes at its top: edit the script, not this file.} -420 -600 0 0 0.25 0.25 {}
 T {CORE-CURRENT DETECTOR} -300 -460 0 0 0.4 0.4 {}
 T {MC: three 20 u / 0.17 u segments with the gate on node A. In DC it carries
 0.85 to 1.15 times the M1 current over the corners, with a fifth of the

@@ -1,11 +1,14 @@
-import os, sys
-P=dict(mc="20u 0.17u", mc_n=3, mw="0.15u 90u", mh="0.3u 0.5u", ck="4e-6", inv_p="0.3u 0.5u", inv_n="0.15u 0.5u", min="0.15u 2u",
-       mk="0.15u 48u", mk_n=2, mkb="0.3u 20u", mfp="0.3u 0.5u", mfn="0.15u 60u", mfn_n=3, mfr="0.3u 0.5u", cf="10e-6")
-for a in sys.argv[1:]:
-    k,v=a.split("=",1); P[k]=v
-mos_fmt='format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"'
-L=[]; A=L.append
-A("v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}")
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from schgen import Sheet, params  # noqa: E402
+
+P=params(dict(mc="20u 0.17u", mc_n=3, mw="0.15u 90u", mh="0.3u 0.5u", ck="4e-6", inv_p="0.3u 0.5u", inv_n="0.15u 0.5u", min="0.15u 2u",
+       mk="0.15u 48u", mk_n=2, mkb="0.3u 20u", mfp="0.3u 0.5u", mfn="0.15u 60u", mfn_n=3, mfr="0.3u 0.5u", cf="10e-6"))
+sheet=Sheet(__file__)
+A=sheet.add
+A("T {Written by cells/vref_startup_sch.py from the sizes at its top: edit the script, not this file.} -420 -600 0 0 0.25 0.25 {}")
 A("""T {CORE-CURRENT DETECTOR} -300 -460 0 0 0.4 0.4 {}
 T {MC: three 20 u / 0.17 u segments with the gate on node A. In DC it carries
 0.85 to 1.15 times the M1 current over the corners, with a fifth of the
@@ -38,26 +41,11 @@ square overshot more at ff_hot than 10 u (10 to 53 % against 7.6 %).} 200 -340 0
 T {MFN takes its gate from PD_N, not VDD: its 27 um2 of inverted gate
 tunnels about 170 nA at ff_hot, which would swamp the power-down budget.} 200 -220 0 0 0.25 0.25 {}""")
 pins=[("iopin","vdd"),("iopin","vss"),("ipin","a"),("iopin","vg2"),("ipin","pd"),("ipin","pd_n"),("iopin","ntr")]
-for i,(k,n) in enumerate(pins): A(f"C {{{k}.sym}} -420 {-540+20*i} 0 0 {{name=p{i+1} lab={n}}}")
-lab=[0]
-def lp(x,y,net,flip=0):
-    lab[0]+=1; A(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{lab[0]} lab={net}}}")
-def um(s): return float(s.rstrip("u"))
-def mos(kind,x,y,name,d,g,s,b,wl,ng=1):
-    w,l=wl.split(); W=um(w)
-    asd=f"as={W*0.34:.4g}e-12 ad={W*0.34:.4g}e-12"; psd=f"ps={2*(W+0.34):.4g}e-6 pd={2*(W+0.34):.4g}e-6"
-    A(f"C {{sg13g2_pr/sg13_lv_{kind}.sym}} {x} {y} 0 0 {{name={name} l={l} w={w} ng={ng} m=1 model=sg13_lv_{kind} spiceprefix=X\n{asd}\n{psd}\n{mos_fmt}}}")
-    top,bot=(s,d) if kind=="pmos" else (d,s)
-    lp(x+20,y-30,top); lp(x-20,y,g); lp(x+20,y+30,bot); lp(x+20,y,b,1)
-def stack(kind,x,y,name,d,g,s,b,wl,n):
-    if n == 1:
-        mos(kind,x,y,name,d,g,s,b,wl)
-    else:
-        inner=name.lower()+"n"
-        mos(kind,x,y,f"{name}[{n}:1]",f"{d},{inner}[{n-1}:1]",g,f"{inner}[{n-1}:1],{s}",b,wl)
-def cap(x,y,name,top,bot,side):
-    A(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w={side} l={side} m=1 spiceprefix=X}}")
-    lp(x,y-30,top); lp(x,y+30,bot)
+sheet.pins(pins,-420,-540)
+lp=sheet.label
+mos=sheet.mos
+stack=sheet.stack
+cap=sheet.cmim
 
 # DETECTOR
 mos("pmos",0,-180,"MW","det","pd","vdd","vdd",P["mw"])
@@ -80,4 +68,4 @@ stack("nmos",460,-100,"MFN","kb","pd_n","vss","vss",P["mfn"],int(P["mfn_n"]))
 mos("nmos",640,-100,"MFR","kb","pd","vss","vss",P["mfr"])
 cap(800,-100,"CF","kb","vss",P["cf"])
 mos("nmos",460,100,"MKB","ntr","kb","vss","vss",P["mkb"])
-open(P.get("out",os.path.join(os.path.dirname(os.path.abspath(__file__)),"vref_startup.sch")),"w").write("\n".join(L)+"\n")
+sheet.write(P,"vref_startup.sch")

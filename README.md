@@ -33,7 +33,7 @@ The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit
 | vref_top | spice/vref_top.spice | the macro | |
 | vref_model | model/vref_model.sv | real-number model of the macro | fitted at each corner by the model bench |
 
-The .sch files of vref_core, vref_ota and vref_startup are written by the scripts beside them (cells/*_sch.py), which hold the sizes and the notes on them; vref_pdsw.sch has no generator in the project and is edited as it stands.
+The .sch files of vref_core, vref_ota and vref_startup are written by the scripts beside them (cells/*_sch.py, the last two through the helpers of cells/schgen.py), which hold the sizes and the notes on them; each file names its script, and tests/cells.test writes each again and fails where it differs; vref_pdsw.sch has no generator in the project and is edited as it stands.
 
 ## Ports
 

@@ -18,8 +18,8 @@ Trip and kick are given as fractions of the reference current.
 | the same, no MKB | 0.19 to 0.25 | 28 to 43 % | 9.1 to 9.8 us, 25 to 28 % over |
 | rppd from supply, trip 1/2, kick MK | 0.10 to 0.27 | 48 to 67 % | 8.6 to 11.3 us |
 | rppd from supply, trip 1/4, kick MK | 0.086 to 0.13 | 0.8 to 7.5 % | 11.0 to 11.2 us |
-| PTAT reference, seven sizings of trip, kick, start and OTA bias | 0.10 to 0.71 | 35 to 77 %, or never released | 9.6 to 17.8 us |
+| PTAT reference, eight sizings of trip, kick, start and OTA bias | 0.098 to 0.71 | 34 to 77 %, or never released | 9.6 to 17.8 us |
 
 At the crossings (rppd from supply, kick a quarter) the ratio was 0.096 to 0.37, with overshoots up to 56 %.
 
-Result: the DC trip follows the working current better than a MOS pull-up (0.20 to 0.28 over the three corners for one sizing), but node A, with about 6 pF behind R1, lags VREF by about 1.3 us. Wherever the ratio at ff_hot reached 0.1, VREF had passed its target by then and overshot by 7.5 to 101 %; where the overshoot stayed small, the ratio fell below 0.1 or the ss_cold wake passed 10 us. The start-up was left as it is (doc/failures.md, "Detector referenced to a resistor current").
+Result: the DC trip follows the working current better than a MOS pull-up (0.20 to 0.28 over the three corners for one sizing), but node A, with about 6 pF behind R1, lags VREF by about 1.3 us. Wherever the ratio at ff_hot reached 0.1, VREF had passed its target by then and overshot by 7.5 to 101 %; where the overshoot stayed small, the ratio fell below 0.1 or the ss_cold wake passed 10 us. With the kick from the PTAT reference, VREF rose with the kick through CC (about 0.45 V/us at ff_hot) and the kick let go at VREF = 0.29 V; the OTA, biased through MKB and node A and still seeing node A above node B, then drove VREF on to 0.70 V (ff_hot, code 0). The start-up was left as it is (doc/failures.md, "Detector referenced to a resistor current").

@@ -110,7 +110,7 @@ The current bench at tt had not finished after 30 minutes in the models run, and
 
 ## Wake and release at the crossings
 
-The crossings run on the extracted core and OTA found the wake overshooting where the MOS and the passives sit at opposite corners: 51 and 34 % at ff MOS with wcs passives, -20 C, 1.32 V (codes 0 and 31), 33 and 17 % at the same corners and 1.08 V, 28 and 29 % at ss MOS with bcs passives, -20 C, 1.32 V, 7.7 to 13.8 % with ss and bcs at 85 C, and 6.4 to 6.7 % at ff, 85 C, 1.08 V with bcs passives. The release ratio leaves its band at several of the same cases (0.09 to 0.47). The kick's current and the detector's trip follow the MOS corner, while the working core current follows R3, so at these crossings the kick lets go too early or too late; and in every case VREF runs ahead of node A while the kick acts. The three corners of the models run meet wake, wake_overshoot and release_ratio, and the crossing cases stay listed in signoff/pending. A kick that bounds the slew of VREF, or a detector that compares the core current with a current made by a resistor of the same rppd, are the next things to try.
+The crossings run on the extracted core and OTA found the wake overshooting where the MOS and the passives sit at opposite corners: 51 and 34 % at ff MOS with wcs passives, -20 C, 1.32 V (codes 0 and 31), 33 and 17 % at the same corners and 1.08 V, 28 and 29 % at ss MOS with bcs passives, -20 C, 1.32 V, 7.7 to 13.8 % with ss and bcs at 85 C, and 6.4 to 6.7 % at ff, 85 C, 1.08 V with bcs passives. The release ratio leaves its band at several of the same cases (0.09 to 0.47). The kick's current and the detector's trip follow the MOS corner, while the working core current follows R3, so at these crossings the kick lets go too early or too late; and in every case VREF runs ahead of node A while the kick acts. The three corners of the models run meet wake, wake_overshoot and release_ratio, and the crossing cases stay listed in signoff/pending. A kick that bounds the slew of VREF and a detector that compares the core current with a current made by a resistor of the same rppd were tried next, and not kept ("Detector referenced to a resistor current").
 
 ## Loop gain at ss MOS with bcs passives, 85 C, 1.08 V
 

@@ -156,7 +156,7 @@ The exchanged inputs latch VREF near the supply, where every deck's operating-po
 
 ## Release check
 
-`signoff run signoff/subvref.toml --release` was run once on a clean clone of commit 53a2dc4 on 2026-12-25. It ends in SIGNOFF FAIL (exit 1): the lock and the three planted faults pass, and 36 of the 38 spec items pass. The two that fail are the rows in signoff/pending, release_ratio (0.091 at ff_hot, code 31, against at least 0.1) and vref_mid_sigma (5.39 mV at ss_cold against at most 4 mV). Neither row carries an out_of_reach record, so the release bars refuse both. The project's own crossing rows in signoff/pending are not judged by signoff.
+`signoff run signoff/subvref.toml --release` was run on a clean clone of commit 6081c02 on 2026-12-26, after its CI run. It ends in SIGNOFF OPEN (exit 0), which is not a sign-off: the lock and the three planted faults pass, and 36 of the 38 spec items pass. The two that fail are the rows in signoff/pending, release_ratio (0.091 at ff_hot, code 31, against at least 0.1) and vref_mid_sigma (5.39 mV at ss_cold against at most 4 mV). Each carries an out_of_reach list naming the records of its three attempts in doc/attempts/, so the release bars let it stand, printed as unmet. The project's own crossing rows in signoff/pending are not judged by signoff. An earlier release run, on commit 53a2dc4 before the rows had their records, ended in SIGNOFF FAIL on the same two rows.
 
 ## Running
 

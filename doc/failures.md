@@ -138,6 +138,6 @@ The wake deck took the M1 current from a copy of the M1 stack whose gate and dra
 
 ## Detector referenced to a resistor current
 
-The kick's trip was taken from a current set by rppd, so that it would follow the working core current (which R3 sets) rather than the MOS corner. Two references were tried in a scratch copy of the start-up, each with wake runs on the schematic at tt, ss_cold and ff_hot (signoff sim of the wake bench, 2026-12-25): an rppd of 2400 to 3000 um by 0.5 um from the supply into a PMOS diode, and a PTAT reference (two NMOS of 1 and 8 units on 700 um of rppd, a PMOS mirror and a weak start device). A PMOS mirror of the reference pulled DET up, with a second mirror switched in while the kick acts so that DET snaps, against a copy of M1 on node A. Copies narrower than the M1 segments follow M1 poorly, because the per-width current of a 0.17 um segment grows with the width up to 60 um in the kit's models: at equal gate voltage a 15 x 12 um stack carried 0.053 to 0.093 of the M1 current over the MOS corners and -20 to 85 C, a 3 x 20 um stack 0.86 to 1.24, and a 6 x 60 um stack 2.74 to 2.93. With the 6 x 60 um or 6 x 40 um copy, each sizing moved the ratio little between the three corners (0.20 to 0.28 at codes 0 and 31 with the rppd from the supply and a kick of an eighth of its current), and one sizing gave 0.096 to 0.37 at the crossings (wake runs at the crossings on the schematic), where the supply still moves the trip.
+The kick's trip was taken from a current set by rppd, so that it would follow the working core current (which R3 sets) rather than the MOS corner. Two references were tried in a scratch copy of the start-up, each with wake runs on the schematic at tt, ss_cold and ff_hot (signoff sim of the wake bench, 2026-12-25 and 2026-12-26): an rppd of 2400 to 3000 um by 0.5 um from the supply into a PMOS diode, and a PTAT reference (two NMOS of 1 and 8 units on 700 um of rppd, a PMOS mirror and a weak start device). A PMOS mirror of the reference pulled DET up, with a second mirror switched in while the kick acts so that DET snaps, against a copy of M1 on node A. Copies narrower than the M1 segments follow M1 poorly, because the per-width current of a 0.17 um segment grows with the width up to 60 um in the kit's models: at equal gate voltage a 15 x 12 um stack carried 0.053 to 0.093 of the M1 current over the MOS corners and -20 to 85 C, a 3 x 20 um stack 0.86 to 1.24, and a 6 x 60 um stack 2.74 to 2.93. With the 6 x 60 um or 6 x 40 um copy, each sizing moved the ratio little between the three corners (0.20 to 0.28 at codes 0 and 31 with the rppd from the supply and a kick of an eighth of its current), and one sizing gave 0.096 to 0.37 at the crossings (wake runs at the crossings on the schematic), where the supply still moves the trip.
 
-The wake itself got worse. Node A carries about 6 pF (CA, the M1 and MTR stacks, the OTA pair and the copy) behind R1, so it lags VREF by about 1.3 us, and the DC current at node A's voltage reaches 0.1 of its working value only after VREF has passed its target at ff_hot: wherever the ratio there reached 0.1, the overshoot there was 7.5 to 101 %. A kick from the reference (an eighth to a half of its current) or the kick MK of the design gave the same. At ss_cold the OTA, biased through MKB, held VREF near node A for several microseconds, and the wake took 8.6 to 19 us. Biasing the OTA only after the release let VG2 fall by 0.3 to 0.5 V when the bias came on, and overshot by 82 to 112 %; no MKB at all overshot by 25 to 43 %. With the kick from the PTAT reference the ramp of VREF followed the kick through CC (about 0.45 V/us at ff_hot) and the kick let go at VREF = 0.29 V, but the OTA, biased through MKB and node A and still seeing node A above node B, then drove VREF on to 0.70 V (ff_hot, code 0), while the PMOS mirror's gate of the OTA's first stage was still settling 2 us after the release. The start-up was left as it is. The release ratio stays at 0.091 at ff_hot, code 31, and the row carries the attempts as its out_of_reach record. A release at 0.1 or more without overshoot needs VREF to rise slower than node A can follow, under about 0.3 V/us at ff_hot, which the ss_cold wake cannot afford with this kick and OTA bias.
+The wake itself got worse. Node A carries several picofarads behind R1 (225 kohm): CA is about 1 pF, and the M1 and MTR stacks, the OTA pair and the copy add the rest; in the ff_hot ramps it charged as about 8 pF would, so it lags VREF by 1 to 2 us: with the faster kicks VREF passed its target at ff_hot before the DC current at node A's voltage reached 0.1 of its working value, and wherever the ratio there reached 0.1 the overshoot there was 7.5 to 101 %. A kick from the reference (an eighth to a half of its current) or the kick MK of the design gave the same. At ss_cold the OTA, biased through MKB, held VREF near node A for several microseconds, and the wake took 8.6 to 19 us. Biasing the OTA only after the release let VG2 fall by 0.3 to 0.5 V when the bias came on, and overshot by 82 to 112 %; no MKB at all overshot by 25 to 43 %. With the kick from the PTAT reference the ramp of VREF followed the kick through CC (about 0.45 V/us at ff_hot) and the kick let go at VREF = 0.29 V, but the OTA, biased through MKB and node A and still seeing node A above node B, then drove VREF on to 0.70 V (ff_hot, code 0), while the gate of the OTA's PMOS mirror was still settling 2 us after the pd release. The start-up was left as it is. The release ratio stays at 0.091 at ff_hot, code 31, and the row carries the attempts as its out_of_reach record. By this reading, a release at 0.1 or more without overshoot needs VREF to rise slowly enough for node A to follow (about 0.2 V/us, for a margin of about 0.26 V below the target at a ratio of 0.2 and a lag of 1.3 us) and the OTA not to drive it on after the release; no sizing tried here did both within the 10 us wake at ss_cold.

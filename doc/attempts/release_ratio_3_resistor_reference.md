@@ -22,4 +22,4 @@ Trip and kick are given as fractions of the reference current.
 
 At the crossings (rppd from supply, kick a quarter) the ratio was 0.096 to 0.37, with overshoots up to 56 %.
 
-Result: the DC trip follows the working current better than a MOS pull-up (0.20 to 0.28 over the three corners for one sizing), but node A, with about 6 pF behind R1, lags VREF by about 1.3 us. Wherever the ratio at ff_hot reached 0.1, VREF had passed its target by then and overshot by 7.5 to 101 %; where the overshoot stayed small, the ratio fell below 0.1 or the ss_cold wake passed 10 us. With the kick from the PTAT reference, VREF rose with the kick through CC (about 0.45 V/us at ff_hot) and the kick let go at VREF = 0.29 V; the OTA, biased through MKB and node A and still seeing node A above node B, then drove VREF on to 0.70 V (ff_hot, code 0). The start-up was left as it is (doc/failures.md, "Detector referenced to a resistor current").
+Result: the DC trip follows the working current better than a MOS pull-up (0.20 to 0.28 over the three corners for one sizing), but node A, with several picofarads behind R1, lags VREF by 1 to 2 us. Wherever the ratio at ff_hot reached 0.1, VREF overshot there by 7.5 to 101 %, having passed its target while the kick acted or been driven on by the OTA after the release; where the overshoot stayed small, the ratio fell below 0.1 or the ss_cold wake passed 10 us. With the kick from the PTAT reference, VREF rose with the kick through CC (about 0.45 V/us at ff_hot) and the kick let go at VREF = 0.29 V; the OTA, biased through MKB and node A and still seeing node A above node B, then drove VREF on to 0.70 V (ff_hot, code 0). The start-up was left as it is (doc/failures.md, "Detector referenced to a resistor current").

@@ -24,10 +24,13 @@ def microns(size):
 
 
 class Sheet:
-    def __init__(self, generator):
+    """A schematic that names its generator in a note at x, y."""
+    def __init__(self, generator, x, y):
         self.lines = ["v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"]
         self.labels = 0
         self.generator = generator
+        self.add(f"T {{Written by cells/{os.path.basename(generator)} from the sizes at its top: "
+                 f"edit the script, not this file.}} {x} {y} 0 0 0.25 0.25 {{}}")
 
     def add(self, line):
         self.lines.append(line)

@@ -7,9 +7,8 @@ from schgen import Sheet, params  # noqa: E402
 P=params(dict(mtr_w="80u", rtr_n=14, mtd="4u 4u", mt="4u 4u", msi="4u 4u", mbi="4u 4u", mbn="0.6u 32.5u", msd="4u 30u", ms="4u 30u",
        mc="2u 15u", mm="3u 12u", mk="4u 1u", mbp2="2u 20u", mbp1="1u 30u", mp="25u 2u", mp_n=4, mp_bulk="vdd", mo="4u 1u",
        cc="21.0e-6", rz_l="1000e-6"))
-sheet=Sheet(__file__)
+sheet=Sheet(__file__,-820,-760)
 A=sheet.add
-A("T {Written by cells/vref_ota_sch.py from the sizes at its top: edit the script, not this file.} -820 -760 0 0 0.25 0.25 {}")
 A("""T {BIAS} -820 -520 0 0 0.4 0.4 {}
 T {MTR: a stack like M1 at 80 u segments of 0.2 u, over 14 rppd units
 (RTR), so the bias follows the core current. The degeneration keeps
@@ -28,7 +27,6 @@ the crossover. 1000 u gave 65 to 69 degrees with 10.6 dB of gain margin
 on the extracted OTA and core, 1200 u only 9.2 dB.} 1000 -40 0 0 0.25 0.25 {}""")
 pins=[("iopin","vdd"),("iopin","vss"),("ipin","inp"),("ipin","inn"),("ipin","a"),("iopin","vref"),("iopin","vg2"),("iopin","ntr"),("iopin","ntrs")]
 sheet.pins(pins,-820,-700)
-lp=sheet.label
 mos=sheet.mos
 res=sheet.rppd
 n=int(P["rtr_n"])

@@ -6,9 +6,8 @@ from schgen import Sheet, params  # noqa: E402
 
 P=params(dict(mc="20u 0.17u", mc_n=3, mw="0.15u 90u", mh="0.3u 0.5u", ck="4e-6", inv_p="0.3u 0.5u", inv_n="0.15u 0.5u", min="0.15u 2u",
        mk="0.15u 48u", mk_n=2, mkb="0.3u 20u", mfp="0.3u 0.5u", mfn="0.15u 60u", mfn_n=3, mfr="0.3u 0.5u", cf="10e-6"))
-sheet=Sheet(__file__)
+sheet=Sheet(__file__,-420,-600)
 A=sheet.add
-A("T {Written by cells/vref_startup_sch.py from the sizes at its top: edit the script, not this file.} -420 -600 0 0 0.25 0.25 {}")
 A("""T {CORE-CURRENT DETECTOR} -300 -460 0 0 0.4 0.4 {}
 T {MC: three 20 u / 0.17 u segments with the gate on node A. In DC it carries
 0.85 to 1.15 times the M1 current over the corners, with a fifth of the

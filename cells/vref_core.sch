@@ -4,28 +4,27 @@ K {}
 V {}
 S {}
 E {}
-T {Written by cells/vref_core_sch.py from the sizes at its top: edit the script, not this file.} -420 -780 0 0 0.25 0.25 {}
 T {CORE} -420 -720 0 0 0.4 0.4 {}
 T {No scaling divider: with stacked devices the core's own
 inflection-target voltage is 0.56 V at tt, inside 0.55 V +-3 %.} -420 -680 0 0 0.25 0.25 {}
-T {R1 = R2 = 36 units of 6.24 k (225 k), R1/R3 = 6.4 at mid code} -420 -620 0 0 0.25 0.25 {}
+T {R1 = R2 = 36 units of 6.24 k (225 k), R1/R3 = 6.4 at mid code} 40 -645 0 0 0.25 0.25 {}
 T {M1: 15 segments of 60 u / 0.17 u in series, W/L 23.5 over 153 um2,
 inversion coefficient 0.06 to 0.09 at code 31. A single long device
 has a threshold near 0.18 V here, so node A would sit near 0.05 V at
 ff, 85 C and M2 would lose saturation. The short segments keep the
 higher threshold of a short gate with the W/L of a long one. With
 0.2 u segments at this W/L node A fell to 0.135 V at ff, 85 C and M2
-had 2.5 UT across it. Vth sigma of M1 against M2 is 0.35 mV.} -420 -180 0 0 0.25 0.25 {}
-T {M2: four unit copies of M1, S2 = 4 S1} 300 -180 0 0 0.25 0.25 {}
-T {CA with the mirror gates on node A puts the node-A pole near the node-B pole} -420 60 0 0 0.25 0.25 {}
-T {TRIM} 700 -720 0 0 0.4 0.4 {}
+had 2.5 UT across it. Vth sigma of M1 against M2 is 0.35 mV.} -500 -310 0 0 0.25 0.25 {}
+T {M2: four unit copies of M1, S2 = 4 S1} 340 -200 0 0 0.25 0.25 {}
+T {CA with the mirror gates on node A puts the node-A pole near the node-B pole} -70 105 0 0 0.25 0.25 {}
+T {TRIM} 700 -650 0 0 0.4 0.4 {}
 T {R3F: 5 units of 6.24 k, then 31 LSB units of 250 ohm.
 A set bit shorts its segment, so a higher code gives
-a smaller R3 and a higher VREF. Code 16 gives 35.2 k.} 700 -680 0 0 0.25 0.25 {}
+a smaller R3 and a higher VREF. Code 16 gives 35.2 k.} 790 -495 0 0 0.25 0.25 {}
 T {Switches 40 u / 0.13 u in eight fingers: about 20 ohm on at ss_cold.
 An off switch is in parallel with its segment, and at ff, 85 C it is
 still over 1 Mohm, 0.2 % of an 8-unit segment. The sg13_lv threshold
-rises at short L, so minimum L gives the best on/off ratio.} 1080 -330 0 0 0.25 0.25 {}
+rises at short L, so minimum L gives the best on/off ratio.} 940 -330 0 0 0.25 0.25 {}
 C {iopin.sym} -560 -820 0 0 {name=p1 lab=vref}
 C {iopin.sym} -560 -800 0 0 {name=p2 lab=a}
 C {iopin.sym} -560 -780 0 0 {name=p3 lab=b}

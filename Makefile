@@ -6,8 +6,10 @@ LEAVES := vref_core vref_ota vref_startup vref_pdsw
 BENCHES := trim wake startup latch line loop current
 JOBS ?= $(shell nproc)
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/vref_ctrl.spice
+LAYOUT_BLOCKS := vref_core vref_ota
+GDS := $(LAYOUT_BLOCKS:%=build/gds/%.gds)
 
-.PHONY: all netlists sim mc signoff trim-table trim-table-check trim crossings test \
+.PHONY: all netlists sim mc mc-more signoff trim-table trim-table-check trim crossings test \
         layout drc lvs pex layout-plots model-check datasheet clean
 
 all: netlists
@@ -25,14 +27,29 @@ build/netlist/%.spice: cells/%.sch
 netlists: $(NETLISTS)
 
 # SIMULATION
-sim: netlists
+# The models configuration simulates vref_core and vref_ota from their GDS,
+# so every target that runs it builds the layout as well as the netlists.
+sim: netlists layout
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
-mc: netlists
+mc: netlists layout
 	signoff sim $(CONFIG) trim --corner tt --samples 40
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
+
+# Outside CI: the trim bench on mismatch samples other than the sign-off's own
+# seeds 1 to 40. signoff's --seed MC_DRAW draws seeds from MC_DRAW x 10000 + 1
+# on, so every draw from 1 up lies outside that set. The figures and failures
+# go to build/mc_more/figures.txt, and the target fails where a sample did not
+# simulate.
+MC_DRAW ?= 1
+MC_SAMPLES ?= 40
+MC_CORNERS ?= tt ss_cold ff_hot
+MC_JOBS ?= 2
+mc-more: netlists layout
+	tclsh tools/mc_more.tcl -draw $(MC_DRAW) -samples $(MC_SAMPLES) -jobs $(MC_JOBS) \
+	    -out build/mc_more $(MC_CORNERS)
 
 # TRIM
 trim-table: netlists
@@ -48,7 +65,7 @@ trim:
 
 # CROSSINGS
 # Outside CI: the shortest benches at the crossings of the ranges, into doc/crossings.md.
-crossings: netlists
+crossings: netlists layout
 	tclsh tools/crossings.tcl $(JOBS)
 
 test:
@@ -57,11 +74,10 @@ test:
 # LAYOUT
 # Magic can exit 0 after a script error, so a GDS counts only if the script
 # wrote it afresh and the EXTBlock fix ran on it.
-LAYOUT_BLOCKS := vref_core vref_ota
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: $(LAYOUT_BLOCKS:%=build/gds/%.gds)
+layout: $(GDS)
 
 build/gds/%.gds: layout/%.tcl layout/fix_gds.py
 	rm -rf $@ build/magic/$*
@@ -104,19 +120,18 @@ model-check: netlists layout
 
 # DATASHEET
 # From the last sign-off run of the models configuration, which a clean clone
-# makes first, and from hand runs at tt.
+# makes first, and from hand runs at tt. A run is made only where it is
+# missing, so netlists and layout come before it without making it stale.
 SIGNOFF_REPORT := build/signoff/subvref/report.json
 PD_SPLIT_LOG := build/signoff/subvref.sim.pd_split/spec/pd_split/ff_hot/run.log
 
-$(SIGNOFF_REPORT):
-	$(MAKE) netlists layout
+$(SIGNOFF_REPORT): | netlists layout
 	signoff run $(CONFIG)
 
-$(PD_SPLIT_LOG):
-	$(MAKE) netlists layout
+$(PD_SPLIT_LOG): | netlists layout
 	signoff sim $(CONFIG) pd_split --corner ff_hot
 
-datasheet: netlists $(SIGNOFF_REPORT) $(PD_SPLIT_LOG)
+datasheet: netlists layout $(SIGNOFF_REPORT) $(PD_SPLIT_LOG)
 	command -v gnuplot >/dev/null || apt-get install -y -qq --no-install-recommends gnuplot-nox
 	tclsh tools/datasheet.tcl
 

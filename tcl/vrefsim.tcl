@@ -75,7 +75,26 @@ proc vrefsim::bits {code} {
 # prints "POINT code temperature vref tap", tap being the divider node that
 # the core hangs from. header and netlist are included as they
 # are, so a sign-off run keeps its mismatch sample across the codes.
+# Where points hold a DC sweep, a second deck beside it takes the same points
+# with every sweep walked out from 27 C, and run_decks runs it only where the
+# first deck fails.
 proc vrefsim::sweep_deck {path header netlist points vdd} {
+    write_sweep $path $header $netlist $points $vdd up
+    file delete [fallback_deck $path]
+    foreach run [temperature_runs $points] {
+        if {[llength [lindex $run 1]] >= 3} {
+            write_sweep [fallback_deck $path] $header $netlist $points $vdd out
+            break
+        }
+    }
+}
+
+proc vrefsim::fallback_deck {deck} {
+    return "[file rootname $deck]_outward.sp"
+}
+
+# walk is up, each temperature run swept from its first temperature, or out.
+proc vrefsim::write_sweep {path header netlist points vdd walk} {
     variable root
     set lines {}
     lappend lines "* vref operating points"
@@ -100,6 +119,14 @@ proc vrefsim::sweep_deck {path header netlist points vdd} {
     lappend lines ".option gminsteps=0 klu"
     lappend lines ".control"
     lappend lines "set num_threads=1"
+
+    # Where source stepping fails, the operating point is taken from a
+    # transient in which the supplies ramp up over 20 us, as at power-up.
+    # ngspice's own transient, without the ramp, stopped on a time step too
+    # small on a mismatch sample at ss_cold. The first three numbers repeat
+    # the option line: direct iteration, no gmin stepping, source stepping.
+    lappend lines "optran 0 0 1 100n 100u 20u"
+
     set current ""
     set index 0
     foreach run [temperature_runs $points] {
@@ -111,28 +138,52 @@ proc vrefsim::sweep_deck {path header netlist points vdd} {
             lappend lines "reset"
             set current $code
         }
-
-        # An evenly spaced run of temperatures is one DC sweep, which starts
-        # each point from the last. A cold start at every point failed in a
-        # mismatch sample whose source stepping did not converge.
-        if {[llength $temperatures] >= 3} {
-            set first [lindex $temperatures 0]
-            set step [expr {[lindex $temperatures 1] - $first}]
-            lappend lines "dc temp $first [lindex $temperatures end] $step"
-            set k 0
+        if {[llength $temperatures] < 3} {
             foreach celsius $temperatures {
-                incr index
-                lappend lines "let point${index}_vref = v(vref)\[$k\]"
-                lappend lines "let point${index}_tap = v(xdut.xmacro.a)\[$k\]"
-                lappend lines "echo \"POINT $code $celsius \$&point${index}_vref \$&point${index}_tap\""
-                incr k
+                lappend lines "option temp=$celsius"
+                lappend lines "op"
+                lappend lines "echo \"POINT $code $celsius \$&v(vref) \$&v(xdut.xmacro.a)\""
             }
             continue
         }
-        foreach celsius $temperatures {
-            lappend lines "option temp=$celsius"
-            lappend lines "op"
-            lappend lines "echo \"POINT $code $celsius \$&v(vref) \$&v(xdut.xmacro.a)\""
+
+        # An evenly spaced run of temperatures is swept in DC, which starts
+        # each point from the last. A cold start at every point failed in a
+        # mismatch sample whose source stepping did not converge. ngspice
+        # reads an index past the end of a vector as its last entry, so a
+        # short sweep stops the run.
+        if {$walk eq "out"} {
+            set sweeps [outward_sweeps $temperatures]
+        } else {
+            set sweeps [list [list 0 [expr {[llength $temperatures] - 1}]]]
+        }
+        set names {}
+        foreach sweep $sweeps {
+            lassign $sweep from to
+            set direction [expr {$to < $from ? -1 : 1}]
+            set step [expr {$direction * abs([lindex $temperatures 1] - [lindex $temperatures 0])}]
+            set count [expr {abs($to - $from) + 1}]
+            lappend lines "dc temp [lindex $temperatures $from] [lindex $temperatures $to] $step"
+            lappend lines "if length(v(vref)) < $count"
+            lappend lines "  echo \"Error: the sweep from [lindex $temperatures $from] C gave fewer than $count points\""
+            lappend lines "  quit 1"
+            lappend lines "end"
+            for {set k 0} {$k < $count} {incr k} {
+                set i [expr {$from + $direction * $k}]
+                if {[dict exists $names $i]} {
+                    continue
+                }
+                incr index
+                dict set names $i point$index
+                lappend lines "let point${index}_vref = v(vref)\[$k\]"
+                lappend lines "let point${index}_tap = v(xdut.xmacro.a)\[$k\]"
+                lappend lines "set point${index}_vref = \$&point${index}_vref"
+                lappend lines "set point${index}_tap = \$&point${index}_tap"
+            }
+        }
+        foreach i [lsort -integer [dict keys $names]] {
+            set name [dict get $names $i]
+            lappend lines "echo \"POINT $code [lindex $temperatures $i] \$${name}_vref \$${name}_tap\""
         }
     }
     lappend lines ".endc"
@@ -140,6 +191,29 @@ proc vrefsim::sweep_deck {path header netlist points vdd} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+}
+
+# DC sweeps that cover an evenly spaced run of temperatures from the one
+# nearest 27 C out to each end, as a list of {from to} indices. A sweep that
+# starts at -20 C failed on a mismatch sample where the walk from 25 C
+# converged, but the walk moves the trim table's own targets by up to 30 uV,
+# so it is the fallback rather than the rule.
+proc vrefsim::outward_sweeps {temperatures} {
+    set pivot 0
+    for {set i 1} {$i < [llength $temperatures]} {incr i} {
+        if {abs([lindex $temperatures $i] - 27.0) < abs([lindex $temperatures $pivot] - 27.0)} {
+            set pivot $i
+        }
+    }
+    set last [expr {[llength $temperatures] - 1}]
+    set sweeps {}
+    if {$pivot > 0} {
+        lappend sweeps [list $pivot 0]
+    }
+    if {$pivot < $last} {
+        lappend sweeps [list $pivot $last]
+    }
+    return $sweeps
 }
 
 # Splits points into runs of one code with evenly rising temperatures.
@@ -175,8 +249,50 @@ proc vrefsim::temperature_runs {points} {
 # RUNNING
 # Runs the decks, at most jobs at a time, each in its own folder with one
 # thread. Returns a list with, for each deck, a list of {code temperature vref tap}.
-# Any ngspice error, a non-zero exit or a point missing from the output is an error.
+# Any ngspice error, a non-zero exit or a point missing from the output fails
+# a deck. A failed deck that has a fallback deck beside it is run again as
+# that, and the run is an error only where both fail.
 proc vrefsim::run_decks {decks expected jobs} {
+    set results {}
+    set failed {}
+    foreach deck $decks count $expected outcome [run_pool $decks $jobs] {
+        lassign $outcome output errors status
+        if {[catch {parse_points $output $errors $deck [file rootname $deck].log $status $count} points]} {
+            lappend failed [llength $results] $points
+        }
+        lappend results $points
+    }
+    if {![llength $failed]} {
+        return $results
+    }
+
+    set retries {}
+    foreach {index message} $failed {
+        set fallback [fallback_deck [lindex $decks $index]]
+        if {![file isfile $fallback]} {
+            error $message
+        }
+        lappend retries $fallback
+    }
+    foreach {index message} $failed retry $retries outcome [run_pool $retries $jobs] {
+        lassign $outcome output errors status
+        set count [lindex $expected $index]
+        if {[catch {parse_points $output $errors $retry [file rootname $retry].log $status $count} points]} {
+            error "$message; its fallback with the sweeps walked out from 27 C failed too: $points"
+        }
+        note "[lindex $decks $index] failed, its fallback [file tail $retry] converged"
+        lset results $index $points
+    }
+    return $results
+}
+
+proc vrefsim::note {message} {
+    puts stderr "vrefsim: $message"
+}
+
+# Runs the decks and returns, for each, {output errors status}, writing its
+# output beside it with the extension .log and its stderr with .err.
+proc vrefsim::run_pool {decks jobs} {
     variable pool
     array unset pool
     set pool(output) [lrepeat [llength $decks] ""]
@@ -194,18 +310,17 @@ proc vrefsim::run_decks {decks expected jobs} {
         vwait ::vrefsim::pool(running)
     }
 
-    set results {}
-    foreach deck $decks count $expected output $pool(output) status $pool(status) {
-        set log [file rootname $deck].log
-        set channel [open $log w]
+    set outcomes {}
+    foreach deck $decks output $pool(output) status $pool(status) {
+        set channel [open [file rootname $deck].log w]
         puts -nonewline $channel $output
         close $channel
         set channel [open [file rootname $deck].err r]
         set errors [read $channel]
         close $channel
-        lappend results [parse_points $output $errors $deck $log $status $count]
+        lappend outcomes [list $output $errors $status]
     }
-    return $results
+    return $outcomes
 }
 
 proc vrefsim::start_deck {index deck} {

@@ -18,7 +18,8 @@ set tc_ppm_per_c 150.0
 set line_v_per_v 4e-3
 set mismatch_v 0.022
 
-# The start-up detector counts as released below this fraction of the supply.
+# The start-up drive counts as released where its gate is within this fraction
+# of the supply.
 set release_fraction 0.1
 
 proc fail {message} {
@@ -123,14 +124,14 @@ if {$error_pct > $window_pct} {
 }
 
 # START-UP DETECTOR
-set found [printed $text det_v]
+set found [printed $text drive_v]
 if {[llength $found] > 1} {
-    fail "$log holds [llength $found] det_v lines, expected at most 1"
+    fail "$log holds [llength $found] drive_v lines, expected at most 1"
 }
 if {[llength $found] == 1} {
-    set det_v [figure [lindex $found 0] det_v]
+    set drive_v [figure [lindex $found 0] drive_v]
     set threshold [expr {$release_fraction * $vdd}]
-    if {$det_v >= $threshold} {
-        fail "start-up detector not released at the end, det_v $det_v V is not below [format %.3f $threshold] V"
+    if {$drive_v >= $threshold} {
+        fail "start-up drive not released at the end, drive_v $drive_v V is not below [format %.3f $threshold] V"
     }
 }

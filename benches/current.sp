@@ -14,10 +14,14 @@ cload vref 0 2p
 
 * The operating point goes straight to source stepping, because gmin
 * stepping fails on this macro and takes minutes before it gives up.
+* Where source stepping fails, the optran line below takes the operating
+* point from a transient in which the supplies ramp up over 20 us, as at
+* power-up.
 .option gminsteps=0
 
 .control
 set num_threads=1
+optran 0 0 1 100n 100u 20u
 option method=gear
 save v(vref) i(vsup)
 

@@ -18,15 +18,19 @@ cload vref 0 2p
 
 * The operating point goes straight to source stepping, because gmin
 * stepping fails on this macro and takes minutes before it gives up.
+* Where source stepping fails, the optran line below takes the operating
+* point from a transient in which the supplies ramp up over 20 us, as at
+* power-up.
 .option gminsteps=0
 
 .control
 set num_threads=1
+optran 0 0 1 100n 100u 20u
 option method=gear
-save v(vref) v(xdut.xmacro.vg2) v(xdut.xmacro.xstartup.det)
+save v(vref) v(xdut.xmacro.vg2) v(vdd) v(xdut.xmacro.xstartup.tb)
 
 * RELEASE FROM THE RAIL
-* Steps of up to 200 ns: the deck reads only the settled VREF and DET.
+* Steps of up to 200 ns: the deck reads only the settled VREF and the drive.
 tran 10n 60u 0 200n
 meas tran vref_v avg v(vref) from=58u to=60u
 meas tran vref_start find v(vref) at=0
@@ -43,9 +47,9 @@ foreach name vref_v vref_start vg2_start
 end
 echo "vref_v = $&vref_v"
 set vref_v_keep = $&vref_v
-let det = v(xdut.xmacro.xstartup.det)
-let det_end = det[length(det) - 1]
-echo "det_v = $&det_end"
+let drive = v(vdd) - v(xdut.xmacro.xstartup.tb)
+let drive_end = drive[length(drive) - 1]
+echo "drive_v = $&drive_end"
 
 * WORKING OPERATING POINT
 op

@@ -49,6 +49,7 @@ proc write_wake_deck {path header netlist vdd code release_s stop_s} {
     lappend lines ".option gminsteps=0"
     lappend lines ".control"
     lappend lines "set num_threads=1"
+    lappend lines "optran 0 0 1 100n 100u 20u"
     lappend lines "option method=gear"
     lappend lines "save v(vref)"
     lappend lines "tran 5n $stop_s 0 20n"

@@ -26,11 +26,15 @@ rcheck_ideal icheck 0 10k
 
 * The operating point goes straight to source stepping, because gmin
 * stepping fails on this macro and takes minutes before it gives up.
+* Where source stepping fails, the optran line below takes the operating
+* point from a transient in which the supplies ramp up over 20 us, as at
+* power-up.
 * KLU gives wrong noise, so the solver is set to Sparse.
 .option gminsteps=0 sparse
 
 .control
 set num_threads=1
+optran 0 0 1 100n 100u 20u
 
 * OPERATING POINT
 op

@@ -15,11 +15,11 @@ rpd pd 0 1k
 * B only through 1 M, so the operating point is the closed loop's, while above
 * the 0.16 uHz corner they follow the drive through 1 F. With 1 G the
 * operating point fails at ss_cold.
-xctrl pd trim0 trim1 trim2 trim3 trim4 seg1 seg2 seg4 seg8a seg8b seg8c pd_n vdd 0 vref_ctrl
+xctrl pds trim0 trim1 trim2 trim3 trim4 seg1 seg2 seg4 seg8a seg8b seg8c pd_n vdd 0 vref_ctrl
 xcore vref a b 0 seg1 seg2 seg4 seg8a seg8b seg8c vref_core
-xota vdd 0 inp inn a vref vg2 ntr ntrs vref_ota
-xstartup vdd 0 a vg2 pd pd_n ntr vref_startup
-xpdsw vdd 0 vg2 vref pd pd_n ntr ntrs vref_pdsw
+xota vdd 0 inp inn vref vg2 ntr nsd vbn vbp x nz vref_ota
+xstartup vdd 0 a b vg2 ntr ntrs pds pd_n vref_startup
+xpdsw vdd 0 pd pds pd_n vg2 vref a b ntr ntrs nsd vbn vbp x nz vref_pdsw
 cload vref 0 2p
 
 rinp a inp 1meg

@@ -15,19 +15,23 @@ rpd pds pd 1k
 
 * BLOCKS
 * Joined as in vref_open, with the supplies apart.
-xctrl pd trim0 trim1 trim2 trim3 trim4 seg1 seg2 seg4 seg8a seg8b seg8c pd_n vdd_ctrl 0 vref_ctrl
+xctrl pds trim0 trim1 trim2 trim3 trim4 seg1 seg2 seg4 seg8a seg8b seg8c pd_n vdd_ctrl 0 vref_ctrl
 xcore vref a b 0 seg1 seg2 seg4 seg8a seg8b seg8c vref_core
-xota vdd_ota 0 a b a vref vg2 ntr ntrs vref_ota
-xstartup vdd_startup 0 a vg2 pd pd_n ntr vref_startup
-xpdsw vdd_pdsw 0 vg2 vref pd pd_n ntr ntrs vref_pdsw
+xota vdd_ota 0 a b vref vg2 ntr nsd vbn vbp x nz vref_ota
+xstartup vdd_startup 0 a b vg2 ntr ntrs pds pd_n vref_startup
+xpdsw vdd_pdsw 0 pd pds pd_n vg2 vref a b ntr ntrs nsd vbn vbp x nz vref_pdsw
 cload vref 0 2p
 
 * The operating point goes straight to source stepping, because gmin
 * stepping fails on this macro and takes minutes before it gives up.
+* Where source stepping fails, the optran line below takes the operating
+* point from a transient in which the supplies ramp up over 20 us, as at
+* power-up.
 .option gminsteps=0
 
 .control
 set num_threads=1
+optran 0 0 1 100n 100u 20u
 option method=gear
 save v(vref) i(vctrl) i(vota) i(vstartup) i(vpdsw)
 

@@ -15,12 +15,16 @@ cload vref 0 2p
 
 * The operating point goes straight to source stepping, because gmin
 * stepping fails on this macro and takes minutes before it gives up.
+* Where source stepping fails, the optran line below takes the operating
+* point from a transient in which the supplies ramp up over 20 us, as at
+* power-up.
 .option gminsteps=0
 
 .control
 set num_threads=1
+optran 0 0 1 100n 100u 20u
 option method=gear
-save v(vref) v(xdut.xmacro.xstartup.det)
+save v(vref) v(vdd) v(xdut.xmacro.xstartup.tb)
 
 * RAMP FROM ZERO
 let tstop = @vsup[pwl][2] + 60e-6
@@ -43,9 +47,9 @@ foreach name vref_v
 end
 echo "vref_v = $&vref_v"
 set vref_v_keep = $&vref_v
-let det = v(xdut.xmacro.xstartup.det)
-let det_end = det[length(det) - 1]
-echo "det_v = $&det_end"
+let drive = v(vdd) - v(xdut.xmacro.xstartup.tb)
+let drive_end = drive[length(drive) - 1]
+echo "drive_v = $&drive_end"
 
 * WORKING OPERATING POINT
 op

@@ -3,9 +3,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
 
-# Timing of benches/wake.sp. The settled value is the mean of the last 2 us,
-# taken up to the last sample because ngspice ends a hair short of 60 us.
-set release_s 20.01e-6
+# The settled value is the mean of the last 2 us, taken up to the last sample
+# because ngspice ends a hair short of the stop time.
 set settled_span_s 2e-6
 set band 0.01
 
@@ -25,17 +24,35 @@ if {$argc == 1} {
     fail "SIGNOFF_DIR is not set"
 }
 
-# WAVEFORM
+# WAVEFORMS
 if {[catch {measure::read_raw $raw} vectors]} {
     fail $vectors
 }
-foreach name {time v(vref)} {
+foreach name {time v(vref) v(pd) v(pds)} {
     if {![dict exists $vectors $name]} {
         fail "$raw holds no $name vector (it has [join [dict keys $vectors] {, }])"
     }
 }
 set times [dict get $vectors time]
 set vref [dict get $vectors v(vref)]
+
+# LAST RELEASE
+# The release is timed at the end of the last falling edge of pds, the 1 k
+# source's own voltage, where the wake bench has always counted it. The pin
+# lags pds by a fraction of a nanosecond and is only checked to end released.
+foreach name {v(pd) v(pds)} {
+    set levels [dict get $vectors $name]
+    set high [tcl::mathfunc::max {*}$levels]
+    set low [tcl::mathfunc::min {*}$levels]
+    if {[lindex $levels end] > ($high + $low) / 2} {
+        fail "$raw: $name ends at [lindex $levels end] V, pd is still asserted at the end of the run"
+    }
+    if {[catch {measure::last_fall_end $times $levels $high $low} release]} {
+        fail "$raw: $name: $release"
+    }
+    dict set releases $name $release
+}
+set release_s [dict get $releases v(pds)]
 
 # FIGURES
 if {[catch {

@@ -4,43 +4,41 @@ K {}
 V {}
 S {}
 E {}
-T {Written by cells/vref_ota_sch.py from the sizes at its top: edit the script, not this file.} -820 -760 0 0 0.25 0.25 {}
 T {BIAS} -820 -520 0 0 0.4 0.4 {}
-T {MTR: a stack like M1 at 80 u segments of 0.2 u, over 14 rppd units
-(RTR), so the bias follows the core current. The degeneration keeps
-this second path from node A into the first stage weak.} -820 -480 0 0 0.25 0.25 {}
+T {NTR takes its current from RB in vref_startup, a resistor from the
+supply with no zero-current state, so the OTA is biased from the pd
+release on and no longer loads node A. NSD, VBN, VBP, X and NZ are
+pins only for the reset switches of vref_pdsw.} -820 -320 0 0 0.25 0.25 {}
 T {MBN 0.6 u / 32.5 u: a wide-swing diode at a higher current density
-than the cascodes, so the folding nodes track the sinks' saturation voltage} -820 220 0 0 0.25 0.25 {}
+than the cascodes, so the folding nodes track the sinks' saturation voltage} -260 195 0 0 0.25 0.25 {}
 T {FIRST STAGE} -80 -560 0 0 0.4 0.4 {}
 T {MPA, MPB: four 25 u / 2 u fingers a side, as drawn. The kit gives a
 100 u finger a threshold 0.17 V higher. Bulk on VDD for headroom at
 ff, 85 C.} -80 -520 0 0 0.25 0.25 {}
 T {MSA, MSB 4 u / 30 u in strong inversion, so their mismatch reaches
-the inputs scaled down by their gm against the pair's} -80 160 0 0 0.25 0.25 {}
-T {MO 4 u / 1 u keeps VG2 low enough for the PMOS cascodes} 1000 -520 0 0 0.25 0.25 {}
-T {RZ 1000 u of rppd puts the zero of CC in the left half plane near
-the crossover. 1000 u gave 65 to 69 degrees with 10.6 dB of gain margin
-on the extracted OTA and core, 1200 u only 9.2 dB.} 1000 -40 0 0 0.25 0.25 {}
+the inputs scaled down by their gm against the pair's} -60 -30 0 0 0.25 0.25 {}
+T {MO 4 u / 1 u keeps VG2 low enough for the PMOS cascodes} 1000 -490 0 0 0.25 0.25 {}
+T {CC from VREF into FA, the source of the output cascode MCA, so the
+Miller current no longer flows into VG2 and VG2 can follow a supply
+step. With CC on VG2 a 1 us ramp of the supply moved VREF by 15 to
+17 %, with a capacitor from VG2 to VDD as well. CC 26 u square: 21 u
+left 44 degrees at ff_hot, 30 u made the supply step worse. RZ is two
+units of 25 u.} 1000 -50 0 0 0.25 0.25 {}
+T {CVG 10 u square ties VG2 to VDD at high frequency, so MO keeps its
+gate drive through a supply step: 3.3 % at ff_hot against 20.8 %
+without it.} 1260 -160 0 0 0.25 0.25 {}
 C {iopin.sym} -820 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -820 -680 0 0 {name=p2 lab=vss}
 C {ipin.sym} -820 -660 0 0 {name=p3 lab=inp}
 C {ipin.sym} -820 -640 0 0 {name=p4 lab=inn}
-C {ipin.sym} -820 -620 0 0 {name=p5 lab=a}
-C {iopin.sym} -820 -600 0 0 {name=p6 lab=vref}
-C {iopin.sym} -820 -580 0 0 {name=p7 lab=vg2}
-C {iopin.sym} -820 -560 0 0 {name=p8 lab=ntr}
-C {iopin.sym} -820 -540 0 0 {name=p9 lab=ntrs}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -300 0 0 {name=MTR[15:1] l=0.2u w=80u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=27.2e-12 ad=27.2e-12
-ps=160.7e-6 pd=160.7e-6
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -580 -330 0 0 {name=l1 lab=ntr,mtrn[14:1]}
-C {lab_pin.sym} -620 -300 0 0 {name=l2 lab=a}
-C {lab_pin.sym} -580 -270 0 0 {name=l3 lab=mtrn[14:1],ntrx}
-C {lab_pin.sym} -580 -300 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/rppd.sym} -580 -200 0 0 {name=RTR[14:1] w=1e-6 l=24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -580 -230 0 0 {name=l5 lab=ntrx,rtrn[13:1]}
-C {lab_pin.sym} -580 -170 0 0 {name=l6 lab=rtrn[13:1],ntrs}
+C {iopin.sym} -820 -620 0 0 {name=p5 lab=vref}
+C {iopin.sym} -820 -600 0 0 {name=p6 lab=vg2}
+C {iopin.sym} -820 -580 0 0 {name=p7 lab=ntr}
+C {iopin.sym} -820 -560 0 0 {name=p8 lab=nsd}
+C {iopin.sym} -820 -540 0 0 {name=p9 lab=vbn}
+C {iopin.sym} -820 -520 0 0 {name=p10 lab=vbp}
+C {iopin.sym} -820 -500 0 0 {name=p11 lab=x}
+C {iopin.sym} -820 -480 0 0 {name=p12 lab=nz}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -420 0 0 {name=MTD l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36e-12 ad=1.36e-12
 ps=8.68e-6 pd=8.68e-6
@@ -193,9 +191,12 @@ C {lab_pin.sym} 1080 -450 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 1040 -420 0 0 {name=l80 lab=vg2}
 C {lab_pin.sym} 1080 -390 0 0 {name=l81 lab=vref}
 C {lab_pin.sym} 1080 -420 0 1 {name=l82 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1060 -240 0 0 {name=CC model=cap_cmim w=21.0e-6 l=21.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1060 -270 0 0 {name=l83 lab=vg2}
+C {sg13g2_pr/cap_cmim.sym} 1060 -240 0 0 {name=CC model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1060 -270 0 0 {name=l83 lab=fa}
 C {lab_pin.sym} 1060 -210 0 0 {name=l84 lab=nz}
-C {sg13g2_pr/rppd.sym} 1060 -120 0 0 {name=RZ w=1e-6 l=1000e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1060 -150 0 0 {name=l85 lab=nz}
-C {lab_pin.sym} 1060 -90 0 0 {name=l86 lab=vref}
+C {sg13g2_pr/rppd.sym} 1060 -120 0 0 {name=RZ[2:1] w=1e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1060 -150 0 0 {name=l85 lab=nz,rzn[1:1]}
+C {lab_pin.sym} 1060 -90 0 0 {name=l86 lab=rzn[1:1],vref}
+C {sg13g2_pr/cap_cmim.sym} 1260 -240 0 0 {name=CVG model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 -270 0 0 {name=l87 lab=vg2}
+C {lab_pin.sym} 1260 -210 0 0 {name=l88 lab=vdd}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second reading of the plan added DR-13 and DR-14. DR-15 to DR-23 came from the first whole sign-off run of the first design and from runs of its benches at the crossings of the ranges. Each finding keeps its failing case, its severity, the fix that went into the design, and the test or run that covers it.
+The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second reading of the plan added DR-13 and DR-14. DR-15 to DR-23 came from the first whole sign-off run of the first design and from runs of its benches at the crossings of the ranges. DR-24 to DR-29 came from a review of the drawn design that simulated mode changes no bench made (short idles, pd glitches, supply ramps), and DR-30 to DR-34 from a review of the revised wake plan. Each finding keeps its failing case, its severity, the fix that went into the design, and the test or run that covers it.
 
 Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 (``signoff run signoff/subvref.toml``, the models run), in which vref_core and vref_ota are simulated from their extracted layouts and the other blocks from their schematics. Crossings are the run of ``make crossings`` recorded in the crossings note, with the same netlists as the models run. Where a covering run is not made yet, or a row is missed, the row says so.
 
@@ -129,3 +129,58 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
      - moderate
      - The wake bench's post script reads the deck's raw file with measure::read_raw and takes the wake time and the overshoot with measure::settling_time and measure::overshoot_pct. The deck's own .meas copy is gone.
      - tests/measure.test and tests/wake_post.test, which now guard the figures that rows wake and wake_overshoot judge.
+   * - DR-24
+     - Power-down pulled only VREF, VG2 and the start-up's nodes, so node A, the OTA's bias diodes and the Miller node kept their charge: after a 0.2 us idle at tt, code 0, VREF peaked at +51 %, and a 200 ns pd glitch 3 us into a wake gave +39 %.
+     - serious
+     - With the stretched power-down PDS high, vref_pdsw puts VREF, A, B, NSD, VBN and NZ at VSS and VG2, NTR, VBP and X at VDD, and the bias resistor loses its foot. The OTA brings its bias nodes out as pins for these switches.
+     - Own rows wake_idle and wake_idle_overshoot (idles of 0.2, 2 and 20 us from the working point), wake_glitch and wake_glitch_overshoot (200 ns glitches 1 and 3 us into a wake), at codes 0 and 31 at every corner: 4.92 to 5.76 us and at most 0.62 % in the signoff sim runs of 2026-12-26, extracted core and OTA. The wake rows of the crossings run.
+   * - DR-25
+     - The wake hung on a weak kick released by a detector on node A, which lags VREF by 1 to 2 us: 9.67 us at ss_cold, 10.9 us after a glitch, and a spike and fall-back at every corner.
+     - serious
+     - A new start-up on a timer (TB, charged from a copy of the bias after the release). While TB is low the bias is boosted, VG2 is held at VDD and MIA and MIB drive A and B toward their working voltage; the hold ends at a low level of TB, and the drive fades out as TB rises to the supply. Nothing waits for node A.
+     - Rows wake and wake_overshoot and the idle, glitch and pulse rows at every corner (at most 5.83 us and 0.62 %), row startup_released on the drive's gate at the end of the start-up and latch runs. The wake rows of the crossings run.
+   * - DR-26
+     - VREF followed a 1 us supply ramp by -18.9 / +12.2 % at ff_hot, code 0.
+     - moderate
+     - See DR-30.
+     - Own row supply_step (at most 5 %, codes 0 and 31, every corner): 2.2 to 4.07 % in the signoff sim run of 2026-12-26, extracted core and OTA. The crossings run.
+   * - DR-27
+     - With gmin stepping off, the trim bench lost its operating point on 2 of 120 mismatch samples outside the fixed set.
+     - moderate
+     - Every deck keeps gmin stepping off for speed and falls back to an operating point taken from a transient in which the supplies ramp up, and the trim bench's sweeps fall back likewise.
+     - ``make mc-more`` runs the trim bench on 40 further samples a corner outside CI; its result is recorded in the README.
+   * - DR-28
+     - ``make signoff`` on a fresh clone ran without the GDS of the drawn blocks and ended in SIGNOFF FAIL.
+     - moderate
+     - Every target builds the netlists and layouts that it reads.
+     - The README's two commands on a fresh clone.
+   * - DR-29
+     - Three leaf schematics were written by Python scripts with their notes away from the devices, and vref_pdsw was edited in xschem.
+     - minor
+     - The scripts and their test are gone. Every .sch is its block's source, edited in xschem, with each sizing note beside its device.
+     - ``make netlists`` from the .sch files alone in .ci/run.
+   * - DR-30
+     - A capacitor from VG2 to VDD alone cannot hold VREF through a supply ramp, because the Miller capacitor still asks the OTA for its current while VREF stands still.
+     - serious
+     - CC (26 um square) now returns from VREF through RZ (50 um of rppd) into FA, the source of the output cascode, and CVG (10 um square) ties VG2 to VDD. With CC on VG2, the same CVG left the step at 15.9 %.
+     - Own row supply_step at every corner and crossing. Row phase_margin: 56.2 to 72.2 degrees in the signoff sim run of 2026-12-26, extracted core and OTA.
+   * - DR-31
+     - No start-up drive both needs no start-up of its own and follows the working current; a drive from an rppd from the supply follows it only within about 2.4 times.
+     - serious
+     - The drive is a copy of the OTA's bias, which RB sets from the supply, so it has no zero state. It only brings diode-connected nodes near their working voltage, which moves them by n UT ln 2.4 at most, and it fades out under the loop's control.
+     - ``make drive-scaling`` runs the wake benches at the three corners and the crossings with MIA and MIB at half and one and a half times their widths, outside CI, recorded in doc/drive_scaling.md.
+   * - DR-32
+     - The OTA's bias came from node A through MTR, so biasing it during the wake and releasing without waiting for node A contradicted each other.
+     - serious
+     - MTR and RTR are gone. NTR draws its current through RB (45 units of 50 um by 0.5 um rppd, about 1.2 Mohm) from the supply, and the tail and the folding sinks still mirror NTR (DR-13). Node A lost 240 um2 of gate.
+     - The wake rows. Row startup_from_rail (bench latch, VREF at VDD and VG2 at VSS) at both temperature ends and codes 0 and 31: at most 0.045 % in the signoff sim run of 2026-12-26.
+   * - DR-33
+     - A wake free of overshoot needs about 76 degrees of phase margin.
+     - moderate
+     - The rows judge the overshoot (at most 5 %) and the settling, not monotonicity. The VG2 hold and the fading drive hand the loop a small error, so the overshoot stays below 1 % at every corner.
+     - wake_overshoot and the idle, glitch and pulse overshoot rows.
+   * - DR-34
+     - A pd pulse shorter than the slowest reset leaves the mixed state of DR-24.
+     - moderate
+     - vref_pdsw stretches pd to a minimum power-down (PDS) of 51 ns at ff_hot, 68 ns at tt and 135 ns at ss_cold after a 10 ns pulse (pds_width_ns of the wake_pulse bench, signoff sim of 2026-12-26): PDS rising kicks a MIM node that must bleed away before PDS can fall. The datasheet gives the minimum width.
+     - Own rows wake_pulse and wake_pulse_overshoot (pd pulses of 10, 50 and 200 ns from the working point) at every corner, codes 0 and 31.

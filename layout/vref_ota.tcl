@@ -1,13 +1,4 @@
 # UNIT SIZES AND COUNTS
-set mtr_w 80.0              ;# MTR segment width (um)
-set mtr_l 0.2
-set mtr_segments 15
-set mtr_gap 0.38            ;# uncontacted diffusion between gates
-
-set rtr_w 1.0
-set rtr_l 24.0
-set rtr_units 14
-
 # The kit's PMOS model sets the threshold of a 100 um finger about 0.17 V above
 # that of a 25 um one, so the schematic must carry the pair as these fingers
 # for its simulation to agree with the extracted layout.
@@ -38,11 +29,11 @@ set mbp2_l 20.0
 set mo_w 4.0
 set mo_l 1.0
 
-set cc_w 21.0
-set cc_l 21.0
+set cc_w 26.0
+set cvg_w 10.0
 set rz_w 1.0
 set rz_l 25.0
-set rz_units 40             ;# in series, 1000 um in all
+set rz_units 2              ;# in series, 50 um in all
 
 # PATHS
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -124,11 +115,11 @@ set tap_w 0.3
 set tap_space 0.4
 
 set bands {
-    1 {vss ntr vbn}                                 {ntrx a vbn}    9.0
+    1 {vss vbn}                                     {vbn}           4.0
     2 {vss vg2 fa fb x}                             {vbn nsd}       4.0
     3 {vss nsd vbp}                                 {nsd}           4.0
     4 {vdd vbn ntr tail nsd ya yb vg2 x vbp vref}   {ntr x vbp vg2} 4.0
-    5 {vss vdd tail fa fb ntrx ntrs nz vref vg2}    {inp inn tail}  28.0
+    5 {vss vdd tail fa fb nz vref vg2}              {inp inn tail}  28.0
 }
 
 set y 0.0
@@ -278,46 +269,6 @@ proc common_source {source devices} {
     return $diffs
 }
 
-# MTR
-# The stack is drawn on its side: gates run horizontally across an 80 um
-# diffusion, the drain is the bottom edge and the source the top edge, and the
-# gates meet a poly and metal 1 bar at the right end.
-proc mtr_stack {band x0} {
-    global band_dev band_height mtr_w mtr_l mtr_segments mtr_gap tap_space
-    set yb $band_dev($band)
-    set height [expr {0.68 + $mtr_segments * $mtr_l + ($mtr_segments - 1) * $mtr_gap}]
-    if {$height > $band_height($band)} {
-        error "MTR does not fit in band $band"
-    }
-    set x1 [expr {$x0 + $mtr_w}]
-    set top [expr {$yb + $height}]
-    rect ndiff $x0 $yb $x1 $top
-
-    for {set k 0} {$k < $mtr_segments} {incr k} {
-        set gy [expr {$yb + 0.34 + $k * ($mtr_l + $mtr_gap)}]
-        rect poly [expr {$x0 - 0.18}] $gy [expr {$x1 + 0.18}] [expr {$gy + $mtr_l}]
-        set gc [expr {$gy + $mtr_l / 2.0}]
-        rect poly [expr {$x1 + 0.18}] [expr {$gc - 0.15}] [expr {$x1 + 0.48}] [expr {$gc + 0.15}]
-        rect pc [expr {$x1 + 0.25}] [expr {$gc - 0.08}] [expr {$x1 + 0.41}] [expr {$gc + 0.08}]
-    }
-    set first [expr {$yb + 0.34 + $mtr_l / 2.0}]
-    set last [expr {$first + ($mtr_segments - 1) * ($mtr_l + $mtr_gap)}]
-    rect poly [expr {$x1 + 0.18}] [expr {$first - 0.15}] [expr {$x1 + 0.48}] [expr {$last + 0.15}]
-    rect m1 [expr {$x1 + 0.2}] [expr {$first - 0.13}] [expr {$x1 + 0.46}] [expr {$last + 0.13}]
-
-    rect ndc [expr {$x0 + 0.07}] [expr {$yb + 0.07}] [expr {$x1 - 0.07}] [expr {$yb + 0.23}]
-    rect m1 [expr {$x0 + 0.02}] [expr {$yb + 0.07}] [expr {$x1 - 0.02}] [expr {$yb + 0.23}]
-    rect ndc [expr {$x0 + 0.07}] [expr {$top - 0.23}] [expr {$x1 - 0.07}] [expr {$top - 0.07}]
-    rect m1 [expr {$x0 + 0.02}] [expr {$top - 0.23}] [expr {$x1 - 0.02}] [expr {$top - 0.07}]
-
-    stub $band bottom ntr [expr {$x0 + 1.0}] [expr {$yb + 0.15}]
-    stub $band top ntrx [expr {$x0 + 1.0}] [expr {$top - 0.15}]
-    stub $band top a [expr {$x1 + 0.33}] [expr {$last + 0.13}]
-
-    island_ties $band n vss [expr {$x0 - $tap_space}] [expr {$x1 + 0.48 + $tap_space}] $top
-    return [expr {$x1 + 0.48 + $tap_space + 0.3}]
-}
-
 # RESISTOR ARRAYS
 # Units are joined in series by metal 2 links between their end pads, first
 # at the top and then alternating, so that an even count leaves both chain
@@ -364,9 +315,8 @@ cellname create vref_ota
 load vref_ota
 select top cell
 
-# BAND 1: MTR AND MBN
-set x [mtr_stack 1 1.0]
-set x [mos_island 1 n [expr {$x + $tap_space}] $mbn_w $mbn_l {vbn vss} {vbn} vss]
+# BAND 1: MBN
+set x [mos_island 1 n 1.0 $mbn_w $mbn_l {vbn vss} {vbn} vss]
 set band_right(1) $x
 
 # BAND 2: FOLDING SINKS AND CASCODES
@@ -415,38 +365,44 @@ lappend pair_diffs tail
 lappend pair_gates tail
 set x [mos_island 5 p 1.0 $pair_w $pair_l $pair_diffs $pair_gates vdd]
 
-# BAND 5: RTR, RZ AND CC
-set x [resistor_array 5 rtr [expr {$x + 2.5}] $rtr_w $rtr_l $rtr_units ntrx ntrs]
-set x [resistor_array 5 rz [expr {$x + 2.0}] $rz_w $rz_l $rz_units nz vref]
+# BAND 5: RZ AND CC
+set x [resistor_array 5 rz [expr {$x + 2.5}] $rz_w $rz_l $rz_units nz vref]
 
-# The top plate (TopMetal1) is vg2 and meets a via stack left of the plate.
-# The bottom plate (Metal5) is nz and leaves through a tab on the right. The
-# generator draws Metal5 0.6 um beyond the MIM and TopMetal1 0.2 um inside it.
-set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cc_w l $cc_l doports 0]
-set cap_half_x [expr {$cc_w / 2.0 + 0.6}]
-set cap_half_y [expr {$cc_l / 2.0 + 0.6}]
-set link_x [expr {$x + 3.0}]
-set cap_x [expr {$link_x + 2.7 + $cap_half_x}]
-set cap_y [expr {$band_dev(5) + 0.5 + $cap_half_y}]
-place_cell $cap_cell cc $cap_x $cap_y
-set plate_bottom [expr {$cap_y - $cap_half_y + 0.8}]
-set link_y [expr {$plate_bottom + 1.0}]
-via_stack 1 5 $link_x $link_y
-pad m5 $link_x $link_y 0.7
-pad via5 $link_x $link_y 0.31
-rect m6 [expr {$link_x - 1.0}] $plate_bottom [expr {$cap_x - $cap_half_x + 0.8}] [expr {$link_y + 1.0}]
-stub 5 bottom vg2 $link_x $link_y
+# MIM CAPACITORS
+# The top plate (TopMetal1) meets a via stack left of the plate, the bottom
+# plate (Metal5) leaves through a tab on the right. The generator draws Metal5
+# 0.6 um beyond the MIM and TopMetal1 0.2 um inside it. Returns the right edge.
+proc mim {name side x top_net bottom_net} {
+    global band_dev
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side doports 0]
+    set half [expr {$side / 2.0 + 0.6}]
+    set link_x [expr {$x + 3.0}]
+    set cap_x [expr {$link_x + 2.7 + $half}]
+    set cap_y [expr {$band_dev(5) + 0.5 + $half}]
+    place_cell $cell $name $cap_x $cap_y
+    set plate_bottom [expr {$cap_y - $half + 0.8}]
+    set link_y [expr {$plate_bottom + 1.0}]
+    via_stack 1 5 $link_x $link_y
+    pad m5 $link_x $link_y 0.7
+    pad via5 $link_x $link_y 0.31
+    rect m6 [expr {$link_x - 1.0}] $plate_bottom [expr {$cap_x - $half + 0.8}] [expr {$link_y + 1.0}]
+    stub 5 bottom $top_net $link_x $link_y
 
-set tab_x [expr {$cap_x + $cap_half_x + 1.0}]
-set tab_y [expr {$cap_y - $cap_half_y + 2.0}]
-rect m5 [expr {$cap_x + $cap_half_x - 0.1}] [expr {$tab_y - 0.5}] [expr {$tab_x + 0.5}] [expr {$tab_y + 0.5}]
-via_stack 1 5 $tab_x $tab_y
-stub 5 bottom nz $tab_x $tab_y
-set band_right(5) [expr {$tab_x + 0.5}]
+    set tab_x [expr {$cap_x + $half + 1.0}]
+    set tab_y [expr {$cap_y - $half + 2.0}]
+    rect m5 [expr {$cap_x + $half - 0.1}] [expr {$tab_y - 0.5}] [expr {$tab_x + 0.5}] [expr {$tab_y + 0.5}]
+    via_stack 1 5 $tab_x $tab_y
+    stub 5 bottom $bottom_net $tab_x $tab_y
+    return [expr {$tab_x + 0.5}]
+}
+
+# CC carries the Miller current into fa, CVG ties vg2 to vdd.
+set x [mim cc $cc_w $x fa nz]
+set band_right(5) [mim cvg $cvg_w [expr {$x + 1.0}] vg2 vdd]
 
 # TRUNKS
-set trunks {vss vdd a ntr ntrx ntrs tail nsd vbn vbp fa fb x ya yb vg2 nz vref inp inn}
-set ports {vdd vss inp inn a vref vg2 ntr ntrs}
+set trunks {vss vdd ntr tail nsd vbn vbp fa fb x ya yb vg2 nz vref inp inn}
+set ports {vdd vss inp inn vref vg2 ntr nsd vbn vbp x nz}
 set spine_left 0.0
 foreach band [array names band_right] {
     set spine_left [expr {max($spine_left, $band_right($band) + 2.0)}]

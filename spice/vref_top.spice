@@ -4,11 +4,11 @@
 * vref_drive is the output stage and Miller network, vref the core and the pin.
 * vref_top joins them; the loop bench probes between them.
 .subckt vref_open vdd vss pd trim0 trim1 trim2 trim3 trim4 vref vref_drive
-xctrl pd trim0 trim1 trim2 trim3 trim4 seg1 seg2 seg4 seg8a seg8b seg8c pd_n vdd vss vref_ctrl
+xctrl pds trim0 trim1 trim2 trim3 trim4 seg1 seg2 seg4 seg8a seg8b seg8c pd_n vdd vss vref_ctrl
 xcore vref a b vss seg1 seg2 seg4 seg8a seg8b seg8c vref_core
-xota vdd vss a b a vref_drive vg2 ntr ntrs vref_ota
-xstartup vdd vss a vg2 pd pd_n ntr vref_startup
-xpdsw vdd vss vg2 vref pd pd_n ntr ntrs vref_pdsw
+xota vdd vss a b vref_drive vg2 ntr nsd vbn vbp x nz vref_ota
+xstartup vdd vss a b vg2 ntr ntrs pds pd_n vref_startup
+xpdsw vdd vss pd pds pd_n vg2 vref a b ntr ntrs nsd vbn vbp x nz vref_pdsw
 
 * ROUTING BETWEEN BLOCKS
 xcw_seg1 seg1 vss cparasitic C=10f
@@ -18,9 +18,19 @@ xcw_seg8a seg8a vss cparasitic C=10f
 xcw_seg8b seg8b vss cparasitic C=10f
 xcw_seg8c seg8c vss cparasitic C=10f
 xcw_pd pd vss cparasitic C=10f
+xcw_pds pds vss cparasitic C=10f
 xcw_pdn pd_n vss cparasitic C=10f
 xcw_vref vref vss cparasitic C=20f
 xcw_drive vref_drive vss cparasitic C=10f
+xcw_a a vss cparasitic C=10f
+xcw_b b vss cparasitic C=10f
+xcw_ntr ntr vss cparasitic C=10f
+xcw_ntrs ntrs vss cparasitic C=5f
+xcw_nsd nsd vss cparasitic C=5f
+xcw_vbn vbn vss cparasitic C=5f
+xcw_vbp vbp vss cparasitic C=5f
+xcw_x x vss cparasitic C=5f
+xcw_nz nz vss cparasitic C=5f
 .ends vref_open
 
 * MACRO

@@ -1,7 +1,7 @@
 package require Tcl 8.6
 
 namespace eval measure {
-    namespace export read_raw box_tc fit_abc inflection fit_slope settling_time window_mean overshoot_pct worst worst_abs
+    namespace export read_raw box_tc fit_abc inflection fit_slope settling_time window_mean overshoot_pct last_fall_end worst worst_abs
 
     variable kelvin 273.15
     variable float_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -510,6 +510,46 @@ proc measure::overshoot_pct {times values final {t0 ""}} {
         }
     }
     return [expr {max($peak - $final, 0.0) / abs($final) * 100}]
+}
+
+# EDGES
+
+# Time of the last fall of a checked waveform through level, interpolated
+# between samples, or "" where it never falls through it.
+proc measure::last_fall {times values level} {
+    for {set index [expr {[llength $times] - 1}]} {$index > 0} {incr index -1} {
+        set v_before [lindex $values $index-1]
+        set v_after [lindex $values $index]
+        if {$v_before > $level && $v_after <= $level} {
+            set t_before [lindex $times $index-1]
+            set t_after [lindex $times $index]
+            return [expr {$t_before + ($level - $v_before) / ($v_after - $v_before) * ($t_after - $t_before)}]
+        }
+    }
+    return ""
+}
+
+# End of the last fall from high to low. The line through the crossings at
+# three quarters and one quarter of the swing is carried on to low, so a
+# straight edge gives exactly its own end.
+proc measure::last_fall_end {times values high low} {
+    lassign [waveform $times $values last_fall_end] times values
+    set high [number $high "high level"]
+    set low [number $low "low level"]
+    if {$high <= $low} {
+        error "last_fall_end: high level $high is not above low level $low"
+    }
+    set upper [expr {$low + 0.75 * ($high - $low)}]
+    set lower [expr {$low + 0.25 * ($high - $low)}]
+    set t_upper [last_fall $times $values $upper]
+    if {$t_upper eq ""} {
+        error "last_fall_end: the waveform never falls through $upper"
+    }
+    set t_lower [last_fall $times $values $lower]
+    if {$t_lower eq "" || $t_lower < $t_upper} {
+        error "last_fall_end: the last fall through $upper never reaches $lower"
+    }
+    return [expr {$t_lower + ($t_lower - $t_upper) / 2.0}]
 }
 
 # WAKE

@@ -148,30 +148,30 @@ test check_op_missing_table {
 # START-UP DETECTOR
 
 # Released means below 10 % of the 1.2 V supply, 0.12 V.
-test check_op_detector_released {
-    lassign [check_op {CORNER tt TEMP 27 VDD 1.2} "vref_op_v = 0.56\ndet_v = 0.119\n"] status output errors
+test check_op_drive_released {
+    lassign [check_op {CORNER tt TEMP 27 VDD 1.2} "vref_op_v = 0.56\ndrive_v = 0.119\n"] status output errors
     check_equal $status 0
     check_equal $errors ""
 }
 
-test check_op_detector_held {
-    lassign [check_op {CORNER tt TEMP 27 VDD 1.2} "vref_op_v = 0.56\ndet_v = 0.121\n"] status output errors
+test check_op_drive_held {
+    lassign [check_op {CORNER tt TEMP 27 VDD 1.2} "vref_op_v = 0.56\ndrive_v = 0.121\n"] status output errors
     check {$status != 0}
-    check {[string match "*detector not released*0.121*0.120 V*" $errors]} "error \"$errors\""
+    check {[string match "*drive not released*0.121*0.120 V*" $errors]} "error \"$errors\""
 }
 
-test check_op_detector_absent {
+test check_op_drive_absent {
     lassign [check_op {CORNER tt TEMP 27 VDD 1.2} "vref_op_v = 0.56\n"] status output errors
     check_equal $status 0
-    check {![string match -nocase "*det*" $output$errors]} "says nothing of the detector"
+    check {![string match -nocase "*drive*" $output$errors]} "says nothing of the drive"
 }
 
-test check_op_detector_garbled {
-    lassign [check_op {CORNER tt TEMP 27 VDD 1.2} "vref_op_v = 0.56\ndet_v = 1.0e-02 at= 6.0e-05\n"] status output errors
+test check_op_drive_garbled {
+    lassign [check_op {CORNER tt TEMP 27 VDD 1.2} "vref_op_v = 0.56\ndrive_v = 1.0e-02 at= 6.0e-05\n"] status output errors
     check {$status != 0}
-    lassign [check_op {CORNER tt TEMP 27 VDD 1.2} "vref_op_v = 0.56\ndet_v = 0.01\ndet_v = 0.01\n"] status output errors
+    lassign [check_op {CORNER tt TEMP 27 VDD 1.2} "vref_op_v = 0.56\ndrive_v = 0.01\ndrive_v = 0.01\n"] status output errors
     check {$status != 0}
-    check {[string match "*2 det_v lines*" $errors]} "error \"$errors\""
+    check {[string match "*2 drive_v lines*" $errors]} "error \"$errors\""
 }
 
 # CORNERS OF A LIMITS FILE

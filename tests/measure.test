@@ -242,6 +242,48 @@ test overshoot_errors {
     check_error {measure::overshoot_pct {0} {1} 1} "*at least 2*"
 }
 
+# EDGES
+
+# A straight fall from 1 at t = 2 to 0 at t = 4 crosses 0.75 at 2.5 and 0.25
+# at 3.5, and the line through them reaches 0 at 4. The same edge between
+# 3 V and 1 V gives the same end.
+test last_fall_end_straight {
+    set times {0 1 2 3 4 5 6}
+    check_near [measure::last_fall_end $times {1 1 1 0.5 0 0 0} 1 0] 4.0 1e-12
+    check_near [measure::last_fall_end $times {3 3 3 2 1 1 1} 3 1] 4.0 1e-12
+}
+
+# pd's 10 ns edge ending at 20.01 us, sampled unevenly as ngspice does
+test last_fall_end_pd_edge {
+    set times {0 20e-6 20.002e-6 20.0071e-6 20.01e-6 21e-6}
+    set values [lmap t $times {expr {$t <= 20e-6 ? 1.2 : $t >= 20.01e-6 ? 0.0 : 1.2 * (20.01e-6 - $t) / 10e-9}}]
+    check_near [measure::last_fall_end $times $values 1.2 0] 20.01e-6 1e-15
+}
+
+# A slow fall ending at 3, then a fast one ending at 7, and the other way
+# round, with the slow fall ending at 8. The last fall counts either way.
+test last_fall_end_two_edges {
+    set times {0 1 2 3 4 5 6 7 8 9 10}
+    check_near [measure::last_fall_end $times {1 1 0.5 0 0 1 1 0 0 0 0} 1 0] 7.0 1e-12
+    check_near [measure::last_fall_end $times {1 1 0 0 1 1 1 0.5 0 0 0} 1 0] 8.0 1e-12
+}
+
+test last_fall_end_no_edge {
+    check_error {measure::last_fall_end {0 1 2 3} {1 1 1 1} 1 0} "*never falls through 0.75*"
+    check_error {measure::last_fall_end {0 1 2 3} {0 0 1 1} 1 0} "*never falls through*"
+    check_error {measure::last_fall_end {0 1 2 3} {0 0 0 0} 1 0} "*never falls through*"
+    check_error {measure::last_fall_end {0 1 2 3 4} {1 0 0 1 0.5} 1 0} "*never reaches 0.25*"
+}
+
+test last_fall_end_errors {
+    check_error {measure::last_fall_end {0 1 2} {1 0} 1 0} "*equal length*"
+    check_error {measure::last_fall_end {0 1 2} {1 x 0} 1 0} "*not a number*"
+    check_error {measure::last_fall_end {0 2 1} {1 0 0} 1 0} "*backwards*"
+    check_error {measure::last_fall_end {0} {1} 1 0} "*at least 2*"
+    check_error {measure::last_fall_end {0 1 2} {1 0 0} 0 1} "*not above*"
+    check_error {measure::last_fall_end {0 1 2} {1 0 0} high 0} "*not a number*"
+}
+
 # WAKE
 
 # A step released at 2 us, 0.55 (1 - exp(-(t - 2 us)/tau)) with tau = 1 us,

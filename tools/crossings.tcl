@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tools/crossings.tcl ?jobs?
+# Usage: tclsh tools/crossings.tcl ?jobs? ?benches?
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl trimtable.tcl]
@@ -9,7 +9,10 @@ cd $root
 set jobs [expr {$argc > 0 ? [lindex $argv 0] : 8}]
 set work [file join $root build crossings]
 set report [file join $root doc crossings.md]
-set benches {loop wake startup current}
+set benches {loop wake wake_idle wake_glitch wake_pulse supply_step startup current trim}
+if {$argc > 1} {
+    set benches [lindex $argv 1]
+}
 
 # CASES
 # name, MOS corner, passive corner, supply, temperature, and the trim table's
@@ -76,7 +79,7 @@ proc run_case {config name benches out} {
 
 set pending {}
 foreach {name process passives vdd temp row} $cases {
-    lappend pending $name [concat $benches trim]
+    lappend pending $name $benches
 }
 set outputs [dict create]
 while {[llength $pending]} {
@@ -139,14 +142,18 @@ set target_corners {}
 foreach {name process passives vdd temp row} $cases {
     lappend target_corners [dict create name $name process $process vdd $vdd res $passives cap $passives hbt $passives]
 }
-set targets [vrefsim::own_targets $target_corners $netlist [file join $work targets] $jobs]
+set targets [lrepeat [llength $target_corners] {}]
+if {"trim" in $benches} {
+    set targets [vrefsim::own_targets $target_corners $netlist [file join $work targets] $jobs]
+}
 
 # REPORT
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set text "# Crossings\n\n"
 append text "Each block's shortest bench was run once at the crossings of the specification's ranges, with vref_core and vref_ota simulated from their extracted layouts and the other blocks from their schematics, by `make crossings` (tools/crossings.tcl) on $date. "
 append text "Every case has its own MOS corner, passive corner (res, cap and hbt together), supply and temperature. "
-append text "The benches run as in sign-off: loop and wake at codes 0 and 31, start-up at both temperature ends, both ramps and codes 0 and 31, current at codes 0 and 31. "
+append text "The benches run as in sign-off: loop, wake and current at codes 0 and 31, start-up at both temperature ends, both ramps and codes 0 and 31. "
+append text "The wakes after an idle (0.2, 2 and 20 us), after a 200 ns pd glitch 1 and 3 us into a wake and after a pd pulse (10, 50 and 200 ns), and the 1 us supply ramps between 1.08 and 1.32 V, run at codes 0 and 31 as well. "
 append text "The trim case reads VREF at code 16 and 27 C, takes the code from the committed trim table, and compares the trimmed VREF with the case's own target, the VREF at 27 C that puts the inflection at 30 C for that case's corners and supply.\n\n"
 append text "Rows that the specification bounds are listed under each case as signoff judged them against the specification's limits.\n"
 
@@ -155,7 +162,7 @@ foreach {name process passives vdd temp row} $cases target $targets {
     set output [dict get $outputs $name]
     append text "\n## $name\n\n$process MOS, $passives passives, $vdd V, $temp C.\n\n"
     append text "| Bench | Setting | Figures |\n|---|---|---|\n"
-    foreach bench [concat $benches trim] {
+    foreach bench $benches {
         foreach run [figures $output $bench $name] {
             lassign $run settings values failure
             if {$failure ne ""} {
@@ -164,7 +171,7 @@ foreach {name process passives vdd temp row} $cases target $targets {
                 continue
             }
             set shown {}
-            foreach key {pm_deg dc_gain_db ugf_hz t_wake_us overshoot_pct det_v error_pct idd_ua ipd_na vref_mid_v code vref_v tc_ppm t_inflect_c} {
+            foreach key {pm_deg dc_gain_db ugf_hz t_wake_us overshoot_pct excursion_pct drive_v error_pct idd_ua ipd_na vref_mid_v code vref_v tc_ppm t_inflect_c} {
                 if {[dict exists $values $key]} {
                     lappend shown "$key = [dict get $values $key]"
                 }

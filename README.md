@@ -2,38 +2,39 @@
 
 A trimmed voltage reference near 0.55 V for the receiver and laser-driver bias of an optical-link transceiver, on IHP SG13G2 with sg13_lv devices only. It runs from 1.08 to 1.32 V over -20 to 85 C, wakes from power-down within 10 us into a 2 pF load, and is trimmed once by the tester through five static pins.
 
-The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit copies of M1) are stacks of fifteen 60 um by 0.17 um segments in weak inversion, R1 = R2 carry equal currents, and R3 in the source of M2 sets the PTAT current. R3 holds the 5-bit segmented trim. A two-stage Miller OTA with a folded-cascode first stage closes the loop, a start-up circuit kicks the macro out of its zero-current state, and power-down switches hold VREF at VSS. VREF is the core's own output: there is no scaling divider (see the design review, DR-1).
+The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit copies of M1) are stacks of fifteen 60 um by 0.17 um segments in weak inversion, R1 = R2 carry equal currents, and R3 in the source of M2 sets the PTAT current. R3 holds the 5-bit segmented trim. A two-stage Miller OTA with a folded-cascode first stage closes the loop, its Miller capacitor returning into the folding node so that the output stage's gate follows the supply. The OTA takes its bias from a resistor from the supply, so it is biased from the pd release on. A start-up circuit drives the core's own nodes toward their working point while the output stage is held off, then hands over to the loop on a timer, and power-down switches put every node that holds state at a rail. VREF is the core's own output: there is no scaling divider (see the design review, DR-1).
 
 ## Block diagram
 
 ```
- pd, trim[4:0] --> vref_ctrl --> seg1 .. seg8c (trim switches), pd_n
+ pd --> vref_pdsw (minimum power-down) --> pds --> vref_ctrl --> seg1 .. seg8c, pd_n
+ trim[4:0] ---------------------------------------> vref_ctrl
 
                  vref_ota                              vref_core
              +--------------+   VG2                    VREF ---+-----------+
   A ---------| +            |----+----- MO ------------+        |           |
   B ---------| -  two-stage |    |                     |        R1          R2
-             |  Miller OTA  |    |      CC, RZ         |        |           |
-             +--------------+    |                     |        A -- CA     B
-                                 |               vref, 2 pF     |           |
-      vref_startup: kick on VG2 -+                              M1          M2 (4 units)
-      vref_pdsw: VG2 to vdd, VREF to vss                        |           |
-                                                               vss          R3 + trim
-                                                                            |
+             |  folded      |    CVG to vdd            |        |           |
+             |  cascode     |-- FA -- CC -- RZ --------+        A -- CA     B
+             +--------------+                    vref, 2 pF     |           |
+                   | NTR                                        M1          M2 (4 units)
+      vref_startup: RB bias, wake timer,                        |           |
+        VG2 hold, drive into A and B                           vss          R3 + trim
+      vref_pdsw: resets of VREF, A, B, VG2 and the OTA's bias nodes         |
                                                                            vss
 ```
 
 | Block | Source | Contents | In the sign-off |
 |---|---|---|---|
 | vref_core | cells/vref_core.sch (xschem), layout/vref_core.tcl (Magic) | M1, M2, R1, R2, R3 with its trim switches, CA at node A | extracted layout |
-| vref_ota | cells/vref_ota.sch (xschem), layout/vref_ota.tcl (Magic) | PMOS pair, folded cascode with cascoded PMOS mirror, PMOS output stage MO, Miller CC with RZ, bias from node A | extracted layout |
-| vref_startup | cells/vref_startup.sch (xschem) | core-current detector, buffer, kick device, OTA bias hold | schematic |
-| vref_pdsw | cells/vref_pdsw.sch (xschem) | power-down switches | schematic |
+| vref_ota | cells/vref_ota.sch (xschem), layout/vref_ota.tcl (Magic) | PMOS pair, folded cascode with cascoded PMOS mirror, PMOS output stage MO, CC with RZ into the folding node, CVG from VG2 to VDD | extracted layout |
+| vref_startup | cells/vref_startup.sch (xschem) | bias resistor RB, wake timer, bias boost, VG2 hold, drive into A and B | schematic |
+| vref_pdsw | cells/vref_pdsw.sch (xschem) | minimum power-down (pd stretcher), reset switches | schematic |
 | vref_ctrl | rtl/vref_ctrl.sv, synthesised by Yosys to sg13g2 cells | trim decoder and power-down drive | synthesised netlist |
 | vref_top | spice/vref_top.spice | the macro | |
 | vref_model | model/vref_model.sv | real-number model of the macro | fitted at each corner by the model bench |
 
-The .sch files of vref_core, vref_ota and vref_startup are written by the scripts beside them (cells/*_sch.py, the last two through the helpers of cells/schgen.py), which hold the sizes and the notes on them; each file names its script, and tests/cells.test writes each again and fails where it differs; vref_pdsw.sch has no generator in the project and is edited as it stands.
+Every leaf schematic is its block's source and is edited in xschem, with each sizing note beside its device.
 
 ## Ports
 

@@ -141,3 +141,51 @@ The wake deck took the M1 current from a copy of the M1 stack whose gate and dra
 The kick's trip was taken from a current set by rppd, so that it would follow the working core current (which R3 sets) rather than the MOS corner. Two references were tried in a scratch copy of the start-up, each with wake runs on the schematic at tt, ss_cold and ff_hot (signoff sim of the wake bench, 2026-12-25 and 2026-12-26): an rppd of 2400 to 3000 um by 0.5 um from the supply into a PMOS diode, and a PTAT reference (two NMOS of 1 and 8 units on 700 um of rppd, a PMOS mirror and a weak start device). A PMOS mirror of the reference pulled DET up, with a second mirror switched in while the kick acts so that DET snaps, against a copy of M1 on node A. Copies narrower than the M1 segments follow M1 poorly, because the per-width current of a 0.17 um segment grows with the width up to 60 um in the kit's models: at equal gate voltage a 15 x 12 um stack carried 0.053 to 0.093 of the M1 current over the MOS corners and -20 to 85 C, a 3 x 20 um stack 0.86 to 1.24, and a 6 x 60 um stack 2.74 to 2.93. With the 6 x 60 um or 6 x 40 um copy, each sizing moved the ratio little between the three corners (0.20 to 0.28 at codes 0 and 31 with the rppd from the supply and a kick of an eighth of its current), and one sizing gave 0.096 to 0.37 at the crossings (wake runs at the crossings on the schematic), where the supply still moves the trip.
 
 The wake itself got worse. Node A carries several picofarads behind R1 (225 kohm): CA is about 1 pF, and the M1 and MTR stacks, the OTA pair and the copy add the rest; in the ff_hot ramps it charged as about 8 pF would, so it lags VREF by 1 to 2 us: with the faster kicks VREF passed its target at ff_hot before the DC current at node A's voltage reached 0.1 of its working value, and wherever the ratio there reached 0.1 the overshoot there was 7.5 to 101 %. A kick from the reference (an eighth to a half of its current) or the kick MK of the design gave the same. At ss_cold the OTA, biased through MKB, held VREF near node A for several microseconds, and the wake took 8.6 to 19 us. Biasing the OTA only after the release let VG2 fall by 0.3 to 0.5 V when the bias came on, and overshot by 82 to 112 %; no MKB at all overshot by 25 to 43 %. With the kick from the PTAT reference the ramp of VREF followed the kick through CC (about 0.45 V/us at ff_hot) and the kick let go at VREF = 0.29 V, but the OTA, biased through MKB and node A and still seeing node A above node B, then drove VREF on to 0.70 V (ff_hot, code 0), while the gate of the OTA's PMOS mirror was still settling 2 us after the pd release. The start-up was left as it is. The release ratio stays at 0.091 at ff_hot, code 31, and the row carries the attempts as its out_of_reach record. By this reading, a release at 0.1 or more without overshoot needs VREF to rise slowly enough for node A to follow (about 0.2 V/us, for a margin of about 0.26 V below the target at a ratio of 0.2 and a lag of 1.3 us) and the OTA not to drive it on after the release; no sizing tried here did both within the 10 us wake at ss_cold.
+
+## Wake from any idle: the start-up and power-down redesign
+
+The runs below are wake transients from the working point or from a long power-down at tt, ss_cold and ff_hot, codes 0 and 31, on the extracted core with the OTA, start-up and power-down switches as schematics (scratch decks with the benches' sources and 2 pF load, 2026-12-26), unless a note names a sign-off bench.
+
+### Stretcher with two DC solutions
+
+The first minimum-power-down circuit was an SR latch set by pd and reset by a timer node. Its operating point with pd low came out at the latch's midpoint (q at 0.54 V at tt and ff_hot), which holds the macro in power-down in every deck that starts from an operating point. The hold is now taken from a MIM kicked by PDS itself and bled by a diode, so in DC the hold is low and PDS equals pd, with one solution.
+
+### Timer node kicked below ground
+
+The fall of PDS kicked TM through CTM to -0.57 V, where the diode MTMN does not conduct, so the next pd pulse started from another level and gave a shorter hold. MTMR, on PD_N, now returns TM to VSS after each release.
+
+### Zero-current state with the OTA biased on its own
+
+With the OTA biased from RB and the drive into A and B released after about 0.4 us, the wake at ss_cold stopped at 0.04 to 0.07 V: with A and B near VSS the OTA sees only millivolts between them and its offset holds VG2 high. The drive now lasts until the timer ramp has passed, 1.5 to 2 us, and the zero state is left while it acts.
+
+### Drive with the OTA free to act
+
+Driving A and B while the OTA acted overshot by 44 to 117 %. Whenever the OTA's bias came up with A above B (with equal currents the wider M2 leaves B lower), VG2 fell to 0.4 to 0.5 V and VREF reached 1.0 to 1.1 V within 0.2 us; only the core then pulls VREF down. MHV now holds VG2 at VDD during the first step, while the bias settles and the drive brings A and B to their working voltage. A 1 um MHV could not hold VG2 against the boosted first stage.
+
+### Hand-over under a boosted bias
+
+Ending the bias boost and the VG2 hold together, and the drive with them, left the PMOS mirror gate (X) 0.17 V low. VG2 stayed near 1.0 V for 1.3 us while X recovered, A and B sagged without their drive, and VREF then overshot by 7 % at tt and 14 % at ff_hot. The drive now outlasts the hold: each ends at its own level of the timer ramp.
+
+### Drive that stops at once
+
+Stopping the drive at a fixed level of the ramp left the loop a step of about 60 mV (12 %) from the equilibrium with the drive on to the working point, and the wake took 6.5 us. The switches of the drive take their gate from the ramp itself, so the drive fades over about a microsecond and the loop follows it.
+
+### Equal drive into A and B
+
+With equal currents into A and B, B stays below A at the hand-over and the OTA slammed VG2 at tt when the timer ran faster (CTB charged by a 0.5 um by 5 um mirror): 21 to 41 % at tt, while ss_cold and ff_hot stayed below 1 %. B now gets 1.5 times A's current. Twice A's current put the equilibrium with the drive on within 1.5 % of the target but overshot by 43 to 66 % at the hand-over.
+
+### Drive scaled by a half and one and a half
+
+With the drive devices at half their widths, the first sizing (MIA 1.6 um, MIB 2.4 um) woke in 11.1 us at ss_cold. At 2 um and 3 um the wake at half and one and a half times the widths stays at 8.3 to 8.5 us and 5.1 us at ss_cold and ff_hot with at most 1.4 % overshoot, and 3.6 um and 5.4 um (one and a half times 2.4 and 3.6 um) overshot by 5.8 % at ff_hot.
+
+### Power-down current of the new switches
+
+The first complete version drew 215 nA in power-down at ff_hot, code 31 (operating points with a supply source for each block). The bias resistor's switch MSS (4 um by 0.5 um) had the full supply across it, because RB now holds its drain at VDD, and leaked about 100 nA; it is now 0.3 um by 2 um. An NMOS gate on VDD tunnels about 8 nA/um2 at ff_hot, so the stretcher's bleed is a diode rather than a device with its gate on VDD, the resets are as small as their nodes allow, and logic that was only buffering went. The macro draws 93.4 nA there (current bench, 2026-12-26), against 79.5 nA before the resets.
+
+### Phase margin after the bias change
+
+With the OTA biased from RB instead of MTR, the phase margin at ff_hot, code 0 fell from 58.2 to 45.6 degrees (loop bench on the extracted core and OTA). Moving CC from VG2 to the folding node FA (loop bench with the OTA as a schematic): 21 um square gave 44.5 degrees, 26 um 59.6 and 30 um 68.3 degrees, while the supply-step excursion grew with CC from 7 to 21 and 25 %. 15 um gave 17 degrees. RZ of 200 um with CC on FA gave 48.9 degrees and a 24 % step, and 1000 um oscillated.
+
+### Supply step
+
+With CC on VG2, a 1 us supply ramp between 1.32 and 1.08 V moved VREF by up to 16 % (supply_step bench, 2026-12-26), and a 10 um square MIM from VG2 to VDD left it at 15.9 %, as the plan's review predicted. With CC on FA (26 um square) the same MIM brought the worst case to 3.3 % on the schematic OTA and 4.1 % on the extracted one at ff_hot, code 31, with the phase margin at 56.2 degrees.

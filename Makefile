@@ -3,14 +3,14 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/subvref.toml
 LEAVES := vref_core vref_ota vref_startup vref_pdsw
-BENCHES := trim wake startup latch line loop current
+BENCHES := trim wake wake_idle wake_glitch wake_pulse supply_step startup latch line loop current
 JOBS ?= $(shell nproc)
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/vref_ctrl.spice
 LAYOUT_BLOCKS := vref_core vref_ota
 GDS := $(LAYOUT_BLOCKS:%=build/gds/%.gds)
 
 .PHONY: all netlists sim mc mc-more signoff trim-table trim-table-check trim crossings test \
-        layout drc lvs pex layout-plots model-check datasheet clean
+        layout drc lvs pex layout-plots model-check datasheet drive-scaling clean
 
 all: netlists
 
@@ -67,6 +67,11 @@ trim:
 # Outside CI: the shortest benches at the crossings of the ranges, into doc/crossings.md.
 crossings: netlists layout
 	tclsh tools/crossings.tcl $(JOBS)
+
+# Outside CI: the wake benches at the corners and crossings with the start-up
+# drive at half and one and a half times its width, into doc/drive_scaling.md.
+drive-scaling: netlists layout
+	tclsh tools/drive_scaling.tcl $(JOBS)
 
 test:
 	tclsh tests/run.tcl

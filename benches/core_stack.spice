@@ -1,5 +1,5 @@
-* One M1 stack of cells/vref_core_sch.py with its junction areas, bulk on vss.
-* Its segments must follow m_w, m_seg and m_stack there.
+* One M1 stack of cells/vref_core.sch with its junction areas, bulk on vss.
+* Its segments must match the M1 stack there, fifteen of 60 um by 0.17 um.
 .subckt core_stack drain gate source
 xseg1 n1 gate source 0 sg13_lv_nmos w=60u l=0.17u ng=1 m=1 as=20.4e-12 ad=20.4e-12 ps=120.7e-6 pd=120.7e-6
 xseg2 n2 gate n1 0 sg13_lv_nmos w=60u l=0.17u ng=1 m=1 as=20.4e-12 ad=20.4e-12 ps=120.7e-6 pd=120.7e-6

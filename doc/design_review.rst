@@ -62,7 +62,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
    * - DR-10
      - The node-B pole costs twice its simple phase because the net factor is a difference.
      - serious
-     - CA, a 26 um by 26 um MIM at node A, which with the stack gates puts the node-A pole near the node-B pole. Miller CC (21 um square) with RZ of 1000 um of rppd, which puts the zero in the left half plane near the crossover; a larger CA slowed the ss_cold wake past 10 us.
+     - CA, a 26 um by 26 um MIM at node A, which with the stack gates puts the node-A pole near the node-B pole; a larger CA slowed the ss_cold wake past 10 us. The first design's Miller CC on VG2 (21 um square, RZ of 1000 um) gave way to CC of 26 um square from VREF through RZ (50 um) into the folding node FA (DR-30).
      - Row phase_margin by Tian's double injection at VREF, codes 0 and 31, every corner, and at every crossing.
    * - DR-11
      - Wake at ss_cold takes about 4.5 us, so the 3 us stretch fails there.
@@ -77,7 +77,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
    * - DR-13
      - A tail taken from VG2 can exceed both folding sinks after a late start-up release, so VREF latches at VDD and the detector stays off. The wake row would pass because VDD counts as settled.
      - serious
-     - The tail and the folding sinks both mirror MTR, which is biased from node A, so the tail stays below the sum of the sinks in every state.
+     - The tail and the folding sinks both mirror NTR, so the tail stays below the sum of the sinks in every state. NTR was first biased from node A through MTR and now draws its current through RB from the supply (DR-32).
      - Bench latch starts with VREF at VDD and VG2 at VSS, at both temperature ends and codes 0 and 31, and is judged by the own row startup_from_rail.
    * - DR-14
      - Start-up and wake rows pass a reference that never reaches its operating point: a signed error of -100 % meets a lone maximum, and the wake time is measured against the run's own settled value.
@@ -97,23 +97,23 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
    * - DR-17
      - M1 and M2 run in moderate inversion (inversion coefficient near 0.7 to 0.9), so R3 moves the curvature as well as the inflection.
      - serious
-     - Stacks of fifteen 60 um by 0.17 um segments (W/L 23.5), R1 = R2 = 36 rppd units, R3 of 5 units and the trim, no divider (DR-1). MTR, the OTA's bias replica, is a stack of fifteen 80 um by 0.2 um segments over 14 rppd units. The start-up detector's copy is three 20 um by 0.17 um segments.
+     - Stacks of fifteen 60 um by 0.17 um segments (W/L 23.5), R1 = R2 = 36 rppd units, R3 of 5 units and the trim, no divider (DR-1). The OTA's bias replica MTR and the start-up detector's copy of M1 were removed with DR-32 and DR-25.
      - Bench inversion prints ic_m1, ic_m2, the slope factor, I R3 and UT ln 4 at the deck's corner and code, judged by the own row core_inversion (at most 0.1 at code 31, every corner): 0.062 to 0.094 in the models run.
    * - DR-18
      - The one-reading trim mistakes a resistor corner for a process shift: a tt die with wcs passives trimmed 4.5 % low, at 237 ppm/C.
      - serious
-     - The table's target is a line in the code-16 reading, fitted so that the worst error over seven rows (tt, ss_cold and ff_hot, tt with wcs and with bcs passives, ss with bcs and ff with wcs) is smallest. The line is target = 0.2202 V + 0.6106 x reading, and it leaves a worst gap of 0.85 % against a row's own target.
+     - The table's target is a line in the code-16 reading, fitted so that the worst error over seven rows (tt, ss_cold and ff_hot, tt with wcs and with bcs passives, ss with bcs and ff with wcs) is smallest. The line is target = 0.2102 V + 0.6289 x reading (build of 2026-12-26), and it leaves a worst gap of 0.86 % against a row's own target.
      - The trim bench runs the same procedure at every corner. The crossings run takes the one-reading procedure through the committed table at every passive crossing and compares with that crossing's own target: within 1 % except at ff MOS with bcs passives, 85 C, 1.08 V (+1.05 %) and ff MOS with wcs passives at 1.32 V (-1.10 %), listed in signoff/pending. TC after trim is at most 89.4 ppm/C at every crossing.
    * - DR-19
      - VREF overshoots at every wake, to 1.03 V at ss_cold, because the kick acts while the OTA has no bias.
      - serious
-     - The kick (MK, two 0.15 um by 48 um in series) acts through a two-inverter buffer on the detector, and MKB pulls the OTA's bias line from a node held by CF for a few microseconds after the release, so the OTA is biased while the kick acts and while node A catches up. The detector is lifted at the pd release by a MIM from pd_n.
+     - First a kick on VG2 released by a detector, with the OTA's bias held for a few microseconds after the release. Replaced (DR-25, DR-32): the OTA is biased from the release on, VG2 is held at VDD while the bias settles and the drive brings A and B near their working voltage, and the drive then fades out under the loop's control.
      - Own row wake_overshoot (at most 5 %, codes 0 and 31, every corner), from the raw file by benches/wake_post.tcl: at most 3.8 % in the models run, with the wake at most 9.5 us. Missed at 7 of 11 crossings (up to 51 % at ff MOS with wcs passives, -20 C, 1.32 V), listed in signoff/pending.
    * - DR-20
      - The start-up never lets go at a crossing (detector at 0.336 V at ff MOS, -20 C, 1.32 V, wcs), and VREF settles 5 % high.
      - serious
-     - The detector's pull-down is three 20 um by 0.17 um segments on node A against a 0.15 um by 90 um pull-up that, like M1, draws more at ff and less at ss, so the DC trip stays near 5 % of the working current. A pull-up mirrored from the OTA bias held the kick on (MKB pulls that line) and was removed.
-     - The start-up, latch and wake decks print det_v, judged by the own row startup_released (at most 0.1 V): at most 3.7 mV in the models run. The wake deck prints release_ratio, the DC current of a bench copy of the M1 stack at the node-A voltage where DET falls over that at the settled node-A voltage, judged by the own row release_ratio (0.1 to 0.3): 0.143 to 0.236 at tt and ss_cold, and 0.091 to 0.116 at ff_hot, missed at code 31 and listed in signoff/pending with its attempts, which the row carries as its out_of_reach record (doc/attempts/). A trip mirrored from a resistor current was tried and not kept (doc/failures.md, "Detector referenced to a resistor current"). Missed at 6 of 11 crossings (0.041 to 0.40), listed in signoff/pending.
+     - First fixed with a detector on node A whose trip stayed near 5 % of the working current, with an own row release_ratio on the core current at the release (0.091 at ff_hot, code 31, against 0.1 to 0.3, carried as out of reach with three attempts). DR-25 and DR-32 replaced the detector: the start-up now lets go on a timer and fades its drive out under the loop's control, so there is no release current to judge, and the row and its attempt records went with the detector. Its history is in doc/failures.md ("Release ratio read from a moving probe", "Detector referenced to a resistor current").
+     - The start-up, latch and wake decks print drive_v, the supply less the gate of the drive at the end of the run, judged by the own row startup_released (at most 0.1 V): at most 4.5 mV in the signoff sim runs of 2026-12-26. benches/check_op.tcl fails any deck whose drive has not let go.
    * - DR-21
      - Power-down current grows with the trim code and misses at code 31 (121 nA at ff_hot).
      - serious
@@ -122,8 +122,8 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
    * - DR-22
      - The operating-point check is too tight and too loose, and refuses a code given as "0.0".
      - moderate
-     - A window derived from the TC and line limits at the deck's own temperature and supply plus the untrimmed mismatch shift, the detector checked released, and codes read as integers when they are whole.
-     - tests/check_op.test, with a code of "0.0", points just inside and just outside the window, and a detector that has not let go.
+     - A window derived from the TC and line limits at the deck's own temperature and supply plus the untrimmed mismatch shift, the start-up drive checked released, and codes read as integers when they are whole.
+     - tests/check_op.test, with a code of "0.0", points just inside and just outside the window, and a drive that has not let go.
    * - DR-23
      - The tested measurements are not the ones the benches use.
      - moderate

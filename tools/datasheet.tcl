@@ -15,7 +15,8 @@ namespace eval datasheet {
     variable t_low -20.0
     variable t_high 85.0
     variable mid_code 16
-    variable release_s 20.01e-6            ;# pd edge of benches/wake.sp
+    variable idle_s 2e-6                   ;# idle of the plotted wake_idle runs
+    variable release_s 3.01e-6             ;# end of their pd fall in benches/wake_idle.sp
     variable op_tolerance 0.01             ;# hand-run VREF against the table's tt code 16
     variable size "640,400"
     variable colour {tt "#222222" ss_cold "#1f5fbf" ff_hot "#c0392b"}
@@ -485,6 +486,7 @@ proc datasheet::main {arguments} {
     variable colour
     variable pale
     variable release_s
+    variable idle_s
     variable mid_code
 
     set options [dict create -signoff [file join $root build signoff subvref] \
@@ -584,11 +586,17 @@ proc datasheet::main {arguments} {
     plot $work trim [file join $out datasheet_trim.png] $commands
 
     # WAKE
+    set stretch_clauses {}
+    foreach corner $corners {
+        set log [file join $spec wake_pulse ${corner}_pulse_1e-08_trim_code_0 run.log]
+        set width [printed [slurp $log "wake_pulse run log"] pds_width_ns $log]
+        lappend stretch_clauses "[figure $width] ns at [label $corner]"
+    }
     set wake_rows {}
     set clauses {}
     foreach corner $corners {
         set found 0
-        foreach dir [lsort [glob -nocomplain -types d [file join $spec wake ${corner}_trim_code_*]]] {
+        foreach dir [lsort [glob -nocomplain -types d [file join $spec wake_idle ${corner}_idle_[format %g $idle_s]_trim_code_*]]] {
             regexp {_trim_code_([0-9.]+)$} $dir -> code
             set code [expr {int($code)}]
             set post [file join $dir post.log]
@@ -600,7 +608,7 @@ proc datasheet::main {arguments} {
             set rows {}
             foreach t [dict get $vectors time] v [dict get $vectors v(vref)] {
                 set after [expr {($t - $release_s) * 1e6}]
-                if {$after >= -1 && $after <= 15} {
+                if {$after >= -3 && $after <= 12} {
                     lappend rows [list $after $v]
                 }
             }
@@ -611,11 +619,11 @@ proc datasheet::main {arguments} {
             incr found
         }
         if {!$found} {
-            error "[file join $spec wake] holds no run at $corner"
+            error "[file join $spec wake_idle] holds no run at $corner with an idle of [format %g $idle_s] s"
         }
     }
-    set commands "set title 'VREF after the pd release, 2 pF load'\n"
-    append commands "set xlabel 'Time after pd falls (us)'\nset ylabel 'VREF (V)'\nset xrange \[-1:15\]\nset yrange \[0:0.7\]\nset key right bottom\n"
+    set commands "set title 'VREF through a 2 us idle from operation, 2 pF load'\n"
+    append commands "set xlabel 'Time after pd falls (us)'\nset ylabel 'VREF (V)'\nset xrange \[-3:12\]\nset yrange \[0:0.7\]\nset key right bottom\n"
     append commands "plot [join $clauses {, }]"
     plot $work wake [file join $out datasheet_wake.png] $commands
 
@@ -653,6 +661,13 @@ proc datasheet::main {arguments} {
         {Inflection temperature after trim} inflection trim 1 C 3
         {Wake time to 1 % of settled VREF, 2 pF} wake wake 1 us 3
         {Wake overshoot} wake_overshoot wake 1 % 2
+        {Wake after an idle of 0.2 to 20 us that follows operation} wake_idle wake_idle 1 us 3
+        {Wake overshoot after such an idle} wake_idle_overshoot wake_idle 1 % 2
+        {Wake after a 200 ns pd glitch 1 or 3 us into a wake} wake_glitch wake_glitch 1 us 3
+        {Wake overshoot after such a glitch} wake_glitch_overshoot wake_glitch 1 % 2
+        {Wake after a pd pulse of 10 to 200 ns} wake_pulse wake_pulse 1 us 3
+        {Wake overshoot after such a pulse} wake_pulse_overshoot wake_pulse 1 % 2
+        {VREF excursion during 1 us supply ramps, 1.32 to 1.08 V and back} supply_step supply_step 1 % 2
         {Start-up error, 1 us and 1 ms supply ramps} startup startup 1 % 2
         {Line regulation, 1.08 to 1.32 V} line line 1 mV/V 3
         {Net loop phase margin, 2 pF} phase_margin loop 1 deg 3
@@ -905,7 +920,8 @@ write loop.raw loop_gain_db loop_phase_deg
     append doc "The curves are the rows of the trim table, built by `make trim-table` from schematic sweeps at the specification's corners (solid) and at the MOS corners crossed with the other passive corners (dashed).\n"
 
     append doc "\n## Wake from power-down\n\n"
-    append doc "pd falls at 20 us with a 10 ns edge from a 1 kohm source, and the wake time runs to the last entry into 1 % of the settled VREF (S, wake bench, codes 0 and 31).\n\n"
+    append doc "pd rises from the working point, stays high for [format %g [expr {$idle_s * 1e6}]] us and falls with a 10 ns edge from a 1 kohm source, and the wake time runs from the end of that edge to the last entry into 1 % of the settled VREF (S, wake_idle bench, codes 0 and 31). Every node that holds state is at a rail during the idle, so the wake is the same after any idle, pd pulse or glitch (the wake rows of the characteristics above). "
+    append doc "A pd pulse shorter than the minimum power-down is stretched to it inside the macro: [join $stretch_clauses {, }] after a 10 ns pulse (pds_width_ns of the wake_pulse bench, code 0).\n\n"
     append doc "!\[Wake from power-down\](datasheet_wake.png)\n\n"
     append doc [table {Corner Code {Wake (us)} {Overshoot (%)}} $wake_rows]
 

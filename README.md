@@ -48,58 +48,72 @@ Every leaf schematic is its block's source and is edited in xschem, with each si
 
 ## Results
 
-Every figure in this table is from the models run of `.ci/run` on a clean clone of main on 2026-12-25 (commit 53a2dc4, `signoff run signoff/subvref.toml`, SIGNOFF OPEN, the whole .ci/run in 608 s on 8 cores), in which vref_core and vref_ota are simulated from their extracted layouts (capacitance only) and vref_startup, vref_pdsw and vref_ctrl from their netlists. signoff's own table calls this mixed run "on the schematic", since not every block is drawn. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
+Every figure in this table is from the models run `signoff run signoff/subvref.toml` of 2026-12-26 on the working tree of commit 247890f (the circuit of this README), in which vref_core and vref_ota are simulated from their extracted layouts (capacitance only) and vref_startup, vref_pdsw and vref_ctrl from their netlists. signoff's own table calls this mixed run "on the schematic", since not every block is drawn. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| Trimmed VREF at 27 C against the table's target, all corners | within 1 % | -0.16 % (tt) | trim |
-| Trimmed VREF, 40 mismatch samples a corner | within 1 % | 0.48 % (ff_hot) | trim |
-| Trim range margin, 40 samples a corner | at least 0 % | 2.8 % (ss_cold) | trim |
-| Box TC after trim, -20 to 85 C | at most 150 ppm/C | 61.4 (ff_hot); 35.3 at tt | trim |
-| Box TC after trim, 40 samples a corner | at most 150 ppm/C | 81.6 (ff_hot) | trim |
-| Wake to 1 % of settled VREF, codes 0 and 31 | at most 10 us | 9.67 us (ss_cold), 4.7 to 5.1 us at tt and ff_hot | wake |
-| Start-up, 1 us and 1 ms ramps, -20 and 85 C | at most 1 % | 0.0017 % | startup |
-| Line regulation, 1.08 to 1.32 V | at most 4 mV/V | 1.07 mV/V (ff_hot, code 31) | line |
-| Net loop phase margin, codes 0 and 31 | at least 50 deg | 58.2 deg (ff_hot, code 0) | loop |
-| Active supply current | at most 12 uA | 8.53 uA (tt, code 31) | current |
-| Power-down current, codes 0 and 31 | at most 100 nA | 79.5 nA (ff_hot, code 31) | current |
-| Own row: recovery from VREF at VDD and VG2 at VSS | at most 1 % | 0.0017 % | latch |
-| Own row: net loop gain at 1 Hz, codes 0 and 31 | at least 60 dB | 62.3 dB (ff_hot) | loop |
-| Own row: wake overshoot, codes 0 and 31 | at most 5 % | 3.79 % (ff_hot) | wake |
-| Own row: start-up detector released at the end of the ramp | at most 0.1 V | 3.7 mV | startup |
-| Own row: core current at the kick's release over the working current | 0.1 to 0.3 | **0.091 (ff_hot, code 31), missed**; 0.116 to 0.236 elsewhere | wake |
-| Own row: sigma of the code-16 reading, 40 samples a corner | at most 4 mV | **5.39 mV (ss_cold), missed** | trim |
+| Trimmed VREF at 27 C against the table's target, all corners | within 1 % | -0.20 % (tt) | trim |
+| Trimmed VREF, 40 mismatch samples a corner | within 1 % | 0.54 % (ff_hot) | trim |
+| Trim range margin, 40 samples a corner | at least 0 % | 3.0 % (ss_cold) | trim |
+| Box TC after trim, -20 to 85 C | at most 150 ppm/C | 62.3 (ff_hot); 35.5 at tt | trim |
+| Box TC after trim, 40 samples a corner | at most 150 ppm/C | 77.7 (ff_hot) | trim |
+| Wake to 1 % of settled VREF from a long power-down, codes 0 and 31 | at most 10 us | 5.75 us (ss_cold), 4.92 us at ff_hot | wake |
+| Start-up, 1 us and 1 ms ramps, -20 and 85 C | at most 1 % | 0.045 % | startup |
+| Line regulation, 1.08 to 1.32 V | at most 4 mV/V | 2.08 mV/V (ff_hot, code 31) | line |
+| Net loop phase margin, codes 0 and 31 | at least 50 deg | 56.2 deg (ff_hot, code 0) | loop |
+| Active supply current | at most 12 uA | 8.23 uA (tt, code 31) | current |
+| Power-down current, codes 0 and 31 | at most 100 nA | 93.4 nA (ff_hot, code 31), 68.0 nA at code 0 | current |
+| Own row: recovery from VREF at VDD and VG2 at VSS | at most 1 % | 0.045 % | latch |
+| Own row: net loop gain at 1 Hz, codes 0 and 31 | at least 60 dB | 61.3 dB (ff_hot) | loop |
+| Own row: wake overshoot, codes 0 and 31 | at most 5 % | 0.62 % (ff_hot) | wake |
+| Own rows: wake after an idle of 0.2, 2 and 20 us from operation | at most 10 us, 5 % | 5.75 us (ss_cold), 0.62 % (ff_hot) | wake_idle |
+| Own rows: wake after a 200 ns pd glitch 1 or 3 us into a wake | at most 10 us, 5 % | 5.77 us (ss_cold), 0.62 % (ff_hot) | wake_glitch |
+| Own rows: wake after a pd pulse of 10, 50 or 200 ns from operation | at most 10 us, 5 % | 5.83 us (ss_cold), 0.62 % (ff_hot) | wake_pulse |
+| Own row: VREF excursion during 1 us supply ramps between 1.32 and 1.08 V | at most 5 % | 4.07 % (ff_hot, code 31) | supply_step |
+| Own row: start-up drive off at the end of the ramp (supply less its gate) | at most 0.1 V | 4.5 mV | startup |
+| Own row: sigma of the code-16 reading, 40 samples a corner | at most 4 mV | **5.99 mV (ss_cold), missed** | trim |
 | Own row: inversion coefficient of M1 at code 31 | at most 0.1 | 0.094 (ss_cold) | inversion |
-| Own rows: LU.b and wide-line spacing on both GDS | kit rules | all met (LU.b 4.7 um core, 8.2 um OTA, against 20 um) | kit_rules_core, kit_rules_ota |
-| Stretch: TC at tt | at most 60 ppm/C | 35.3 ppm/C | trim |
-| Stretch: wake | at most 3 us | 4.7 to 9.7 us, missed | wake |
+| Own rows: LU.b and wide-line spacing on both GDS | kit rules | all met (LU.b 4.7 um core, 8.1 um OTA, against 20 um) | kit_rules_core, kit_rules_ota |
+| Stretch: TC at tt | at most 60 ppm/C | 35.5 ppm/C | trim |
+| Stretch: wake | at most 3 us | 4.9 to 5.8 us, missed | wake |
 | Real-number model against the transistors, -20 to 85 C, code 16 and the trimmed code | at most 2 mV | 0.71 mV (ff_hot), 0.40 at tt | model |
 | Logic testbench around the model (607 checks) | no failure | 0 | logic |
 | Reset test, RTL and Yosys netlist | no unknown output | 0 | logic |
 | Worst slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | 8.65 ns slow, 8.27 ns fast | flow |
 | Routing violations of the logic | none | 0 | flow |
 
-The same run's analog configurations signed off both drawn blocks: `signoff run signoff/vref_core.toml` and `signoff run signoff/vref_ota.toml` each end in SIGNOFF PASS (DRC, LVS, extraction, the layout fault, VREF at code 16 of the extracted core against the trim table, open-loop gain of the extracted OTA at least 60 dB at every corner).
+## Wake and power-down
+
+Power-down comes from the pin pd through a stretcher in vref_pdsw, whose output PDS drives the logic and every switch. PDS rises with pd and cannot fall before a MIM node, kicked up by PDS, has bled away through a diode, so a pd pulse of any width gives at least the minimum power-down of the table below. With PDS high, every node that holds state goes to a rail: VREF, A, B, NSD, VBN and NZ to VSS, VG2, NTR, VBP and X to VDD, and the bias resistor RB loses its foot (MSS). A wake therefore starts from the same state after any idle, pulse or glitch.
+
+The OTA's bias comes from RB (about 1.2 Mohm of rppd from NTR to the switch) through the PMOS diode MTD, so it has no zero-current state and is valid from the release on. After the release a copy of that bias charges the timer node TB, and three steps end at rising levels of its ramp:
+- While TB is below about 0.3 V, MBK roughly triples the bias, so the OTA's bias nodes charge from their rails, and MHV holds VG2 at VDD, so the output stage stays off.
+- MIA and MIB drive copies of the bias into A and B (B gets 1.5 times A's current), so M1 and M2 reach their working gate voltage while VG2 is held and the loop later finds A and B near their final values.
+- The switches of that drive take TB itself as their gate, so the drive fades out as TB approaches the supply and the loop follows it to the working point.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Minimum power-down after a 10 ns pd pulse (pds_width_ns, wake_pulse bench, code 0) | 68 ns | 135 ns | 51 ns |
 
 ## Power-down current by block
 
-The bench pd_split (benches/pd_split.sp) gives each block its own supply source and averages each current from 100 to 120 us after pd rises, in one transient at ff_hot (ff MOS, bcs passives, 85 C, 1.32 V) and code 16, with vref_core and vref_ota extracted (`signoff sim signoff/subvref.toml pd_split --corner ff_hot`, run on 2026-12-25). The core has no supply pin: it hangs from VREF, which the switches hold at VSS.
+The bench pd_split (benches/pd_split.sp) gives each block its own supply source and averages each current from 100 to 120 us after pd rises, in one transient at ff_hot (ff MOS, bcs passives, 85 C, 1.32 V) and code 16, with vref_core and vref_ota extracted (`signoff sim signoff/subvref.toml pd_split --corner ff_hot`, run on 2026-12-26). The core has no supply pin: it hangs from VREF, which the switches hold at VSS.
 
 | Block | Power-down current at ff_hot, code 16 |
 |---|---|
 | vref_ctrl | 30.1 nA |
-| vref_pdsw | 20.5 nA |
-| vref_ota | 7.5 nA |
-| vref_startup | 5.6 nA |
-| total | 63.7 nA |
+| vref_pdsw | 15.4 nA |
+| vref_startup | 12.6 nA |
+| vref_ota | 5.1 nA |
+| total | 63.1 nA |
 
-The logic's share is leakage of the synthesised sg13g2 cells, whose segment outputs are low in power-down (DR-21).
+The logic's share is leakage of the synthesised sg13g2 cells, whose segment outputs are low in power-down (DR-21). It grows with the trim code, and the current bench gives 68.0 nA at code 0 and 93.4 nA at code 31. Most of the rest is gate tunnelling of the reset switches and the stretcher, whose NMOS gates sit at VDD in power-down, and the off-state leakage of the start-up's timer logic.
 
 ## Layout
 
 vref_core and vref_ota are drawn by short Magic scripts (layout/vref_core.tcl, layout/vref_ota.tcl) that place the kit's own device generators and wire them. `make layout` writes the GDS into build/gds, `make drc` and `make lvs` run DRC and LVS through the analog configurations signoff/vref_core.toml and signoff/vref_ota.toml, and `make pex` extracts capacitance only. The sign-off simulates both blocks from their extracted netlists.
 
-In that run, vref_core covers 13667 um2 and vref_ota 15730 um2.
+vref_core covers 13667 um2 and vref_ota 11437 um2 (the area figures of `signoff run signoff/vref_core.toml` and `signoff run signoff/vref_ota.toml`, 2026-12-26). vref_startup and vref_pdsw are not drawn yet.
 
 ![vref_core layout](doc/vref_core_layout.png)
 
@@ -108,7 +122,7 @@ In that run, vref_core covers 13667 um2 and vref_ota 15730 um2.
 The pictures are written by `make layout-plots` (layout/plot_gds.py) from the GDS of `make layout`.
 
 - vref_core: M1 and the four M2 stacks in common centroid with dummy stacks on both sides, one orientation and gate direction; R1, R2 and the fixed part of R3 as equal rppd units interdigitated in one array with dummies at both ends, the trim units beside it, CA beside node A.
-- vref_ota: the input pair as an ABBA array of 25 um fingers with dummies, the folding sinks and the PMOS mirror interleaved, CC and RZ beside the output stage.
+- vref_ota: the input pair as an ABBA array of 25 um fingers with dummies, the folding sinks and the PMOS mirror interleaved, RZ, CC and CVG beside the output stage. The bias nodes NSD, VBN, VBP, X and NZ are pins for the reset switches of vref_pdsw.
 - layout/kit_rules.py measures LU.b and the wide-line spacing rules on each drawn GDS; its figures are own rows of the models run (tests in tests/kit_rules.test).
 - The layout fault of signoff/vref_core.toml (tests/faults/core_ms1_wrong_segment.patch) wires the seg1 trim switch across the three lowest ladder units instead of one, and LVS of the analog configuration refuses it.
 
@@ -116,9 +130,9 @@ The pictures are written by `make layout-plots` (layout/plot_gds.py) from the GD
 
 The trim table, trim/trim_table.txt, is the tester's product file. `make trim-table` builds it from temperature sweeps of all 32 codes (tools/trim_table.tcl) and says so in its first line. It holds for each row the VREF at 27 C at code 16 (the reading), the target, and the VREF at 27 C of every code. CI rebuilds it and fails where it differs from the committed one.
 
-One reading at 27 C cannot tell a resistor corner from a MOS corner, so the target is not looked up by corner. It is a line in the reading, fitted so that the worst gap to the rows' own targets is smallest over seven rows: tt, ss_cold and ff_hot, and tt with wcs and with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives. A row's own target is the VREF at 27 C that puts the inflection of its curve at 30 C. The table's build (`make trim-table`, 2026-12-25) fitted target = 0.220156 V + 0.610617 x reading. Against the rows' own targets it leaves gaps from -0.85 % (ff MOS with wcs passives) to +0.85 % (ff_hot), -0.27 % at tt and -0.77 % at ss_cold, so a die trims to within about 0.85 % of its own inflection target plus half a code step (at most 0.29 %) at these rows. The crossings run checks the procedure at the other crossings.
+One reading at 27 C cannot tell a resistor corner from a MOS corner, so the target is not looked up by corner. It is a line in the reading, fitted so that the worst gap to the rows' own targets is smallest over seven rows: tt, ss_cold and ff_hot, and tt with wcs and with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives. A row's own target is the VREF at 27 C that puts the inflection of its curve at 30 C. The table's build (`make trim-table`, 2026-12-26) fitted target = 0.210188 V + 0.628912 x reading. Against the rows' own targets it leaves gaps from -0.86 % (ff MOS with wcs passives) to +0.86 % (ff_hot), -0.27 % at tt and -0.65 % at ss_cold, so a die trims to within about 0.86 % of its own inflection target plus half a code step (at most 0.29 %) at these rows. The crossings run checks the procedure at the other crossings.
 
-`make trim VMEAS=<volts>` takes the reading at 27 C and code 16 and prints the 5-bit code: the code whose VREF at 27 C lies nearest the target, interpolated between the table's rows. A reading outside the table, or a target beyond codes 0 and 31, stops with a message that names the reading and the table's range. The tester reads at 27 C at the part's own supply; the table's rows were simulated at their corner's supply (1.08 V for ss, 1.2 V for tt, 1.32 V for ff), and with a line regulation of at most 1.07 mV/V in the models run, a reading at 1.2 V instead moves by at most 0.13 mV (0.02 %).
+`make trim VMEAS=<volts>` takes the reading at 27 C and code 16 and prints the 5-bit code: the code whose VREF at 27 C lies nearest the target, interpolated between the table's rows. A reading outside the table, or a target beyond codes 0 and 31, stops with a message that names the reading and the table's range. The tester reads at 27 C at the part's own supply; the table's rows were simulated at their corner's supply (1.08 V for ss, 1.2 V for tt, 1.32 V for ff), and with a line regulation of at most 2.08 mV/V in the models run, a reading at 1.2 V instead moves by at most 0.25 mV (0.05 %).
 
 ## Model
 
@@ -145,11 +159,11 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | Fault | Slip | Caught by |
 |---|---|---|
 | core_ms1_wrong_segment (signoff/vref_core.toml) | the seg1 switch drawn across three ladder units | LVS of vref_core |
-| startup_kick_tied_off | the kick device's gate on vss | row wake: 34 us at ss_cold |
-| ota_inputs_swapped | the OTA's inputs exchanged in vref_top, so the positive path of the loop wins | `make model-check`, whose trim procedure refuses a reading near the supply |
+| startup_drive_b_tied_off | the gate of MSB, the start-up drive's switch into node B, on vdd | row wake_overshoot: 77 to 115 % in wake runs at the three corners |
+| ota_inputs_swapped | the OTA's inputs exchanged in vref_top, so the net feedback of the loop is positive | `make model-check`, whose trim procedure refuses a reading of 0.02 to 0.09 V |
 | ctrl_thermometer_slip | seg8b decoded as coarse > 2 | row logic_bench: 9 failures |
 
-The exchanged inputs latch VREF near the supply, where every deck's operating-point check stops the run before it prints a figure. signoff counts such a stop as a crash, not a catch, so that fault is judged by an own test.
+With the inputs exchanged VREF leaves its working point, and every deck's operating-point check stops the run before it prints a figure. signoff counts such a stop as a crash, not a catch, so that fault is judged by an own test.
 
 ## Crossings
 
@@ -168,26 +182,31 @@ make signoff     # netlists and layouts from source, then signoff run signoff/su
 make test        # the tests, ending in "N passed, N failed"
 ```
 
-.ci/run installs what it uses, runs the tests, rebuilds the trim table and compares it with the committed one, runs the sign-off and prints signoff/pending.
+.ci/run installs what it uses, runs the tests, rebuilds the trim table and compares it with the committed one, runs the sign-off and prints signoff/pending. Every target builds the netlists and layouts that it reads.
+
+Every deck takes its operating point by source stepping alone (`.option gminsteps=0`), because gmin stepping fails on this macro and takes minutes to do so. Where source stepping fails, ngspice takes the operating point from a transient in which the supplies ramp up over 20 us (`optran`), and a sweep deck of tcl/vrefsim.tcl that still fails is run once more with its temperature sweeps walked out from 25 C.
 
 | Target | Does |
 |---|---|
 | make netlists | xschem netlists of the leaves and the synthesised vref_ctrl |
 | make sim | every bench at tt |
 | make mc | the trim bench with 40 mismatch samples at tt |
+| make mc-more | outside CI: the trim bench on 40 further mismatch samples a corner (tt, ss_cold, ff_hot), seeds 10001 to 10040 (signoff's --seed draw MC_DRAW, default 1) outside the sign-off's seeds 1 to 40; figures and failures into build/mc_more/figures.txt, failing where a sample does not simulate |
 | make trim-table, make trim-table-check | build the trim table, or build it and compare with the committed one |
 | make trim VMEAS=v | the trim code for one reading |
 | make layout, drc, lvs, pex | the GDS of vref_core and vref_ota, then DRC, LVS or extraction through their analog configurations |
 | make layout-plots | the two layout pictures in doc/ |
 | make crossings | the crossings run into doc/crossings.md |
+| make drive-scaling | the wake benches at the three corners and the crossings with the start-up drive at half and one and a half times its width, into doc/drive_scaling.md |
 | make model-check | the model bench at the three corners, and the tt fit into model/vref_model_tt.svh |
 | make datasheet | doc/datasheet.md and its plots, from the last sign-off run (made first if missing) and hand runs at tt; installs gnuplot-nox where gnuplot is missing |
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan and of the first design, each finding with its fix and the test or run that covers it.
+- doc/design_review.rst: the reviews of the plan, of the first design, of the drawn design and of the revised wake plan, each finding with its fix and the test or run that covers it.
 - doc/failures.md: each design failure met on the way, with its cause and fix.
 - doc/crossings.md: the crossings run.
-- doc/attempts/: one record for each of the three attempts at each row that stays missed (release_ratio, vref_mid_sigma), named by the row's out_of_reach list in signoff/subvref.toml.
+- doc/drive_scaling.md: the wake benches with the start-up drive scaled.
+- doc/attempts/: one record for each of the three attempts at vref_mid_sigma, the row that stays missed, named by its out_of_reach list in signoff/subvref.toml.
 - doc/datasheet.md: the datasheet, written by `make datasheet`.
 - signoff/pending: every figure not met yet and every part not built yet, with its best figure and the attempts made.

@@ -126,7 +126,7 @@ The whole models run took 43 minutes of eight cores, of which the trim searches 
 
 ## Polarity fault that no row could catch
 
-With the OTA inputs exchanged, VREF latches near the supply, and every deck's operating-point check refuses the run before it prints its figure. signoff counts a run that stops as a crash, not a catch, so a row fault on phase_margin or vref_trim_typical gives nothing. The fault is an own test instead: `make model-check` must fail with the trim procedure's refusal of the reading (about 1.17 V at tt against a table from 0.48 to 0.63 V).
+With the OTA inputs exchanged, VREF latches near the supply, and every deck's operating-point check refuses the run before it prints its figure. signoff counts a run that stops as a crash, not a catch, so a row fault on phase_margin or vref_trim_typical gives nothing. The fault is an own test instead: `make model-check` must fail with the trim procedure's refusal of the reading (about 1.17 V at tt against a table from 0.48 to 0.63 V). With the OTA biased from RB and the resets of the wake redesign, the exchanged inputs leave VREF at 0.02 to 0.09 V instead (make model-check on a patched copy, 2026-12-26), which the procedure refuses in the same way.
 
 ## Flow timing its own synthesis
 
@@ -189,3 +189,15 @@ With the OTA biased from RB instead of MTR, the phase margin at ff_hot, code 0 f
 ### Supply step
 
 With CC on VG2, a 1 us supply ramp between 1.32 and 1.08 V moved VREF by up to 16 % (supply_step bench, 2026-12-26), and a 10 um square MIM from VG2 to VDD left it at 15.9 %, as the plan's review predicted. With CC on FA (26 um square) the same MIM brought the worst case to 3.3 % on the schematic OTA and 4.1 % on the extracted one at ff_hot, code 31, with the phase margin at 56.2 degrees.
+
+### Reading's sigma after the bias change
+
+With the OTA biased from RB, the sigma of the code-16 reading rose from 4.93 to 5.39 mV to 5.25 to 5.99 mV (models run, 2026-12-26, ss_cold worst). RB of 45 units of 40 um in place of 50 um, a fifth more bias, gave 5.90 mV at ss_cold (trim bench, 40 samples, OTA as a schematic) but left 50.8 degrees of phase margin and 57.7 dB of loop gain at ff_hot, below the loop_gain row, so RB was kept. The row stays open with its out_of_reach record.
+
+### Zero-current state as a DC solution
+
+The crossings run of 2026-12-26 stopped the start-up deck at ff MOS, bcs passives, -20 C, 1.08 V, code 31: its transient settled at 0.549 V, but the operating point that it compares with, taken from a ramped transient after source stepping failed, settled at VREF = 0 V. With the start-up acting on a timer, nothing in DC drew the macro out of its zero-current state, so it was a second DC solution, and a brown-out without a pd pulse could also have left the part there. MLK, a 0.15 um by 40 um PMOS on NTR, now leaks a few nA into node A at all times. The same operating point then settles at 0.550 V, and VREF moves by 0.4 to 1.1 mV at the three corners, which the rebuilt trim table takes up.
+
+### Timestep too small at the pd edge
+
+At ss MOS, bcs passives, -20 C, 1.32 V, code 31, the wake after a 2 us idle stopped on a timestep too small at the falling pd edge (crossings run, 2026-12-26). The wake, idle, glitch, pulse and supply-step decks now run their transients with reltol of 1e-4, which passed that case, as did a largest step of 5 ns or trtol of 1.

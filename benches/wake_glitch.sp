@@ -1,14 +1,15 @@
 * wake from power-down with a pd glitch after the release, 2 pF load
-.param trim_code=16 glitch_at=1e-6
+.param trim_code=16 glitch_at=1e-6 pd_high=0
 .include $ROOT/spice/vref_top.spice
 
 * SUPPLY AND PINS
 vsup vdd 0 {vdd}
 .include $ROOT/benches/trim_pins.spice
-* The operating point takes the DC value, pd low. The transient starts from
-* pd high, releases it at 1 us, and asserts it again for 200 ns at glitch_at
-* after the release, all with 10 ns edges from a 1 k source.
-vpd pds 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.01u 0 {1.01u+glitch_at} 0 {1.02u+glitch_at} {vdd}
+* The operating point is taken with pd_high at 0, so pd is low whether it
+* comes from source stepping or from a transient. The transient then starts
+* from pd high, releases it at 1 us, and asserts it again for 200 ns at
+* glitch_at after the release, all with 10 ns edges from a 1 k source.
+vpd pds 0 pwl(0 {pd_high} 1u {pd_high} 1.01u 0 {1.01u+glitch_at} 0 {1.02u+glitch_at} {vdd}
 + {1.21u+glitch_at} {vdd} {1.22u+glitch_at} 0)
 rpd pds pd 1k
 
@@ -39,6 +40,11 @@ set vref_op_keep = $&vref_op
 * WAKE WITH A GLITCH
 * The transient starts from the DC point with pd high, a long power-down, and
 * runs 40 us past the last release, as the wake bench does.
+let supply = @vsup[dc]
+alterparam pd_high = $&supply
+reset
+* reset drops the integration method set above.
+option method=gear reltol=1e-4
 let release = @vpd[pwl][12]
 let tstop = release + 40e-6
 let tsettle = tstop - 2e-6

@@ -22,9 +22,9 @@ cload vref 0 2p
 .control
 set num_threads=1
 optran 0 0 1 100n 100u 20u
-* reltol of 1e-4: with the default, one wake at ss MOS, bcs passives, -20 C
+* trtol of 1: with the default, one wake at ss MOS, bcs passives, -20 C
 * stopped on a timestep too small at the pd edge.
-option method=gear reltol=1e-4
+option method=gear trtol=1
 
 * WORKING OPERATING POINT
 op
@@ -37,7 +37,7 @@ let supply = @vsup[dc]
 alterparam pd_high = $&supply
 reset
 * reset drops the integration method set above.
-option method=gear reltol=1e-4
+option method=gear trtol=1
 * Steps of up to 20 ns, against 5 ns by ngspice's default: the wake takes
 * microseconds, and the run on the extracted core and OTA took 10 minutes.
 tran 5n 60u 0 20n

@@ -26,9 +26,9 @@ cload vref 0 2p
 .control
 set num_threads=1
 optran 0 0 1 100n 100u 20u
-* reltol of 1e-4: with the default, one wake at ss MOS, bcs passives, -20 C
+* trtol of 1: with the default, one wake at ss MOS, bcs passives, -20 C
 * stopped on a timestep too small at the pd edge.
-option method=gear reltol=1e-4
+option method=gear trtol=1
 save v(vref) v(pd) v(pds)
 
 * WORKING OPERATING POINT
@@ -44,7 +44,7 @@ let supply = @vsup[dc]
 alterparam pd_high = $&supply
 reset
 * reset drops the integration method set above.
-option method=gear reltol=1e-4
+option method=gear trtol=1
 let release = @vpd[pwl][12]
 let tstop = release + 40e-6
 let tsettle = tstop - 2e-6

@@ -22,9 +22,9 @@ cload vref 0 2p
 .control
 set num_threads=1
 optran 0 0 1 100n 100u 20u
-* reltol of 1e-4: with the default, one wake at ss MOS, bcs passives, -20 C
+* trtol of 1: with the default, one wake at ss MOS, bcs passives, -20 C
 * stopped on a timestep too small at the pd edge.
-option method=gear reltol=1e-4
+option method=gear trtol=1
 save v(vref) v(pd) v(pds)
 
 * IDLE AND WAKE

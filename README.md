@@ -159,7 +159,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | Fault | Slip | Caught by |
 |---|---|---|
 | core_ms1_wrong_segment (signoff/vref_core.toml) | the seg1 switch drawn across three ladder units | LVS of vref_core |
-| startup_drive_b_tied_off | the gate of MSB, the start-up drive's switch into node B, on vdd | row wake_overshoot: 77 to 115 % in wake runs at the three corners |
+| startup_drive_b_tied_off | the gate of MSB, the start-up drive's switch into node B, on vdd | row wake_overshoot: 29 to 110 % at the three corners |
 | ota_inputs_swapped | the OTA's inputs exchanged in vref_top, so the net feedback of the loop is positive | `make model-check`, whose trim procedure refuses a reading of 0.02 to 0.09 V |
 | ctrl_thermometer_slip | seg8b decoded as coarse > 2 | row logic_bench: 9 failures |
 

@@ -200,4 +200,4 @@ The crossings run of 2026-12-26 stopped the start-up deck at ff MOS, bcs passive
 
 ### Timestep too small at the pd edge
 
-At ss MOS, bcs passives, -20 C, 1.32 V, code 31, the wake after a 2 us idle stopped on a timestep too small at the falling pd edge (crossings run, 2026-12-26). The wake, idle, glitch, pulse and supply-step decks now run their transients with reltol of 1e-4, which passed that case, as did a largest step of 5 ns or trtol of 1.
+At ss MOS, bcs passives, -20 C, 1.32 V, code 31, the wake after a 2 us idle stopped on a timestep too small at the falling pd edge (crossings run, 2026-12-26). A reltol of 1e-4, a largest step of 5 ns and trtol of 1 each passed that case. reltol of 1e-4 set before the operating point made source stepping fail at ss_cold in the wake, idle, glitch, pulse and supply-step decks, whose operating points then came from ngspice's transient fallback (13 runs of the models run of 2026-12-26), so these decks run with trtol of 1 instead, with which source stepping converges there.

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second reading of the plan added DR-13 and DR-14. DR-15 to DR-23 came from the first whole sign-off run of the first design and from runs of its benches at the crossings of the ranges. DR-24 to DR-29 came from a review of the drawn design that simulated mode changes no bench made (short idles, pd glitches, supply ramps), and DR-30 to DR-34 from a review of the revised wake plan. Each finding keeps its failing case, its severity, the fix that went into the design, and the test or run that covers it.
 
-Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 (``signoff run signoff/subvref.toml``, the models run), in which vref_core and vref_ota are simulated from their extracted layouts and the other blocks from their schematics. Crossings are the run of ``make crossings`` recorded in the crossings note, with the same netlists as the models run. Where a covering run is not made yet, or a row is missed, the row says so.
+Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 on commit e282fcc (``signoff run signoff/subvref.toml``, the models run), in which vref_core and vref_ota are simulated from their extracted layouts and the other blocks from their schematics. Crossings are the run of ``make crossings`` recorded in the crossings note, with the same netlists as the models run. Where a covering run is not made yet, or a row is missed, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -88,12 +88,12 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
      - The OTA loses its gain at ff_hot: 32 dB, with 76 mV across the pair at 85 C, which gave tc 204 ppm/C, tc_mismatch 369 and line 21.5 mV/V there.
      - serious
      - The pair's bulk on VDD, the NMOS cascodes biased by a wide-swing diode (MBN) that tracks the sinks' saturation voltage, the output device 4 um by 1 um so that the PMOS cascode keeps its headroom, and the pair drawn in the same 25 um fingers as the schematic.
-     - Own row loop_gain (at least 60 dB, codes 0 and 31, every corner). The loop bench prints pair_vsd_mv and sink_vds_mv. Rows tc, tc_mismatch and line at ff_hot. Crossing ff, 85 C, 1.08 V with bcs passives in the crossings run. In the models run 62.3 to 66.1 dB. Missed at one crossing: 55.3 dB at ss MOS with bcs passives, 85 C, 1.08 V, code 31, listed in signoff/pending.
+     - Own row loop_gain (at least 60 dB, codes 0 and 31, every corner). The loop bench prints pair_vsd_mv and sink_vds_mv. Rows tc, tc_mismatch and line at ff_hot. Crossing ff, 85 C, 1.08 V with bcs passives in the crossings run. In the models run 61.4 to 66.3 dB, and at least 60.6 dB at every crossing in the crossings run of 2026-12-26 (the first design gave 55.3 dB at ss MOS with bcs passives, 85 C, 1.08 V, code 31).
    * - DR-16
      - The code-16 reading has a sigma of 7.2 to 7.4 mV, twice its budget.
      - serious
      - Core stacks of 153 um2 (M1) and 612 um2 (M2), folding sinks 4 um by 30 um. At tt on the schematic, operating points over 40 seeds with the kit's mismatch left on in one group at a time split the 6.5 mV into 4.46 mV from M1 and M2, 3.52 mV from the OTA and 0.52 mV from the resistors.
-     - Own row vref_mid_sigma (at most 4 mV, 40 samples a corner). Missed: 4.93 to 5.39 mV in the models run, listed in signoff/pending with its figures and attempts, which the row carries as its out_of_reach record (doc/attempts/).
+     - Own row vref_mid_sigma (at most 4 mV, 40 samples a corner). Missed: 5.25 to 5.98 mV in the models run (4.93 to 5.39 mV before the OTA took its bias from RB), listed in signoff/pending with its figures and attempts, which the row carries as its out_of_reach record (doc/attempts/).
    * - DR-17
      - M1 and M2 run in moderate inversion (inversion coefficient near 0.7 to 0.9), so R3 moves the curvature as well as the inflection.
      - serious
@@ -103,17 +103,17 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
      - The one-reading trim mistakes a resistor corner for a process shift: a tt die with wcs passives trimmed 4.5 % low, at 237 ppm/C.
      - serious
      - The table's target is a line in the code-16 reading, fitted so that the worst error over seven rows (tt, ss_cold and ff_hot, tt with wcs and with bcs passives, ss with bcs and ff with wcs) is smallest. The line is target = 0.2102 V + 0.6289 x reading (build of 2026-12-26), and it leaves a worst gap of 0.86 % against a row's own target.
-     - The trim bench runs the same procedure at every corner. The crossings run takes the one-reading procedure through the committed table at every passive crossing and compares with that crossing's own target: within 1 % except at ff MOS with bcs passives, 85 C, 1.08 V (+1.05 %) and ff MOS with wcs passives at 1.32 V (-1.10 %), listed in signoff/pending. TC after trim is at most 89.4 ppm/C at every crossing.
+     - The trim bench runs the same procedure at every corner. The crossings run takes the one-reading procedure through the committed table at every passive crossing and compares with that crossing's own target: within -0.89 to +0.94 % at every crossing in the crossings run of 2026-12-26, with a TC after trim of at most 82.1 ppm/C (the first run, on the earlier circuit, gave +1.05 % and -1.10 % at two crossings).
    * - DR-19
      - VREF overshoots at every wake, to 1.03 V at ss_cold, because the kick acts while the OTA has no bias.
      - serious
      - First a kick on VG2 released by a detector, with the OTA's bias held for a few microseconds after the release. Replaced (DR-25, DR-32): the OTA is biased from the release on, VG2 is held at VDD while the bias settles and the drive brings A and B near their working voltage, and the drive then fades out under the loop's control.
-     - Own row wake_overshoot (at most 5 %, codes 0 and 31, every corner), from the raw file by benches/wake_post.tcl: at most 3.8 % in the models run, with the wake at most 9.5 us. Missed at 7 of 11 crossings (up to 51 % at ff MOS with wcs passives, -20 C, 1.32 V), listed in signoff/pending.
+     - Own row wake_overshoot (at most 5 %, codes 0 and 31, every corner), from the raw file by benches/wake_post.tcl: at most 0.61 % in the models run of 2026-12-26 (commit e282fcc), with the wake at most 5.73 us. The first design overshot by up to 51 % at the crossings; the present one by at most 1.5 % in the crossings run of 2026-12-26.
    * - DR-20
      - The start-up never lets go at a crossing (detector at 0.336 V at ff MOS, -20 C, 1.32 V, wcs), and VREF settles 5 % high.
      - serious
      - First fixed with a detector on node A whose trip stayed near 5 % of the working current, with an own row release_ratio on the core current at the release (0.091 at ff_hot, code 31, against 0.1 to 0.3, carried as out of reach with three attempts). DR-25 and DR-32 replaced the detector: the start-up now lets go on a timer and fades its drive out under the loop's control, so there is no release current to judge, and the row and its attempt records went with the detector. Its history is in doc/failures.md ("Release ratio read from a moving probe", "Detector referenced to a resistor current").
-     - The start-up, latch and wake decks print drive_v, the supply less the gate of the drive at the end of the run, judged by the own row startup_released (at most 0.1 V): at most 4.5 mV in the signoff sim runs of 2026-12-26. benches/check_op.tcl fails any deck whose drive has not let go.
+     - The start-up, latch and wake decks print drive_v, the supply less the gate of the drive at the end of the run, judged by the own row startup_released (at most 0.1 V): at most 4.5 mV in the models run of 2026-12-26 (commit e282fcc). benches/check_op.tcl fails any deck whose drive has not let go.
    * - DR-21
      - Power-down current grows with the trim code and misses at code 31 (121 nA at ff_hot).
      - serious
@@ -133,17 +133,17 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
      - Power-down pulled only VREF, VG2 and the start-up's nodes, so node A, the OTA's bias diodes and the Miller node kept their charge: after a 0.2 us idle at tt, code 0, VREF peaked at +51 %, and a 200 ns pd glitch 3 us into a wake gave +39 %.
      - serious
      - With the stretched power-down PDS high, vref_pdsw puts VREF, A, B, NSD, VBN and NZ at VSS and VG2, NTR, VBP and X at VDD, and the bias resistor loses its foot. The OTA brings its bias nodes out as pins for these switches.
-     - Own rows wake_idle and wake_idle_overshoot (idles of 0.2, 2 and 20 us from the working point), wake_glitch and wake_glitch_overshoot (200 ns glitches 1 and 3 us into a wake), at codes 0 and 31 at every corner: 4.92 to 5.76 us and at most 0.62 % in the signoff sim runs of 2026-12-26, extracted core and OTA. The wake rows of the crossings run.
+     - Own rows wake_idle and wake_idle_overshoot (idles of 0.2, 2 and 20 us from the working point), wake_glitch and wake_glitch_overshoot (200 ns glitches 1 and 3 us into a wake), at codes 0 and 31 at every corner: 4.91 to 5.74 us and at most 0.61 % in the models run of 2026-12-26 (commit e282fcc), extracted core and OTA. In the crossings run of 2026-12-26, at most 8.07 us and 1.5 % (ff MOS with wcs passives, 85 C, 1.08 V).
    * - DR-25
      - The wake hung on a weak kick released by a detector on node A, which lags VREF by 1 to 2 us: 9.67 us at ss_cold, 10.9 us after a glitch, and a spike and fall-back at every corner.
      - serious
      - A new start-up on a timer (TB, charged from a copy of the bias after the release). While TB is low the bias is boosted, VG2 is held at VDD and MIA and MIB drive A and B toward their working voltage; the hold ends at a low level of TB, and the drive fades out as TB rises to the supply. Nothing waits for node A.
-     - Rows wake and wake_overshoot and the idle, glitch and pulse rows at every corner (at most 5.83 us and 0.62 %), row startup_released on the drive's gate at the end of the start-up and latch runs. The wake rows of the crossings run.
+     - Rows wake and wake_overshoot and the idle, glitch and pulse rows at every corner (at most 5.83 us and 0.61 % in the same run), row startup_released on the drive's gate at the end of the start-up and latch runs. The wake rows of the crossings run: at most 8.07 us and 1.5 % on 2026-12-26.
    * - DR-26
      - VREF followed a 1 us supply ramp by -18.9 / +12.2 % at ff_hot, code 0.
      - moderate
      - See DR-30.
-     - Own row supply_step (at most 5 %, codes 0 and 31, every corner): 2.2 to 4.07 % in the signoff sim run of 2026-12-26, extracted core and OTA. The crossings run.
+     - Own row supply_step (at most 5 %, codes 0 and 31, every corner): 2.17 to 4.03 % in the models run of 2026-12-26 (commit e282fcc), extracted core and OTA. At most 4.5 % at the crossings in the crossings run of 2026-12-26.
    * - DR-27
      - With gmin stepping off, the trim bench lost its operating point on 2 of 120 mismatch samples outside the fixed set.
      - moderate
@@ -163,7 +163,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
      - A capacitor from VG2 to VDD alone cannot hold VREF through a supply ramp, because the Miller capacitor still asks the OTA for its current while VREF stands still.
      - serious
      - CC (26 um square) now returns from VREF through RZ (50 um of rppd) into FA, the source of the output cascode, and CVG (10 um square) ties VG2 to VDD. With CC on VG2, the same CVG left the step at 15.9 %.
-     - Own row supply_step at every corner and crossing. Row phase_margin: 56.2 to 72.2 degrees in the signoff sim run of 2026-12-26, extracted core and OTA.
+     - Own row supply_step at every corner and crossing. Row phase_margin: 56.1 to 72.2 degrees in the same run.
    * - DR-31
      - No start-up drive both needs no start-up of its own and follows the working current; a drive from an rppd from the supply follows it only within about 2.4 times.
      - serious
@@ -173,7 +173,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-25 
      - The OTA's bias came from node A through MTR, so biasing it during the wake and releasing without waiting for node A contradicted each other.
      - serious
      - MTR and RTR are gone. NTR draws its current through RB (45 units of 50 um by 0.5 um rppd, about 1.2 Mohm) from the supply, and the tail and the folding sinks still mirror NTR (DR-13). Node A lost 240 um2 of gate.
-     - The wake rows. Row startup_from_rail (bench latch, VREF at VDD and VG2 at VSS) at both temperature ends and codes 0 and 31: at most 0.045 % in the signoff sim run of 2026-12-26.
+     - The wake rows. Row startup_from_rail (bench latch, VREF at VDD and VG2 at VSS) at both temperature ends and codes 0 and 31: at most 0.045 % in the same run.
    * - DR-33
      - A wake free of overshoot needs about 76 degrees of phase margin.
      - moderate

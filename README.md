@@ -48,35 +48,35 @@ Every leaf schematic is its block's source and is edited in xschem, with each si
 
 ## Results
 
-Every figure in this table is from the models run `signoff run signoff/subvref.toml` of 2026-12-26 on the working tree of commit 247890f (the circuit of this README), in which vref_core and vref_ota are simulated from their extracted layouts (capacitance only) and vref_startup, vref_pdsw and vref_ctrl from their netlists. signoff's own table calls this mixed run "on the schematic", since not every block is drawn. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
+Every figure in this table is from the models run `signoff run signoff/subvref.toml` of 2026-12-26 on commit e282fcc, in which vref_core and vref_ota are simulated from their extracted layouts (capacitance only) and vref_startup, vref_pdsw and vref_ctrl from their netlists. signoff's own table calls this mixed run "on the schematic", since not every block is drawn. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| Trimmed VREF at 27 C against the table's target, all corners | within 1 % | -0.20 % (tt) | trim |
-| Trimmed VREF, 40 mismatch samples a corner | within 1 % | 0.54 % (ff_hot) | trim |
-| Trim range margin, 40 samples a corner | at least 0 % | 3.0 % (ss_cold) | trim |
-| Box TC after trim, -20 to 85 C | at most 150 ppm/C | 62.3 (ff_hot); 35.5 at tt | trim |
-| Box TC after trim, 40 samples a corner | at most 150 ppm/C | 77.7 (ff_hot) | trim |
-| Wake to 1 % of settled VREF from a long power-down, codes 0 and 31 | at most 10 us | 5.75 us (ss_cold), 4.92 us at ff_hot | wake |
+| Trimmed VREF at 27 C against the table's target, all corners | within 1 % | +0.18 % (tt) | trim |
+| Trimmed VREF, 40 mismatch samples a corner | within 1 % | 0.40 % (ff_hot) | trim |
+| Trim range margin, 40 samples a corner | at least 0 % | 2.95 % (ss_cold) | trim |
+| Box TC after trim, -20 to 85 C | at most 150 ppm/C | 59.4 (ff_hot); 30.5 at tt | trim |
+| Box TC after trim, 40 samples a corner | at most 150 ppm/C | 74.8 (ff_hot) | trim |
+| Wake to 1 % of settled VREF from a long power-down, codes 0 and 31 | at most 10 us | 5.73 us (ss_cold), 4.91 us at ff_hot | wake |
 | Start-up, 1 us and 1 ms ramps, -20 and 85 C | at most 1 % | 0.045 % | startup |
-| Line regulation, 1.08 to 1.32 V | at most 4 mV/V | 2.08 mV/V (ff_hot, code 31) | line |
-| Net loop phase margin, codes 0 and 31 | at least 50 deg | 56.2 deg (ff_hot, code 0) | loop |
+| Line regulation, 1.08 to 1.32 V | at most 4 mV/V | 3.06 mV/V (ff_hot, code 31) | line |
+| Net loop phase margin, codes 0 and 31 | at least 50 deg | 56.1 deg (ff_hot, code 0) | loop |
 | Active supply current | at most 12 uA | 8.23 uA (tt, code 31) | current |
 | Power-down current, codes 0 and 31 | at most 100 nA | 93.4 nA (ff_hot, code 31), 68.0 nA at code 0 | current |
 | Own row: recovery from VREF at VDD and VG2 at VSS | at most 1 % | 0.045 % | latch |
-| Own row: net loop gain at 1 Hz, codes 0 and 31 | at least 60 dB | 61.3 dB (ff_hot) | loop |
-| Own row: wake overshoot, codes 0 and 31 | at most 5 % | 0.62 % (ff_hot) | wake |
-| Own rows: wake after an idle of 0.2, 2 and 20 us from operation | at most 10 us, 5 % | 5.75 us (ss_cold), 0.62 % (ff_hot) | wake_idle |
-| Own rows: wake after a 200 ns pd glitch 1 or 3 us into a wake | at most 10 us, 5 % | 5.77 us (ss_cold), 0.62 % (ff_hot) | wake_glitch |
-| Own rows: wake after a pd pulse of 10, 50 or 200 ns from operation | at most 10 us, 5 % | 5.83 us (ss_cold), 0.62 % (ff_hot) | wake_pulse |
-| Own row: VREF excursion during 1 us supply ramps between 1.32 and 1.08 V | at most 5 % | 4.07 % (ff_hot, code 31) | supply_step |
+| Own row: net loop gain at 1 Hz, codes 0 and 31 | at least 60 dB | 61.4 dB (ff_hot) | loop |
+| Own row: wake overshoot, codes 0 and 31 | at most 5 % | 0.61 % (ff_hot) | wake |
+| Own rows: wake after an idle of 0.2, 2 and 20 us from operation | at most 10 us, 5 % | 5.72 us (ss_cold), 0.61 % (ff_hot) | wake_idle |
+| Own rows: wake after a 200 ns pd glitch 1 or 3 us into a wake | at most 10 us, 5 % | 5.74 us (ss_cold), 0.61 % (ff_hot) | wake_glitch |
+| Own rows: wake after a pd pulse of 10, 50 or 200 ns from operation | at most 10 us, 5 % | 5.83 us (ss_cold), 0.61 % (ff_hot) | wake_pulse |
+| Own row: VREF excursion during 1 us supply ramps between 1.32 and 1.08 V | at most 5 % | 4.03 % (ff_hot, code 31) | supply_step |
 | Own row: start-up drive off at the end of the ramp (supply less its gate) | at most 0.1 V | 4.5 mV | startup |
-| Own row: sigma of the code-16 reading, 40 samples a corner | at most 4 mV | **5.99 mV (ss_cold), missed** | trim |
+| Own row: sigma of the code-16 reading, 40 samples a corner | at most 4 mV | **5.98 mV (ss_cold), missed** | trim |
 | Own row: inversion coefficient of M1 at code 31 | at most 0.1 | 0.094 (ss_cold) | inversion |
 | Own rows: LU.b and wide-line spacing on both GDS | kit rules | all met (LU.b 4.7 um core, 8.1 um OTA, against 20 um) | kit_rules_core, kit_rules_ota |
-| Stretch: TC at tt | at most 60 ppm/C | 35.5 ppm/C | trim |
-| Stretch: wake | at most 3 us | 4.9 to 5.8 us, missed | wake |
-| Real-number model against the transistors, -20 to 85 C, code 16 and the trimmed code | at most 2 mV | 0.71 mV (ff_hot), 0.40 at tt | model |
+| Stretch: TC at tt | at most 60 ppm/C | 30.5 ppm/C | trim |
+| Stretch: wake | at most 3 us | 4.9 to 5.7 us, missed | wake |
+| Real-number model against the transistors, -20 to 85 C, code 16 and the trimmed code | at most 2 mV | 0.70 mV (ff_hot), 0.40 at tt | model |
 | Logic testbench around the model (607 checks) | no failure | 0 | logic |
 | Reset test, RTL and Yosys netlist | no unknown output | 0 | logic |
 | Worst slack of the routed logic, slow and fast Liberty, 5 % derate | at least 0 ns | 8.65 ns slow, 8.27 ns fast | flow |
@@ -132,7 +132,7 @@ The trim table, trim/trim_table.txt, is the tester's product file. `make trim-ta
 
 One reading at 27 C cannot tell a resistor corner from a MOS corner, so the target is not looked up by corner. It is a line in the reading, fitted so that the worst gap to the rows' own targets is smallest over seven rows: tt, ss_cold and ff_hot, and tt with wcs and with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives. A row's own target is the VREF at 27 C that puts the inflection of its curve at 30 C. The table's build (`make trim-table`, 2026-12-26) fitted target = 0.210188 V + 0.628912 x reading. Against the rows' own targets it leaves gaps from -0.86 % (ff MOS with wcs passives) to +0.86 % (ff_hot), -0.27 % at tt and -0.65 % at ss_cold, so a die trims to within about 0.86 % of its own inflection target plus half a code step (at most 0.29 %) at these rows. The crossings run checks the procedure at the other crossings.
 
-`make trim VMEAS=<volts>` takes the reading at 27 C and code 16 and prints the 5-bit code: the code whose VREF at 27 C lies nearest the target, interpolated between the table's rows. A reading outside the table, or a target beyond codes 0 and 31, stops with a message that names the reading and the table's range. The tester reads at 27 C at the part's own supply; the table's rows were simulated at their corner's supply (1.08 V for ss, 1.2 V for tt, 1.32 V for ff), and with a line regulation of at most 2.08 mV/V in the models run, a reading at 1.2 V instead moves by at most 0.25 mV (0.05 %).
+`make trim VMEAS=<volts>` takes the reading at 27 C and code 16 and prints the 5-bit code: the code whose VREF at 27 C lies nearest the target, interpolated between the table's rows. A reading outside the table, or a target beyond codes 0 and 31, stops with a message that names the reading and the table's range. The tester reads at 27 C at the part's own supply; the table's rows were simulated at their corner's supply (1.08 V for ss, 1.2 V for tt, 1.32 V for ff), and with a line regulation of at most 3.06 mV/V in the models run, a reading at 1.2 V instead moves by at most 0.37 mV (0.07 %).
 
 ## Model
 
@@ -167,7 +167,7 @@ With the inputs exchanged VREF leaves its working point, and every deck's operat
 
 ## Crossings
 
-`make crossings` (outside CI) runs the loop, wake, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. In the run of 2026-12-25, the one-reading trim landed within 1 % of each crossing's own target except at two (+1.05 % at ff MOS with bcs passives, 85 C, 1.08 V, and -1.10 % at ff MOS with wcs passives, 1.32 V), with a TC after trim of at most 89.4 ppm/C everywhere; the loop gain missed at one crossing (55.3 dB), the wake overshoot at seven of eleven (5.9 to 51 %) and the start-up release ratio at six (0.041 to 0.40). These cases stand in signoff/pending with their figures.
+`make crossings` (outside CI) runs the loop, wake, idle, glitch, pulse, supply-step, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. In the run of 2026-12-26 on commit e282fcc, no case missed a row: the one-reading trim landed within -0.89 to +0.94 % of each crossing's own target with a TC after trim of at most 82.1 ppm/C, the loop gain was at least 60.6 dB and the phase margin at least 50.6 degrees (ss MOS with bcs passives, -20 C, 1.32 V, code 0), every wake took at most 8.07 us with at most 1.5 % overshoot (the slowest at ff MOS with wcs passives, 85 C, 1.08 V, where RB gives the least bias against the largest core current), and the supply ramps moved VREF by at most 4.5 %.
 
 ## Release check
 

@@ -10,62 +10,62 @@ ff MOS, bcs passives, 1.08 V, 85 C.
 
 | Bench | Setting | Figures |
 |---|---|---|
-| loop | trim_code=0 | pm_deg = 62.581, dc_gain_db = 60.996, ugf_hz = 3.2556e+05 |
-| loop | trim_code=31 | pm_deg = 68.947, dc_gain_db = 61.036, ugf_hz = 2.8663e+05 |
-| wake | trim_code=0 | t_wake_us = 5.2707, overshoot_pct = 0.12207, drive_v = 0.0044468, vref_v = 0.4681 |
-| wake | trim_code=31 | t_wake_us = 5.4457, overshoot_pct = 0.030319, drive_v = 0.0044469, vref_v = 0.55442 |
-| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 5.2768, overshoot_pct = 0.12212, vref_v = 0.4681 |
-| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 5.4402, overshoot_pct = 0.030315, vref_v = 0.55442 |
-| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 5.2712, overshoot_pct = 0.12209, vref_v = 0.4681 |
-| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 5.4407, overshoot_pct = 0.03032, vref_v = 0.55442 |
-| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 5.2708, overshoot_pct = 0.12209, vref_v = 0.4681 |
-| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 5.4432, overshoot_pct = 0.030322, vref_v = 0.55442 |
-| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 5.2673, overshoot_pct = 0.1221, vref_v = 0.4681 |
-| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 5.4386, overshoot_pct = 0.030319, vref_v = 0.55442 |
-| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 5.2746, overshoot_pct = 0.12212, vref_v = 0.4681 |
-| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 5.4399, overshoot_pct = 0.030319, vref_v = 0.55442 |
-| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 5.3183, overshoot_pct = 0.12211, vref_v = 0.4681 |
-| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 5.4925, overshoot_pct = 0.030295, vref_v = 0.55442 |
-| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 5.2804, overshoot_pct = 0.12209, vref_v = 0.4681 |
-| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 5.4493, overshoot_pct = 0.030291, vref_v = 0.55442 |
-| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 5.2768, overshoot_pct = 0.12212, vref_v = 0.4681 |
-| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 5.4402, overshoot_pct = 0.030315, vref_v = 0.55442 |
-| supply_step | trim_code=0 | excursion_pct = 3.9112 |
-| supply_step | trim_code=31 | excursion_pct = 4.0677 |
-| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 0.00012438, error_pct = 3.6165e-05, vref_v = 0.48156..0.48156 |
-| startup | ramp=1e-06 temp=-20 trim_code=31 | run failed: the post of bench startup exited with 1: check_op: operating point 6.55898e-17 V at code 31, -20.0 C and 1.08 V is 100.00 % from the trim table's 0.55455 V for corner ff_bcs_hot_low, outside the 4.85 % window; see build/crossings/ff_bcs_hot_low/spec/startup/ff_bcs_hot_low_ramp_1e-06_temp_-20_trim_code_31/post.log |
-| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.0044468, error_pct = 0.021871, vref_v = 0.4681..0.4681 |
-| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0044469, error_pct = 0.054519, vref_v = 0.55442..0.55442 |
-| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 0.00012438, error_pct = 3.6165e-05, vref_v = 0.48156..0.48156 |
-| startup | ramp=0.001 temp=-20 trim_code=31 | run failed: the post of bench startup exited with 1: check_op: operating point 6.55898e-17 V at code 31, -20.0 C and 1.08 V is 100.00 % from the trim table's 0.55455 V for corner ff_bcs_hot_low, outside the 4.85 % window; see build/crossings/ff_bcs_hot_low/spec/startup/ff_bcs_hot_low_ramp_0.001_temp_-20_trim_code_31/post.log |
-| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.0044468, error_pct = 0.021871, vref_v = 0.4681..0.4681 |
-| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0044469, error_pct = 0.054519, vref_v = 0.55442..0.55442 |
-| current | trim_code=0 | idd_ua = 8.5226, ipd_na = 55.249 |
-| current | trim_code=31 | idd_ua = 9.298, ipd_na = 76.273 |
-| trim | temp=27 | error_pct = 0.20763, vref_mid_v = 0.51356, code = 24, vref_v = 0.53427, tc_ppm = 63.202, t_inflect_c = 38.322 |
-| trim | against own target | own target = 0.52867 V, error = 1.060 % |
+| loop | trim_code=0 | pm_deg = 62.548, dc_gain_db = 61.04, ugf_hz = 3.2654e+05 |
+| loop | trim_code=31 | pm_deg = 68.927, dc_gain_db = 61.065, ugf_hz = 2.8729e+05 |
+| wake | trim_code=0 | t_wake_us = 5.2621, overshoot_pct = 0.12101, drive_v = 0.0044469, vref_v = 0.46902 |
+| wake | trim_code=31 | t_wake_us = 5.4324, overshoot_pct = 0.030149, drive_v = 0.004447, vref_v = 0.5553 |
+| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 5.2573, overshoot_pct = 0.12105, vref_v = 0.46902 |
+| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 5.4282, overshoot_pct = 0.030135, vref_v = 0.5553 |
+| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 5.2612, overshoot_pct = 0.12102, vref_v = 0.46902 |
+| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 5.4318, overshoot_pct = 0.030147, vref_v = 0.5553 |
+| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 5.2613, overshoot_pct = 0.12099, vref_v = 0.46902 |
+| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 5.4325, overshoot_pct = 0.030148, vref_v = 0.5553 |
+| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 5.2571, overshoot_pct = 0.121, vref_v = 0.46902 |
+| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 5.4281, overshoot_pct = 0.030139, vref_v = 0.5553 |
+| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 5.2573, overshoot_pct = 0.12103, vref_v = 0.46902 |
+| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 5.428, overshoot_pct = 0.030143, vref_v = 0.5553 |
+| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 5.311, overshoot_pct = 0.12106, vref_v = 0.46902 |
+| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 5.482, overshoot_pct = 0.030123, vref_v = 0.5553 |
+| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 5.2693, overshoot_pct = 0.12106, vref_v = 0.46902 |
+| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 5.4383, overshoot_pct = 0.030116, vref_v = 0.5553 |
+| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 5.2573, overshoot_pct = 0.12105, vref_v = 0.46902 |
+| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 5.4282, overshoot_pct = 0.030135, vref_v = 0.5553 |
+| supply_step | trim_code=0 | excursion_pct = 3.8639 |
+| supply_step | trim_code=31 | excursion_pct = 4.0309 |
+| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 0.00012438, error_pct = 6.3621e-05, vref_v = 0.48263..0.48263 |
+| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 0.00012436, error_pct = 3.9128e-05, vref_v = 0.55001..0.55001 |
+| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.0044469, error_pct = 0.0095828, vref_v = 0.46902..0.46902 |
+| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.004447, error_pct = 0.054657, vref_v = 0.5553 |
+| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 0.00012438, error_pct = 6.3621e-05, vref_v = 0.48263..0.48263 |
+| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 0.00012436, error_pct = 3.9128e-05, vref_v = 0.55001..0.55001 |
+| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.0044469, error_pct = 0.0095828, vref_v = 0.46902..0.46902 |
+| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.004447, error_pct = 0.054657, vref_v = 0.5553 |
+| current | trim_code=0 | idd_ua = 8.5335, ipd_na = 55.253 |
+| current | trim_code=31 | idd_ua = 9.309, ipd_na = 76.276 |
+| trim | temp=27 | error_pct = 0.040907, vref_mid_v = 0.51451, code = 24, vref_v = 0.53521, tc_ppm = 60.951, t_inflect_c = 37.677 |
+| trim | against own target | own target = 0.53021 V, error = 0.943 % |
 
-- vref_trim_typical, met on the schematic: 0.2076278 % (at least -1, at most 1) at ff_bcs_hot_low temp=27
-- vref_trim, met on the schematic: 0.2076278 % (at least -1, at most 1) at ff_bcs_hot_low temp=27
-- tc, met on the schematic: 63.20156 ppm/C (at most 150) at ff_bcs_hot_low temp=27
-- tc_stretch, missed on the schematic: 63.20156 ppm/C (at most 60) at ff_bcs_hot_low temp=27
-- inflection, met on the schematic: 38.3219 C (at least 20, at most 40) at ff_bcs_hot_low temp=27
-- wake, met on the schematic: 5.445671 us (at most 10) at ff_bcs_hot_low trim_code=31; 2 values from 5.2707 to 5.4457
-- wake_stretch, missed on the schematic: 5.445671 us (at most 3) at ff_bcs_hot_low trim_code=31; 2 values from 5.2707 to 5.4457, 2 outside
-- startup, not measured: 2 of 8 runs gave no value: at ff_bcs_hot_low ramp=1e-06 temp=-20 trim_code=31, the post of bench startup exited with 1: check_op: operating point 6.55898e-17 V at code 31, -20.0 C and 1.08 V is 100.00 % from the trim table's 0.55455 V for corner ff_bcs_hot_low, outside the 4.85 % window; see build/crossings/ff_bcs_hot_low/spec/startup/ff_bcs_hot_low_ramp_1e-06_temp_-20_trim_code_31/post.log
-- phase_margin, met on the schematic: 62.5811 deg (at least 50) at ff_bcs_hot_low trim_code=0; 2 values from 62.581 to 68.947
-- idd_active, met on the schematic: 9.298 uA (at most 12) at ff_bcs_hot_low trim_code=31; 2 values from 8.5226 to 9.298
-- idd_powerdown, met on the schematic: 76.2727 nA (at most 100) at ff_bcs_hot_low trim_code=31; 2 values from 55.249 to 76.273
-- loop_gain, met on the schematic: 60.99634 dB (at least 60) at ff_bcs_hot_low trim_code=0; 2 values from 60.996 to 61.036
-- wake_overshoot, met on the schematic: 0.1220738 % (at most 5) at ff_bcs_hot_low trim_code=0; 2 values from 0.030319 to 0.12207
-- wake_idle, met on the schematic: 5.443248 us (at most 10) at ff_bcs_hot_low idle=2e-05 trim_code=31; 6 values from 5.2708 to 5.4432
-- wake_idle_overshoot, met on the schematic: 0.122121 % (at most 5) at ff_bcs_hot_low idle=2e-07 trim_code=0; 6 values from 0.030315 to 0.12212
-- wake_glitch, met on the schematic: 5.439882 us (at most 10) at ff_bcs_hot_low glitch_at=3e-06 trim_code=31; 4 values from 5.2673 to 5.4399
-- wake_glitch_overshoot, met on the schematic: 0.1221175 % (at most 5) at ff_bcs_hot_low glitch_at=3e-06 trim_code=0; 4 values from 0.030319 to 0.12212
-- wake_pulse, met on the schematic: 5.492503 us (at most 10) at ff_bcs_hot_low pulse=1e-08 trim_code=31; 6 values from 5.2768 to 5.4925
-- wake_pulse_overshoot, met on the schematic: 0.122121 % (at most 5) at ff_bcs_hot_low pulse=2e-07 trim_code=0; 6 values from 0.030291 to 0.12212
-- supply_step, met on the schematic: 4.06766 % (at most 5) at ff_bcs_hot_low trim_code=31; 2 values from 3.9112 to 4.0677
-- startup_released, not measured: 2 of 8 runs gave no value: at ff_bcs_hot_low ramp=1e-06 temp=-20 trim_code=31, the post of bench startup exited with 1: check_op: operating point 6.55898e-17 V at code 31, -20.0 C and 1.08 V is 100.00 % from the trim table's 0.55455 V for corner ff_bcs_hot_low, outside the 4.85 % window; see build/crossings/ff_bcs_hot_low/spec/startup/ff_bcs_hot_low_ramp_1e-06_temp_-20_trim_code_31/post.log
+- vref_trim_typical, met on the schematic: 0.04090659 % (at least -1, at most 1) at ff_bcs_hot_low temp=27
+- vref_trim, met on the schematic: 0.04090659 % (at least -1, at most 1) at ff_bcs_hot_low temp=27
+- tc, met on the schematic: 60.95149 ppm/C (at most 150) at ff_bcs_hot_low temp=27
+- tc_stretch, missed on the schematic: 60.95149 ppm/C (at most 60) at ff_bcs_hot_low temp=27
+- inflection, met on the schematic: 37.67725 C (at least 20, at most 40) at ff_bcs_hot_low temp=27
+- wake, met on the schematic: 5.432355 us (at most 10) at ff_bcs_hot_low trim_code=31; 2 values from 5.2621 to 5.4324
+- wake_stretch, missed on the schematic: 5.432355 us (at most 3) at ff_bcs_hot_low trim_code=31; 2 values from 5.2621 to 5.4324, 2 outside
+- startup, met on the schematic: 0.0546572 % (at most 1) at ff_bcs_hot_low ramp=1e-06 temp=85 trim_code=31; 8 values from 3.9128e-05 to 0.054657
+- phase_margin, met on the schematic: 62.5482 deg (at least 50) at ff_bcs_hot_low trim_code=0; 2 values from 62.548 to 68.927
+- idd_active, met on the schematic: 9.30898 uA (at most 12) at ff_bcs_hot_low trim_code=31; 2 values from 8.5335 to 9.309
+- idd_powerdown, met on the schematic: 76.2764 nA (at most 100) at ff_bcs_hot_low trim_code=31; 2 values from 55.253 to 76.276
+- loop_gain, met on the schematic: 61.04045 dB (at least 60) at ff_bcs_hot_low trim_code=0; 2 values from 61.04 to 61.065
+- wake_overshoot, met on the schematic: 0.1210115 % (at most 5) at ff_bcs_hot_low trim_code=0; 2 values from 0.030149 to 0.12101
+- wake_idle, met on the schematic: 5.432472 us (at most 10) at ff_bcs_hot_low idle=2e-05 trim_code=31; 6 values from 5.2573 to 5.4325
+- wake_idle_overshoot, met on the schematic: 0.1210525 % (at most 5) at ff_bcs_hot_low idle=2e-07 trim_code=0; 6 values from 0.030135 to 0.12105
+- wake_glitch, met on the schematic: 5.428061 us (at most 10) at ff_bcs_hot_low glitch_at=1e-06 trim_code=31; 4 values from 5.2571 to 5.4281
+- wake_glitch_overshoot, met on the schematic: 0.1210345 % (at most 5) at ff_bcs_hot_low glitch_at=3e-06 trim_code=0; 4 values from 0.030139 to 0.12103
+- wake_pulse, met on the schematic: 5.48204 us (at most 10) at ff_bcs_hot_low pulse=1e-08 trim_code=31; 6 values from 5.2573 to 5.482
+- wake_pulse_overshoot, met on the schematic: 0.1210569 % (at most 5) at ff_bcs_hot_low pulse=1e-08 trim_code=0; 6 values from 0.030116 to 0.12106
+- supply_step, met on the schematic: 4.0309 % (at most 5) at ff_bcs_hot_low trim_code=31; 2 values from 3.8639 to 4.0309
+- startup_released, met on the schematic: 0.00444697 V (at most 0.1) at ff_bcs_hot_low ramp=1e-06 temp=85 trim_code=31; 8 values from 0.00012436 to 0.004447
 
 ## ss_bcs_cold_low
 
@@ -73,62 +73,62 @@ ss MOS, bcs passives, 1.08 V, -20 C.
 
 | Bench | Setting | Figures |
 |---|---|---|
-| loop | trim_code=0 | pm_deg = 59.316, dc_gain_db = 64.741, ugf_hz = 3.6997e+05 |
-| loop | trim_code=31 | pm_deg = 66.739, dc_gain_db = 64.185, ugf_hz = 3.2241e+05 |
-| wake | trim_code=0 | t_wake_us = 4.1428, overshoot_pct = 1.0335, drive_v = 1.3684e-05, vref_v = 0.56865 |
-| wake | trim_code=31 | t_wake_us = 3.913, overshoot_pct = 0.23687, drive_v = 1.3684e-05, vref_v = 0.63095 |
-| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 3.6053, overshoot_pct = 0.84322, vref_v = 0.56865 |
-| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 3.8613, overshoot_pct = 0.17514, vref_v = 0.63095 |
-| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 3.6185, overshoot_pct = 0.86523, vref_v = 0.56865 |
-| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 3.881, overshoot_pct = 0.1816, vref_v = 0.63095 |
-| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 3.6276, overshoot_pct = 0.90016, vref_v = 0.56865 |
-| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 3.883, overshoot_pct = 0.2036, vref_v = 0.63095 |
-| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 4.1397, overshoot_pct = 1.0394, vref_v = 0.56865 |
-| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 3.9052, overshoot_pct = 0.24185, vref_v = 0.63095 |
-| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 3.6113, overshoot_pct = 0.89355, vref_v = 0.56865 |
-| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 3.8718, overshoot_pct = 0.18729, vref_v = 0.63095 |
-| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 3.7001, overshoot_pct = 0.83017, vref_v = 0.56865 |
-| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 3.9542, overshoot_pct = 0.16808, vref_v = 0.63095 |
-| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 3.6468, overshoot_pct = 0.84347, vref_v = 0.56865 |
-| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 3.9071, overshoot_pct = 0.1694, vref_v = 0.63095 |
-| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 3.6053, overshoot_pct = 0.84322, vref_v = 0.56865 |
-| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 3.8613, overshoot_pct = 0.17514, vref_v = 0.63095 |
-| supply_step | trim_code=0 | excursion_pct = 1.7847 |
-| supply_step | trim_code=31 | excursion_pct = 2.2921 |
-| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 1.3679e-05, error_pct = 1.8725e-05, vref_v = 0.56865..0.56865 |
-| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 1.3678e-05, error_pct = 5.6633e-06, vref_v = 0.63095..0.63095 |
-| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.0001515, error_pct = 0.00064864, vref_v = 0.56351..0.56351 |
-| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0001515, error_pct = 0.0041202, vref_v = 0.64458 |
-| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 1.3683e-05, error_pct = 1.8725e-05, vref_v = 0.56865..0.56865 |
-| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 1.3682e-05, error_pct = 5.6633e-06, vref_v = 0.63095..0.63095 |
-| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00015151, error_pct = 0.00064864, vref_v = 0.56351..0.56351 |
-| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0001515, error_pct = 0.0041202, vref_v = 0.64458 |
-| current | trim_code=0 | idd_ua = 6.5906, ipd_na = 0.58006 |
-| current | trim_code=31 | idd_ua = 7.1402, ipd_na = 0.55301 |
-| trim | temp=27 | error_pct = -0.094237, vref_mid_v = 0.60074, code = 10, vref_v = 0.58744, tc_ppm = 26.323, t_inflect_c = 33.002 |
-| trim | against own target | own target = 0.58665 V, error = 0.134 % |
+| loop | trim_code=0 | pm_deg = 59.298, dc_gain_db = 64.761, ugf_hz = 3.7059e+05 |
+| loop | trim_code=31 | pm_deg = 66.725, dc_gain_db = 64.201, ugf_hz = 3.2286e+05 |
+| wake | trim_code=0 | t_wake_us = 4.3112, overshoot_pct = 1.461, drive_v = 1.3685e-05, vref_v = 0.56905 |
+| wake | trim_code=31 | t_wake_us = 3.8938, overshoot_pct = 0.24011, drive_v = 1.3683e-05, vref_v = 0.63134 |
+| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 3.5887, overshoot_pct = 0.84222, vref_v = 0.56905 |
+| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 3.8496, overshoot_pct = 0.17519, vref_v = 0.63134 |
+| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 3.5982, overshoot_pct = 0.87348, vref_v = 0.56905 |
+| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 3.8609, overshoot_pct = 0.18997, vref_v = 0.63134 |
+| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 3.6059, overshoot_pct = 0.91025, vref_v = 0.56905 |
+| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 3.8694, overshoot_pct = 0.20354, vref_v = 0.63134 |
+| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 4.1384, overshoot_pct = 1.0525, vref_v = 0.56905 |
+| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 3.8885, overshoot_pct = 0.24233, vref_v = 0.63134 |
+| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 3.5989, overshoot_pct = 0.89682, vref_v = 0.56905 |
+| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 3.8571, overshoot_pct = 0.18934, vref_v = 0.63134 |
+| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 3.6894, overshoot_pct = 0.8369, vref_v = 0.56905 |
+| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 3.9498, overshoot_pct = 0.1717, vref_v = 0.63134 |
+| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 3.6505, overshoot_pct = 0.83695, vref_v = 0.56905 |
+| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 3.9115, overshoot_pct = 0.17101, vref_v = 0.63134 |
+| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 3.5887, overshoot_pct = 0.84222, vref_v = 0.56905 |
+| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 3.8496, overshoot_pct = 0.17519, vref_v = 0.63134 |
+| supply_step | trim_code=0 | excursion_pct = 1.769 |
+| supply_step | trim_code=31 | excursion_pct = 2.2767 |
+| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 1.368e-05, error_pct = 1.3163e-05, vref_v = 0.56905..0.56905 |
+| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 1.3678e-05, error_pct = 4.7688e-05, vref_v = 0.63134..0.63134 |
+| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.00015151, error_pct = 0.00077235, vref_v = 0.5639..0.5639 |
+| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0001515, error_pct = 0.0041964, vref_v = 0.64496..0.64496 |
+| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 1.3683e-05, error_pct = 1.3163e-05, vref_v = 0.56905..0.56905 |
+| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 1.368e-05, error_pct = 4.7688e-05, vref_v = 0.63134..0.63134 |
+| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00015151, error_pct = 0.00077235, vref_v = 0.5639..0.5639 |
+| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0001515, error_pct = 0.0041964, vref_v = 0.64496..0.64496 |
+| current | trim_code=0 | idd_ua = 6.5956, ipd_na = 0.58128 |
+| current | trim_code=31 | idd_ua = 7.1452, ipd_na = 0.55429 |
+| trim | temp=27 | error_pct = -0.034313, vref_mid_v = 0.60113, code = 10, vref_v = 0.58784, tc_ppm = 26.224, t_inflect_c = 32.981 |
+| trim | against own target | own target = 0.58705 V, error = 0.134 % |
 
-- vref_trim_typical, met on the schematic: -0.09423708 % (at least -1, at most 1) at ss_bcs_cold_low temp=27
-- vref_trim, met on the schematic: -0.09423708 % (at least -1, at most 1) at ss_bcs_cold_low temp=27
-- tc, met on the schematic: 26.32262 ppm/C (at most 150) at ss_bcs_cold_low temp=27
-- tc_stretch, met on the schematic: 26.32262 ppm/C (at most 60) at ss_bcs_cold_low temp=27
-- inflection, met on the schematic: 33.00206 C (at least 20, at most 40) at ss_bcs_cold_low temp=27
-- wake, met on the schematic: 4.142822 us (at most 10) at ss_bcs_cold_low trim_code=0; 2 values from 3.913 to 4.1428
-- wake_stretch, missed on the schematic: 4.142822 us (at most 3) at ss_bcs_cold_low trim_code=0; 2 values from 3.913 to 4.1428, 2 outside
-- startup, met on the schematic: 0.00412025 % (at most 1) at ss_bcs_cold_low ramp=1e-06 temp=85 trim_code=31; 8 values from 5.6633e-06 to 0.0041202
-- phase_margin, met on the schematic: 59.3159 deg (at least 50) at ss_bcs_cold_low trim_code=0; 2 values from 59.316 to 66.739
-- idd_active, met on the schematic: 7.14018 uA (at most 12) at ss_bcs_cold_low trim_code=31; 2 values from 6.5906 to 7.1402
-- idd_powerdown, met on the schematic: 0.580056 nA (at most 100) at ss_bcs_cold_low trim_code=0; 2 values from 0.55301 to 0.58006
-- loop_gain, met on the schematic: 64.1854 dB (at least 60) at ss_bcs_cold_low trim_code=31; 2 values from 64.185 to 64.741
-- wake_overshoot, met on the schematic: 1.033476 % (at most 5) at ss_bcs_cold_low trim_code=0; 2 values from 0.23687 to 1.0335
-- wake_idle, met on the schematic: 3.883033 us (at most 10) at ss_bcs_cold_low idle=2e-05 trim_code=31; 6 values from 3.6053 to 3.883
-- wake_idle_overshoot, met on the schematic: 0.9001588 % (at most 5) at ss_bcs_cold_low idle=2e-05 trim_code=0; 6 values from 0.17514 to 0.90016
-- wake_glitch, met on the schematic: 4.139726 us (at most 10) at ss_bcs_cold_low glitch_at=1e-06 trim_code=0; 4 values from 3.6113 to 4.1397
-- wake_glitch_overshoot, met on the schematic: 1.039361 % (at most 5) at ss_bcs_cold_low glitch_at=1e-06 trim_code=0; 4 values from 0.18729 to 1.0394
-- wake_pulse, met on the schematic: 3.954246 us (at most 10) at ss_bcs_cold_low pulse=1e-08 trim_code=31; 6 values from 3.6053 to 3.9542
-- wake_pulse_overshoot, met on the schematic: 0.8434701 % (at most 5) at ss_bcs_cold_low pulse=5e-08 trim_code=0; 6 values from 0.16808 to 0.84347
-- supply_step, met on the schematic: 2.29213 % (at most 5) at ss_bcs_cold_low trim_code=31; 2 values from 1.7847 to 2.2921
-- startup_released, met on the schematic: 0.000151508 V (at most 0.1) at ss_bcs_cold_low ramp=0.001 temp=85 trim_code=0; 8 values from 1.3678e-05 to 0.00015151
+- vref_trim_typical, met on the schematic: -0.03431329 % (at least -1, at most 1) at ss_bcs_cold_low temp=27
+- vref_trim, met on the schematic: -0.03431329 % (at least -1, at most 1) at ss_bcs_cold_low temp=27
+- tc, met on the schematic: 26.22386 ppm/C (at most 150) at ss_bcs_cold_low temp=27
+- tc_stretch, met on the schematic: 26.22386 ppm/C (at most 60) at ss_bcs_cold_low temp=27
+- inflection, met on the schematic: 32.98101 C (at least 20, at most 40) at ss_bcs_cold_low temp=27
+- wake, met on the schematic: 4.311249 us (at most 10) at ss_bcs_cold_low trim_code=0; 2 values from 3.8938 to 4.3112
+- wake_stretch, missed on the schematic: 4.311249 us (at most 3) at ss_bcs_cold_low trim_code=0; 2 values from 3.8938 to 4.3112, 2 outside
+- startup, met on the schematic: 0.00419644 % (at most 1) at ss_bcs_cold_low ramp=1e-06 temp=85 trim_code=31; 8 values from 1.3163e-05 to 0.0041964
+- phase_margin, met on the schematic: 59.2981 deg (at least 50) at ss_bcs_cold_low trim_code=0; 2 values from 59.298 to 66.725
+- idd_active, met on the schematic: 7.14516 uA (at most 12) at ss_bcs_cold_low trim_code=31; 2 values from 6.5956 to 7.1452
+- idd_powerdown, met on the schematic: 0.581278 nA (at most 100) at ss_bcs_cold_low trim_code=0; 2 values from 0.55429 to 0.58128
+- loop_gain, met on the schematic: 64.2012 dB (at least 60) at ss_bcs_cold_low trim_code=31; 2 values from 64.201 to 64.761
+- wake_overshoot, met on the schematic: 1.460985 % (at most 5) at ss_bcs_cold_low trim_code=0; 2 values from 0.24011 to 1.461
+- wake_idle, met on the schematic: 3.869399 us (at most 10) at ss_bcs_cold_low idle=2e-05 trim_code=31; 6 values from 3.5887 to 3.8694
+- wake_idle_overshoot, met on the schematic: 0.9102466 % (at most 5) at ss_bcs_cold_low idle=2e-05 trim_code=0; 6 values from 0.17519 to 0.91025
+- wake_glitch, met on the schematic: 4.138358 us (at most 10) at ss_bcs_cold_low glitch_at=1e-06 trim_code=0; 4 values from 3.5989 to 4.1384
+- wake_glitch_overshoot, met on the schematic: 1.05253 % (at most 5) at ss_bcs_cold_low glitch_at=1e-06 trim_code=0; 4 values from 0.18934 to 1.0525
+- wake_pulse, met on the schematic: 3.94981 us (at most 10) at ss_bcs_cold_low pulse=1e-08 trim_code=31; 6 values from 3.5887 to 3.9498
+- wake_pulse_overshoot, met on the schematic: 0.8422244 % (at most 5) at ss_bcs_cold_low pulse=2e-07 trim_code=0; 6 values from 0.17101 to 0.84222
+- supply_step, met on the schematic: 2.27675 % (at most 5) at ss_bcs_cold_low trim_code=31; 2 values from 1.769 to 2.2767
+- startup_released, met on the schematic: 0.000151507 V (at most 0.1) at ss_bcs_cold_low ramp=1e-06 temp=85 trim_code=0; 8 values from 1.3678e-05 to 0.00015151
 
 ## ss_bcs_cold_high
 
@@ -136,62 +136,62 @@ ss MOS, bcs passives, 1.32 V, -20 C.
 
 | Bench | Setting | Figures |
 |---|---|---|
-| loop | trim_code=0 | pm_deg = 50.597, dc_gain_db = 68.785, ugf_hz = 4.9753e+05 |
-| loop | trim_code=31 | pm_deg = 59.857, dc_gain_db = 68.204, ugf_hz = 4.3772e+05 |
-| wake | trim_code=0 | t_wake_us = 3.7149, overshoot_pct = 0.52618, drive_v = 2.6702e-05, vref_v = 0.56866 |
-| wake | trim_code=31 | t_wake_us = 3.8963, overshoot_pct = 0.23997, drive_v = 2.6699e-05, vref_v = 0.63131 |
-| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 3.7272, overshoot_pct = 0.50402, vref_v = 0.56866 |
-| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 3.8901, overshoot_pct = 0.24353, vref_v = 0.63131 |
-| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 3.7441, overshoot_pct = 0.50123, vref_v = 0.56866 |
-| wake_idle | idle=2e-06 trim_code=31 | run failed: ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.00449e-06, timestep = 2.5e-20: trouble with node "trim3", tran simulation(s) aborted and 1 more; see build/crossings/ss_bcs_cold_high/spec/wake_idle/ss_bcs_cold_high_idle_2e-06_trim_code_31/run.log |
-| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 3.7291, overshoot_pct = 0.50922, vref_v = 0.56866 |
-| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 3.9148, overshoot_pct = 0.24336, vref_v = 0.63131 |
-| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 3.7383, overshoot_pct = 0.50991, vref_v = 0.56866 |
-| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 3.8922, overshoot_pct = 0.24043, vref_v = 0.63131 |
-| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 3.7439, overshoot_pct = 0.50148, vref_v = 0.56866 |
-| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 3.9009, overshoot_pct = 0.24358, vref_v = 0.63131 |
-| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 3.7785, overshoot_pct = 0.50211, vref_v = 0.56866 |
-| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 3.9361, overshoot_pct = 0.2441, vref_v = 0.63131 |
-| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 3.7338, overshoot_pct = 0.50327, vref_v = 0.56866 |
-| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 3.9015, overshoot_pct = 0.2441, vref_v = 0.63131 |
-| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 3.7272, overshoot_pct = 0.50402, vref_v = 0.56866 |
-| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 3.8901, overshoot_pct = 0.24353, vref_v = 0.63131 |
-| supply_step | trim_code=0 | excursion_pct = 1.7847 |
-| supply_step | trim_code=31 | excursion_pct = 2.2921 |
-| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 2.6701e-05, error_pct = 2.5826e-05, vref_v = 0.56866..0.56866 |
-| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 2.6697e-05, error_pct = 6.5508e-05, vref_v = 0.63131..0.63131 |
-| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.00017288, error_pct = 2.9714e-05, vref_v = 0.56354..0.56354 |
-| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.00017287, error_pct = 9.7657e-05, vref_v = 0.6451..0.6451 |
-| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 2.6701e-05, error_pct = 2.5826e-05, vref_v = 0.56866..0.56866 |
-| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 2.67e-05, error_pct = 6.5508e-05, vref_v = 0.63131..0.63131 |
-| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00017288, error_pct = 2.9714e-05, vref_v = 0.56354 |
-| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.00017287, error_pct = 9.7657e-05, vref_v = 0.6451..0.6451 |
-| current | trim_code=0 | idd_ua = 8.3966, ipd_na = 0.97179 |
-| current | trim_code=31 | idd_ua = 8.9514, ipd_na = 0.90811 |
-| trim | temp=27 | error_pct = -0.088742, vref_mid_v = 0.60075, code = 10, vref_v = 0.58749, tc_ppm = 26.658, t_inflect_c = 33.493 |
-| trim | against own target | own target = 0.58656 V, error = 0.159 % |
+| loop | trim_code=0 | pm_deg = 50.562, dc_gain_db = 68.816, ugf_hz = 4.9878e+05 |
+| loop | trim_code=31 | pm_deg = 59.835, dc_gain_db = 68.228, ugf_hz = 4.3858e+05 |
+| wake | trim_code=0 | t_wake_us = 3.7089, overshoot_pct = 0.48678, drive_v = 2.6703e-05, vref_v = 0.56924 |
+| wake | trim_code=31 | t_wake_us = 3.8783, overshoot_pct = 0.23789, drive_v = 2.6699e-05, vref_v = 0.63187 |
+| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 3.719, overshoot_pct = 0.47432, vref_v = 0.56924 |
+| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 3.8777, overshoot_pct = 0.2423, vref_v = 0.63187 |
+| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 3.7319, overshoot_pct = 0.47373, vref_v = 0.56924 |
+| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 3.8809, overshoot_pct = 0.24113, vref_v = 0.63187 |
+| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 3.7212, overshoot_pct = 0.47672, vref_v = 0.56924 |
+| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 3.8786, overshoot_pct = 0.24008, vref_v = 0.63187 |
+| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 3.7082, overshoot_pct = 0.4829, vref_v = 0.56924 |
+| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 3.8748, overshoot_pct = 0.23857, vref_v = 0.63187 |
+| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 3.7156, overshoot_pct = 0.476, vref_v = 0.56924 |
+| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 3.877, overshoot_pct = 0.24158, vref_v = 0.63187 |
+| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 3.7699, overshoot_pct = 0.47429, vref_v = 0.56924 |
+| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 3.9288, overshoot_pct = 0.24265, vref_v = 0.63187 |
+| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 3.7305, overshoot_pct = 0.47415, vref_v = 0.56924 |
+| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 3.8886, overshoot_pct = 0.24256, vref_v = 0.63187 |
+| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 3.719, overshoot_pct = 0.47432, vref_v = 0.56924 |
+| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 3.8777, overshoot_pct = 0.2423, vref_v = 0.63187 |
+| supply_step | trim_code=0 | excursion_pct = 1.769 |
+| supply_step | trim_code=31 | excursion_pct = 2.2767 |
+| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 2.6701e-05, error_pct = 0.00011334, vref_v = 0.56924..0.56924 |
+| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 2.6697e-05, error_pct = 4.2927e-05, vref_v = 0.63187..0.63187 |
+| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.00017288, error_pct = 1.9817e-05, vref_v = 0.5641..0.5641 |
+| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.00017287, error_pct = 1.4308e-05, vref_v = 0.64564..0.64564 |
+| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 2.67e-05, error_pct = 0.00011334, vref_v = 0.56924..0.56924 |
+| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 2.67e-05, error_pct = 4.2927e-05, vref_v = 0.63187..0.63187 |
+| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00017288, error_pct = 1.9817e-05, vref_v = 0.5641..0.5641 |
+| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.00017287, error_pct = 1.4308e-05, vref_v = 0.64564..0.64564 |
+| current | trim_code=0 | idd_ua = 8.4038, ipd_na = 0.97305 |
+| current | trim_code=31 | idd_ua = 8.9586, ipd_na = 0.90939 |
+| trim | temp=27 | error_pct = -0.017284, vref_mid_v = 0.60131, code = 10, vref_v = 0.58805, tc_ppm = 26.373, t_inflect_c = 33.295 |
+| trim | against own target | own target = 0.58721 V, error = 0.143 % |
 
-- vref_trim_typical, met on the schematic: -0.08874177 % (at least -1, at most 1) at ss_bcs_cold_high temp=27
-- vref_trim, met on the schematic: -0.08874177 % (at least -1, at most 1) at ss_bcs_cold_high temp=27
-- tc, met on the schematic: 26.65832 ppm/C (at most 150) at ss_bcs_cold_high temp=27
-- tc_stretch, met on the schematic: 26.65832 ppm/C (at most 60) at ss_bcs_cold_high temp=27
-- inflection, met on the schematic: 33.49336 C (at least 20, at most 40) at ss_bcs_cold_high temp=27
-- wake, met on the schematic: 3.896294 us (at most 10) at ss_bcs_cold_high trim_code=31; 2 values from 3.7149 to 3.8963
-- wake_stretch, missed on the schematic: 3.896294 us (at most 3) at ss_bcs_cold_high trim_code=31; 2 values from 3.7149 to 3.8963, 2 outside
-- startup, met on the schematic: 9.76567e-05 % (at most 1) at ss_bcs_cold_high ramp=1e-06 temp=85 trim_code=31; 8 values from 2.5826e-05 to 9.7657e-05
-- phase_margin, met on the schematic: 50.5967 deg (at least 50) at ss_bcs_cold_high trim_code=0; 2 values from 50.597 to 59.857
-- idd_active, met on the schematic: 8.95137 uA (at most 12) at ss_bcs_cold_high trim_code=31; 2 values from 8.3966 to 8.9514
-- idd_powerdown, met on the schematic: 0.971789 nA (at most 100) at ss_bcs_cold_high trim_code=0; 2 values from 0.90811 to 0.97179
-- loop_gain, met on the schematic: 68.20409 dB (at least 60) at ss_bcs_cold_high trim_code=31; 2 values from 68.204 to 68.785
-- wake_overshoot, met on the schematic: 0.5261797 % (at most 5) at ss_bcs_cold_high trim_code=0; 2 values from 0.23997 to 0.52618
-- wake_idle, not measured: 1 of 6 runs gave no value: at ss_bcs_cold_high idle=2e-06 trim_code=31, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.00449e-06, timestep = 2.5e-20: trouble with node "trim3", tran simulation(s) aborted and 1 more; see build/crossings/ss_bcs_cold_high/spec/wake_idle/ss_bcs_cold_high_idle_2e-06_trim_code_31/run.log
-- wake_idle_overshoot, not measured: 1 of 6 runs gave no value: at ss_bcs_cold_high idle=2e-06 trim_code=31, ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.00449e-06, timestep = 2.5e-20: trouble with node "trim3", tran simulation(s) aborted and 1 more; see build/crossings/ss_bcs_cold_high/spec/wake_idle/ss_bcs_cold_high_idle_2e-06_trim_code_31/run.log
-- wake_glitch, met on the schematic: 3.900895 us (at most 10) at ss_bcs_cold_high glitch_at=3e-06 trim_code=31; 4 values from 3.7383 to 3.9009
-- wake_glitch_overshoot, met on the schematic: 0.5099119 % (at most 5) at ss_bcs_cold_high glitch_at=1e-06 trim_code=0; 4 values from 0.24043 to 0.50991
-- wake_pulse, met on the schematic: 3.936081 us (at most 10) at ss_bcs_cold_high pulse=1e-08 trim_code=31; 6 values from 3.7272 to 3.9361
-- wake_pulse_overshoot, met on the schematic: 0.5040249 % (at most 5) at ss_bcs_cold_high pulse=2e-07 trim_code=0; 6 values from 0.24353 to 0.50402
-- supply_step, met on the schematic: 2.29213 % (at most 5) at ss_bcs_cold_high trim_code=31; 2 values from 1.7847 to 2.2921
-- startup_released, met on the schematic: 0.000172881 V (at most 0.1) at ss_bcs_cold_high ramp=0.001 temp=85 trim_code=0; 8 values from 2.6697e-05 to 0.00017288
+- vref_trim_typical, met on the schematic: -0.01728428 % (at least -1, at most 1) at ss_bcs_cold_high temp=27
+- vref_trim, met on the schematic: -0.01728428 % (at least -1, at most 1) at ss_bcs_cold_high temp=27
+- tc, met on the schematic: 26.37334 ppm/C (at most 150) at ss_bcs_cold_high temp=27
+- tc_stretch, met on the schematic: 26.37334 ppm/C (at most 60) at ss_bcs_cold_high temp=27
+- inflection, met on the schematic: 33.29486 C (at least 20, at most 40) at ss_bcs_cold_high temp=27
+- wake, met on the schematic: 3.878254 us (at most 10) at ss_bcs_cold_high trim_code=31; 2 values from 3.7089 to 3.8783
+- wake_stretch, missed on the schematic: 3.878254 us (at most 3) at ss_bcs_cold_high trim_code=31; 2 values from 3.7089 to 3.8783, 2 outside
+- startup, met on the schematic: 0.000113339 % (at most 1) at ss_bcs_cold_high ramp=1e-06 temp=-20 trim_code=0; 8 values from 1.4308e-05 to 0.00011334
+- phase_margin, met on the schematic: 50.5617 deg (at least 50) at ss_bcs_cold_high trim_code=0; 2 values from 50.562 to 59.835
+- idd_active, met on the schematic: 8.95863 uA (at most 12) at ss_bcs_cold_high trim_code=31; 2 values from 8.4038 to 8.9586
+- idd_powerdown, met on the schematic: 0.973045 nA (at most 100) at ss_bcs_cold_high trim_code=0; 2 values from 0.90939 to 0.97305
+- loop_gain, met on the schematic: 68.22788 dB (at least 60) at ss_bcs_cold_high trim_code=31; 2 values from 68.228 to 68.816
+- wake_overshoot, met on the schematic: 0.486783 % (at most 5) at ss_bcs_cold_high trim_code=0; 2 values from 0.23789 to 0.48678
+- wake_idle, met on the schematic: 3.88091 us (at most 10) at ss_bcs_cold_high idle=2e-06 trim_code=31; 6 values from 3.719 to 3.8809
+- wake_idle_overshoot, met on the schematic: 0.4767209 % (at most 5) at ss_bcs_cold_high idle=2e-05 trim_code=0; 6 values from 0.24008 to 0.47672
+- wake_glitch, met on the schematic: 3.876953 us (at most 10) at ss_bcs_cold_high glitch_at=3e-06 trim_code=31; 4 values from 3.7082 to 3.877
+- wake_glitch_overshoot, met on the schematic: 0.4829012 % (at most 5) at ss_bcs_cold_high glitch_at=1e-06 trim_code=0; 4 values from 0.23857 to 0.4829
+- wake_pulse, met on the schematic: 3.928843 us (at most 10) at ss_bcs_cold_high pulse=1e-08 trim_code=31; 6 values from 3.719 to 3.9288
+- wake_pulse_overshoot, met on the schematic: 0.4743195 % (at most 5) at ss_bcs_cold_high pulse=2e-07 trim_code=0; 6 values from 0.2423 to 0.47432
+- supply_step, met on the schematic: 2.27675 % (at most 5) at ss_bcs_cold_high trim_code=31; 2 values from 1.769 to 2.2767
+- startup_released, met on the schematic: 0.000172881 V (at most 0.1) at ss_bcs_cold_high ramp=1e-06 temp=85 trim_code=0; 8 values from 2.6697e-05 to 0.00017288
 
 ## ss_bcs_hot_low
 
@@ -199,62 +199,62 @@ ss MOS, bcs passives, 1.08 V, 85 C.
 
 | Bench | Setting | Figures |
 |---|---|---|
-| loop | trim_code=0 | pm_deg = 65.344, dc_gain_db = 61.521, ugf_hz = 2.8404e+05 |
-| loop | trim_code=31 | pm_deg = 71.24, dc_gain_db = 60.589, ugf_hz = 2.4752e+05 |
-| wake | trim_code=0 | t_wake_us = 5.4573, overshoot_pct = 0.0093695, drive_v = 0.0001515, vref_v = 0.56351 |
-| wake | trim_code=31 | t_wake_us = 5.6309, overshoot_pct = 0.0088114, drive_v = 0.0001515, vref_v = 0.64458 |
-| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 5.4627, overshoot_pct = 0.0093573, vref_v = 0.56351 |
-| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 5.6265, overshoot_pct = 0.0088167, vref_v = 0.64458 |
-| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 5.4636, overshoot_pct = 0.0093595, vref_v = 0.56351 |
-| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 5.6361, overshoot_pct = 0.0088157, vref_v = 0.64458 |
-| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 5.4634, overshoot_pct = 0.0093609, vref_v = 0.56351 |
-| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 5.6322, overshoot_pct = 0.008814, vref_v = 0.64458 |
-| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 5.4496, overshoot_pct = 0.0093689, vref_v = 0.56351 |
-| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 5.6283, overshoot_pct = 0.0088113, vref_v = 0.64458 |
-| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 5.4606, overshoot_pct = 0.0093588, vref_v = 0.56351 |
-| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 5.6284, overshoot_pct = 0.0088151, vref_v = 0.64458 |
-| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 5.5659, overshoot_pct = 0.0093577, vref_v = 0.56351 |
-| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 5.7466, overshoot_pct = 0.0088171, vref_v = 0.64458 |
-| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 5.5164, overshoot_pct = 0.0093586, vref_v = 0.56351 |
-| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 5.6972, overshoot_pct = 0.0088162, vref_v = 0.64458 |
-| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 5.4627, overshoot_pct = 0.0093573, vref_v = 0.56351 |
-| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 5.6265, overshoot_pct = 0.0088167, vref_v = 0.64458 |
-| supply_step | trim_code=0 | excursion_pct = 4.2988 |
-| supply_step | trim_code=31 | excursion_pct = 4.4448 |
-| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 1.3679e-05, error_pct = 1.8725e-05, vref_v = 0.56865..0.56865 |
-| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 1.3678e-05, error_pct = 5.6633e-06, vref_v = 0.63095..0.63095 |
-| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.0001515, error_pct = 0.00064864, vref_v = 0.56351..0.56351 |
-| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0001515, error_pct = 0.0041202, vref_v = 0.64458 |
-| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 1.3683e-05, error_pct = 1.8725e-05, vref_v = 0.56865..0.56865 |
-| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 1.3682e-05, error_pct = 5.6633e-06, vref_v = 0.63095..0.63095 |
-| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00015151, error_pct = 0.00064864, vref_v = 0.56351..0.56351 |
-| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0001515, error_pct = 0.0041202, vref_v = 0.64458 |
-| current | trim_code=0 | idd_ua = 7.5374, ipd_na = 4.4237 |
-| current | trim_code=31 | idd_ua = 8.2405, ipd_na = 4.7205 |
-| trim | temp=27 | error_pct = -0.094237, vref_mid_v = 0.60074, code = 10, vref_v = 0.58744, tc_ppm = 26.323, t_inflect_c = 33.002 |
-| trim | against own target | own target = 0.58665 V, error = 0.134 % |
+| loop | trim_code=0 | pm_deg = 65.331, dc_gain_db = 61.536, ugf_hz = 2.8444e+05 |
+| loop | trim_code=31 | pm_deg = 71.233, dc_gain_db = 60.599, ugf_hz = 2.4778e+05 |
+| wake | trim_code=0 | t_wake_us = 5.4467, overshoot_pct = 0.0093047, drive_v = 0.0001515, vref_v = 0.5639 |
+| wake | trim_code=31 | t_wake_us = 5.6248, overshoot_pct = 0.0087535, drive_v = 0.0001515, vref_v = 0.64496 |
+| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 5.4488, overshoot_pct = 0.0092916, vref_v = 0.5639 |
+| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 5.6202, overshoot_pct = 0.0087585, vref_v = 0.64496 |
+| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 5.4526, overshoot_pct = 0.0092952, vref_v = 0.5639 |
+| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 5.6253, overshoot_pct = 0.0087575, vref_v = 0.64496 |
+| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 5.4518, overshoot_pct = 0.0092949, vref_v = 0.5639 |
+| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 5.6257, overshoot_pct = 0.0087568, vref_v = 0.64496 |
+| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 5.4412, overshoot_pct = 0.0093035, vref_v = 0.5639 |
+| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 5.6186, overshoot_pct = 0.0087541, vref_v = 0.64496 |
+| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 5.4465, overshoot_pct = 0.0092964, vref_v = 0.5639 |
+| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 5.6201, overshoot_pct = 0.0087577, vref_v = 0.64496 |
+| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 5.5591, overshoot_pct = 0.0092904, vref_v = 0.5639 |
+| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 5.7317, overshoot_pct = 0.0087586, vref_v = 0.64496 |
+| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 5.5104, overshoot_pct = 0.0092913, vref_v = 0.5639 |
+| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 5.6926, overshoot_pct = 0.0087599, vref_v = 0.64496 |
+| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 5.4488, overshoot_pct = 0.0092916, vref_v = 0.5639 |
+| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 5.6202, overshoot_pct = 0.0087585, vref_v = 0.64496 |
+| supply_step | trim_code=0 | excursion_pct = 4.2628 |
+| supply_step | trim_code=31 | excursion_pct = 4.4148 |
+| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 1.368e-05, error_pct = 1.3163e-05, vref_v = 0.56905..0.56905 |
+| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 1.3678e-05, error_pct = 4.7688e-05, vref_v = 0.63134..0.63134 |
+| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.00015151, error_pct = 0.00077235, vref_v = 0.5639..0.5639 |
+| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0001515, error_pct = 0.0041964, vref_v = 0.64496..0.64496 |
+| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 1.3683e-05, error_pct = 1.3163e-05, vref_v = 0.56905..0.56905 |
+| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 1.368e-05, error_pct = 4.7688e-05, vref_v = 0.63134..0.63134 |
+| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00015151, error_pct = 0.00077235, vref_v = 0.5639..0.5639 |
+| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0001515, error_pct = 0.0041964, vref_v = 0.64496..0.64496 |
+| current | trim_code=0 | idd_ua = 7.5423, ipd_na = 4.4253 |
+| current | trim_code=31 | idd_ua = 8.2454, ipd_na = 4.7224 |
+| trim | temp=27 | error_pct = -0.034313, vref_mid_v = 0.60113, code = 10, vref_v = 0.58784, tc_ppm = 26.224, t_inflect_c = 32.981 |
+| trim | against own target | own target = 0.58705 V, error = 0.134 % |
 
-- vref_trim_typical, met on the schematic: -0.09423708 % (at least -1, at most 1) at ss_bcs_hot_low temp=27
-- vref_trim, met on the schematic: -0.09423708 % (at least -1, at most 1) at ss_bcs_hot_low temp=27
-- tc, met on the schematic: 26.32262 ppm/C (at most 150) at ss_bcs_hot_low temp=27
-- tc_stretch, met on the schematic: 26.32262 ppm/C (at most 60) at ss_bcs_hot_low temp=27
-- inflection, met on the schematic: 33.00206 C (at least 20, at most 40) at ss_bcs_hot_low temp=27
-- wake, met on the schematic: 5.630888 us (at most 10) at ss_bcs_hot_low trim_code=31; 2 values from 5.4573 to 5.6309
-- wake_stretch, missed on the schematic: 5.630888 us (at most 3) at ss_bcs_hot_low trim_code=31; 2 values from 5.4573 to 5.6309, 2 outside
-- startup, met on the schematic: 0.00412025 % (at most 1) at ss_bcs_hot_low ramp=1e-06 temp=85 trim_code=31; 8 values from 5.6633e-06 to 0.0041202
-- phase_margin, met on the schematic: 65.3442 deg (at least 50) at ss_bcs_hot_low trim_code=0; 2 values from 65.344 to 71.24
-- idd_active, met on the schematic: 8.24054 uA (at most 12) at ss_bcs_hot_low trim_code=31; 2 values from 7.5374 to 8.2405
-- idd_powerdown, met on the schematic: 4.72047 nA (at most 100) at ss_bcs_hot_low trim_code=31; 2 values from 4.4237 to 4.7205
-- loop_gain, met on the schematic: 60.58889 dB (at least 60) at ss_bcs_hot_low trim_code=31; 2 values from 60.589 to 61.521
-- wake_overshoot, met on the schematic: 0.009369489 % (at most 5) at ss_bcs_hot_low trim_code=0; 2 values from 0.0088114 to 0.0093695
-- wake_idle, met on the schematic: 5.636112 us (at most 10) at ss_bcs_hot_low idle=2e-06 trim_code=31; 6 values from 5.4627 to 5.6361
-- wake_idle_overshoot, met on the schematic: 0.009360866 % (at most 5) at ss_bcs_hot_low idle=2e-05 trim_code=0; 6 values from 0.008814 to 0.0093609
-- wake_glitch, met on the schematic: 5.628404 us (at most 10) at ss_bcs_hot_low glitch_at=3e-06 trim_code=31; 4 values from 5.4496 to 5.6284
-- wake_glitch_overshoot, met on the schematic: 0.009368895 % (at most 5) at ss_bcs_hot_low glitch_at=1e-06 trim_code=0; 4 values from 0.0088113 to 0.0093689
-- wake_pulse, met on the schematic: 5.746572 us (at most 10) at ss_bcs_hot_low pulse=1e-08 trim_code=31; 6 values from 5.4627 to 5.7466
-- wake_pulse_overshoot, met on the schematic: 0.009358593 % (at most 5) at ss_bcs_hot_low pulse=5e-08 trim_code=0; 6 values from 0.0088162 to 0.0093586
-- supply_step, met on the schematic: 4.44478 % (at most 5) at ss_bcs_hot_low trim_code=31; 2 values from 4.2988 to 4.4448
-- startup_released, met on the schematic: 0.000151508 V (at most 0.1) at ss_bcs_hot_low ramp=0.001 temp=85 trim_code=0; 8 values from 1.3678e-05 to 0.00015151
+- vref_trim_typical, met on the schematic: -0.03431329 % (at least -1, at most 1) at ss_bcs_hot_low temp=27
+- vref_trim, met on the schematic: -0.03431329 % (at least -1, at most 1) at ss_bcs_hot_low temp=27
+- tc, met on the schematic: 26.22386 ppm/C (at most 150) at ss_bcs_hot_low temp=27
+- tc_stretch, met on the schematic: 26.22386 ppm/C (at most 60) at ss_bcs_hot_low temp=27
+- inflection, met on the schematic: 32.98101 C (at least 20, at most 40) at ss_bcs_hot_low temp=27
+- wake, met on the schematic: 5.624755 us (at most 10) at ss_bcs_hot_low trim_code=31; 2 values from 5.4467 to 5.6248
+- wake_stretch, missed on the schematic: 5.624755 us (at most 3) at ss_bcs_hot_low trim_code=31; 2 values from 5.4467 to 5.6248, 2 outside
+- startup, met on the schematic: 0.00419644 % (at most 1) at ss_bcs_hot_low ramp=1e-06 temp=85 trim_code=31; 8 values from 1.3163e-05 to 0.0041964
+- phase_margin, met on the schematic: 65.3307 deg (at least 50) at ss_bcs_hot_low trim_code=0; 2 values from 65.331 to 71.233
+- idd_active, met on the schematic: 8.24541 uA (at most 12) at ss_bcs_hot_low trim_code=31; 2 values from 7.5423 to 8.2454
+- idd_powerdown, met on the schematic: 4.72239 nA (at most 100) at ss_bcs_hot_low trim_code=31; 2 values from 4.4253 to 4.7224
+- loop_gain, met on the schematic: 60.59886 dB (at least 60) at ss_bcs_hot_low trim_code=31; 2 values from 60.599 to 61.536
+- wake_overshoot, met on the schematic: 0.009304705 % (at most 5) at ss_bcs_hot_low trim_code=0; 2 values from 0.0087535 to 0.0093047
+- wake_idle, met on the schematic: 5.625729 us (at most 10) at ss_bcs_hot_low idle=2e-05 trim_code=31; 6 values from 5.4488 to 5.6257
+- wake_idle_overshoot, met on the schematic: 0.00929521 % (at most 5) at ss_bcs_hot_low idle=2e-06 trim_code=0; 6 values from 0.0087568 to 0.0092952
+- wake_glitch, met on the schematic: 5.620093 us (at most 10) at ss_bcs_hot_low glitch_at=3e-06 trim_code=31; 4 values from 5.4412 to 5.6201
+- wake_glitch_overshoot, met on the schematic: 0.009303521 % (at most 5) at ss_bcs_hot_low glitch_at=1e-06 trim_code=0; 4 values from 0.0087541 to 0.0093035
+- wake_pulse, met on the schematic: 5.73165 us (at most 10) at ss_bcs_hot_low pulse=1e-08 trim_code=31; 6 values from 5.4488 to 5.7317
+- wake_pulse_overshoot, met on the schematic: 0.009291606 % (at most 5) at ss_bcs_hot_low pulse=2e-07 trim_code=0; 6 values from 0.0087585 to 0.0092916
+- supply_step, met on the schematic: 4.41481 % (at most 5) at ss_bcs_hot_low trim_code=31; 2 values from 4.2628 to 4.4148
+- startup_released, met on the schematic: 0.000151507 V (at most 0.1) at ss_bcs_hot_low ramp=1e-06 temp=85 trim_code=0; 8 values from 1.3678e-05 to 0.00015151
 
 ## ss_bcs_hot_high
 
@@ -262,62 +262,62 @@ ss MOS, bcs passives, 1.32 V, 85 C.
 
 | Bench | Setting | Figures |
 |---|---|---|
-| loop | trim_code=0 | pm_deg = 58.524, dc_gain_db = 65.74, ugf_hz = 3.7804e+05 |
-| loop | trim_code=31 | pm_deg = 65.991, dc_gain_db = 65.212, ugf_hz = 3.3149e+05 |
-| wake | trim_code=0 | t_wake_us = 5.1173, overshoot_pct = 0.18994, drive_v = 0.00017288, vref_v = 0.56354 |
-| wake | trim_code=31 | t_wake_us = 5.2645, overshoot_pct = 0.039377, drive_v = 0.00017287, vref_v = 0.6451 |
-| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 5.1135, overshoot_pct = 0.19119, vref_v = 0.56354 |
-| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 5.2636, overshoot_pct = 0.039606, vref_v = 0.6451 |
-| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 5.1172, overshoot_pct = 0.1911, vref_v = 0.56354 |
-| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 5.2756, overshoot_pct = 0.039615, vref_v = 0.6451 |
-| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 5.1178, overshoot_pct = 0.19098, vref_v = 0.56354 |
-| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 5.2652, overshoot_pct = 0.039498, vref_v = 0.6451 |
-| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 5.1177, overshoot_pct = 0.19094, vref_v = 0.56354 |
-| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 5.2646, overshoot_pct = 0.039475, vref_v = 0.6451 |
-| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 5.1145, overshoot_pct = 0.19114, vref_v = 0.56354 |
-| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 5.266, overshoot_pct = 0.039591, vref_v = 0.6451 |
-| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 5.1745, overshoot_pct = 0.19118, vref_v = 0.56354 |
-| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 5.3328, overshoot_pct = 0.039625, vref_v = 0.6451 |
-| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 5.1404, overshoot_pct = 0.19129, vref_v = 0.56354 |
-| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 5.2906, overshoot_pct = 0.039606, vref_v = 0.6451 |
-| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 5.1135, overshoot_pct = 0.19119, vref_v = 0.56354 |
-| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 5.2636, overshoot_pct = 0.039606, vref_v = 0.6451 |
-| supply_step | trim_code=0 | excursion_pct = 4.2988 |
-| supply_step | trim_code=31 | excursion_pct = 4.4448 |
-| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 2.6701e-05, error_pct = 2.5826e-05, vref_v = 0.56866..0.56866 |
-| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 2.6697e-05, error_pct = 6.5508e-05, vref_v = 0.63131..0.63131 |
-| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.00017288, error_pct = 2.9714e-05, vref_v = 0.56354..0.56354 |
-| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.00017287, error_pct = 9.7657e-05, vref_v = 0.6451..0.6451 |
-| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 2.6701e-05, error_pct = 2.5826e-05, vref_v = 0.56866..0.56866 |
-| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 2.67e-05, error_pct = 6.5508e-05, vref_v = 0.63131..0.63131 |
-| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00017288, error_pct = 2.9714e-05, vref_v = 0.56354 |
-| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.00017287, error_pct = 9.7657e-05, vref_v = 0.6451..0.6451 |
-| current | trim_code=0 | idd_ua = 9.2801, ipd_na = 5.6999 |
-| current | trim_code=31 | idd_ua = 9.9913, ipd_na = 6.028 |
-| trim | temp=27 | error_pct = -0.088742, vref_mid_v = 0.60075, code = 10, vref_v = 0.58749, tc_ppm = 26.658, t_inflect_c = 33.493 |
-| trim | against own target | own target = 0.58656 V, error = 0.159 % |
+| loop | trim_code=0 | pm_deg = 58.502, dc_gain_db = 65.762, ugf_hz = 3.7876e+05 |
+| loop | trim_code=31 | pm_deg = 65.98, dc_gain_db = 65.229, ugf_hz = 3.3196e+05 |
+| wake | trim_code=0 | t_wake_us = 5.1072, overshoot_pct = 0.18913, drive_v = 0.00017288, vref_v = 0.5641 |
+| wake | trim_code=31 | t_wake_us = 5.2526, overshoot_pct = 0.039719, drive_v = 0.00017287, vref_v = 0.64564 |
+| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 5.1043, overshoot_pct = 0.19046, vref_v = 0.5641 |
+| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 5.2515, overshoot_pct = 0.039937, vref_v = 0.64564 |
+| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 5.1082, overshoot_pct = 0.19037, vref_v = 0.5641 |
+| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 5.2554, overshoot_pct = 0.039883, vref_v = 0.64564 |
+| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 5.1087, overshoot_pct = 0.19025, vref_v = 0.5641 |
+| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 5.2552, overshoot_pct = 0.039836, vref_v = 0.64564 |
+| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 5.1041, overshoot_pct = 0.19008, vref_v = 0.5641 |
+| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 5.2512, overshoot_pct = 0.039784, vref_v = 0.64564 |
+| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 5.1045, overshoot_pct = 0.19035, vref_v = 0.5641 |
+| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 5.2512, overshoot_pct = 0.039902, vref_v = 0.64564 |
+| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 5.1711, overshoot_pct = 0.19046, vref_v = 0.5641 |
+| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 5.3198, overshoot_pct = 0.039942, vref_v = 0.64564 |
+| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 5.1321, overshoot_pct = 0.19045, vref_v = 0.5641 |
+| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 5.28, overshoot_pct = 0.039912, vref_v = 0.64564 |
+| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 5.1043, overshoot_pct = 0.19046, vref_v = 0.5641 |
+| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 5.2515, overshoot_pct = 0.039937, vref_v = 0.64564 |
+| supply_step | trim_code=0 | excursion_pct = 4.2628 |
+| supply_step | trim_code=31 | excursion_pct = 4.4148 |
+| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 2.6701e-05, error_pct = 0.00011334, vref_v = 0.56924..0.56924 |
+| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 2.6697e-05, error_pct = 4.2927e-05, vref_v = 0.63187..0.63187 |
+| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.00017288, error_pct = 1.9817e-05, vref_v = 0.5641..0.5641 |
+| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.00017287, error_pct = 1.4308e-05, vref_v = 0.64564..0.64564 |
+| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 2.67e-05, error_pct = 0.00011334, vref_v = 0.56924..0.56924 |
+| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 2.67e-05, error_pct = 4.2927e-05, vref_v = 0.63187..0.63187 |
+| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00017288, error_pct = 1.9817e-05, vref_v = 0.5641..0.5641 |
+| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.00017287, error_pct = 1.4308e-05, vref_v = 0.64564..0.64564 |
+| current | trim_code=0 | idd_ua = 9.2869, ipd_na = 5.7016 |
+| current | trim_code=31 | idd_ua = 9.9982, ipd_na = 6.0304 |
+| trim | temp=27 | error_pct = -0.017284, vref_mid_v = 0.60131, code = 10, vref_v = 0.58805, tc_ppm = 26.373, t_inflect_c = 33.295 |
+| trim | against own target | own target = 0.58721 V, error = 0.143 % |
 
-- vref_trim_typical, met on the schematic: -0.08874177 % (at least -1, at most 1) at ss_bcs_hot_high temp=27
-- vref_trim, met on the schematic: -0.08874177 % (at least -1, at most 1) at ss_bcs_hot_high temp=27
-- tc, met on the schematic: 26.65832 ppm/C (at most 150) at ss_bcs_hot_high temp=27
-- tc_stretch, met on the schematic: 26.65832 ppm/C (at most 60) at ss_bcs_hot_high temp=27
-- inflection, met on the schematic: 33.49336 C (at least 20, at most 40) at ss_bcs_hot_high temp=27
-- wake, met on the schematic: 5.264513 us (at most 10) at ss_bcs_hot_high trim_code=31; 2 values from 5.1173 to 5.2645
-- wake_stretch, missed on the schematic: 5.264513 us (at most 3) at ss_bcs_hot_high trim_code=31; 2 values from 5.1173 to 5.2645, 2 outside
-- startup, met on the schematic: 9.76567e-05 % (at most 1) at ss_bcs_hot_high ramp=1e-06 temp=85 trim_code=31; 8 values from 2.5826e-05 to 9.7657e-05
-- phase_margin, met on the schematic: 58.524 deg (at least 50) at ss_bcs_hot_high trim_code=0; 2 values from 58.524 to 65.991
-- idd_active, met on the schematic: 9.99133 uA (at most 12) at ss_bcs_hot_high trim_code=31; 2 values from 9.2801 to 9.9913
-- idd_powerdown, met on the schematic: 6.02801 nA (at most 100) at ss_bcs_hot_high trim_code=31; 2 values from 5.6999 to 6.028
-- loop_gain, met on the schematic: 65.21207 dB (at least 60) at ss_bcs_hot_high trim_code=31; 2 values from 65.212 to 65.74
-- wake_overshoot, met on the schematic: 0.1899409 % (at most 5) at ss_bcs_hot_high trim_code=0; 2 values from 0.039377 to 0.18994
-- wake_idle, met on the schematic: 5.275605 us (at most 10) at ss_bcs_hot_high idle=2e-06 trim_code=31; 6 values from 5.1135 to 5.2756
-- wake_idle_overshoot, met on the schematic: 0.1911866 % (at most 5) at ss_bcs_hot_high idle=2e-07 trim_code=0; 6 values from 0.039498 to 0.19119
-- wake_glitch, met on the schematic: 5.265969 us (at most 10) at ss_bcs_hot_high glitch_at=3e-06 trim_code=31; 4 values from 5.1145 to 5.266
-- wake_glitch_overshoot, met on the schematic: 0.1911434 % (at most 5) at ss_bcs_hot_high glitch_at=3e-06 trim_code=0; 4 values from 0.039475 to 0.19114
-- wake_pulse, met on the schematic: 5.332809 us (at most 10) at ss_bcs_hot_high pulse=1e-08 trim_code=31; 6 values from 5.1135 to 5.3328
-- wake_pulse_overshoot, met on the schematic: 0.1912936 % (at most 5) at ss_bcs_hot_high pulse=5e-08 trim_code=0; 6 values from 0.039606 to 0.19129
-- supply_step, met on the schematic: 4.44478 % (at most 5) at ss_bcs_hot_high trim_code=31; 2 values from 4.2988 to 4.4448
-- startup_released, met on the schematic: 0.000172881 V (at most 0.1) at ss_bcs_hot_high ramp=0.001 temp=85 trim_code=0; 8 values from 2.6697e-05 to 0.00017288
+- vref_trim_typical, met on the schematic: -0.01728428 % (at least -1, at most 1) at ss_bcs_hot_high temp=27
+- vref_trim, met on the schematic: -0.01728428 % (at least -1, at most 1) at ss_bcs_hot_high temp=27
+- tc, met on the schematic: 26.37334 ppm/C (at most 150) at ss_bcs_hot_high temp=27
+- tc_stretch, met on the schematic: 26.37334 ppm/C (at most 60) at ss_bcs_hot_high temp=27
+- inflection, met on the schematic: 33.29486 C (at least 20, at most 40) at ss_bcs_hot_high temp=27
+- wake, met on the schematic: 5.252608 us (at most 10) at ss_bcs_hot_high trim_code=31; 2 values from 5.1072 to 5.2526
+- wake_stretch, missed on the schematic: 5.252608 us (at most 3) at ss_bcs_hot_high trim_code=31; 2 values from 5.1072 to 5.2526, 2 outside
+- startup, met on the schematic: 0.000113339 % (at most 1) at ss_bcs_hot_high ramp=1e-06 temp=-20 trim_code=0; 8 values from 1.4308e-05 to 0.00011334
+- phase_margin, met on the schematic: 58.5025 deg (at least 50) at ss_bcs_hot_high trim_code=0; 2 values from 58.502 to 65.98
+- idd_active, met on the schematic: 9.99818 uA (at most 12) at ss_bcs_hot_high trim_code=31; 2 values from 9.2869 to 9.9982
+- idd_powerdown, met on the schematic: 6.03037 nA (at most 100) at ss_bcs_hot_high trim_code=31; 2 values from 5.7016 to 6.0304
+- loop_gain, met on the schematic: 65.22906 dB (at least 60) at ss_bcs_hot_high trim_code=31; 2 values from 65.229 to 65.762
+- wake_overshoot, met on the schematic: 0.1891324 % (at most 5) at ss_bcs_hot_high trim_code=0; 2 values from 0.039719 to 0.18913
+- wake_idle, met on the schematic: 5.255436 us (at most 10) at ss_bcs_hot_high idle=2e-06 trim_code=31; 6 values from 5.1043 to 5.2554
+- wake_idle_overshoot, met on the schematic: 0.1904587 % (at most 5) at ss_bcs_hot_high idle=2e-07 trim_code=0; 6 values from 0.039836 to 0.19046
+- wake_glitch, met on the schematic: 5.25121 us (at most 10) at ss_bcs_hot_high glitch_at=3e-06 trim_code=31; 4 values from 5.1041 to 5.2512
+- wake_glitch_overshoot, met on the schematic: 0.1903539 % (at most 5) at ss_bcs_hot_high glitch_at=3e-06 trim_code=0; 4 values from 0.039784 to 0.19035
+- wake_pulse, met on the schematic: 5.319843 us (at most 10) at ss_bcs_hot_high pulse=1e-08 trim_code=31; 6 values from 5.1043 to 5.3198
+- wake_pulse_overshoot, met on the schematic: 0.1904611 % (at most 5) at ss_bcs_hot_high pulse=1e-08 trim_code=0; 6 values from 0.039912 to 0.19046
+- supply_step, met on the schematic: 4.41481 % (at most 5) at ss_bcs_hot_high trim_code=31; 2 values from 4.2628 to 4.4148
+- startup_released, met on the schematic: 0.000172881 V (at most 0.1) at ss_bcs_hot_high ramp=1e-06 temp=85 trim_code=0; 8 values from 2.6697e-05 to 0.00017288
 
 ## ff_wcs_cold_low
 
@@ -325,62 +325,62 @@ ff MOS, wcs passives, 1.08 V, -20 C.
 
 | Bench | Setting | Figures |
 |---|---|---|
-| loop | trim_code=0 | pm_deg = 63.403, dc_gain_db = 65.871, ugf_hz = 3.0896e+05 |
-| loop | trim_code=31 | pm_deg = 69.733, dc_gain_db = 65.26, ugf_hz = 2.7091e+05 |
-| wake | trim_code=0 | t_wake_us = 5.3675, overshoot_pct = 0.14439, drive_v = 0.00013793, vref_v = 0.47623 |
-| wake | trim_code=31 | t_wake_us = 5.5741, overshoot_pct = 0.0095746, drive_v = 0.00013791, vref_v = 0.53976 |
-| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 5.3628, overshoot_pct = 0.14583, vref_v = 0.47623 |
-| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 5.5693, overshoot_pct = 0.0095748, vref_v = 0.53976 |
-| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 5.3672, overshoot_pct = 0.14536, vref_v = 0.47623 |
-| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 5.5763, overshoot_pct = 0.0095735, vref_v = 0.53976 |
-| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 5.3678, overshoot_pct = 0.14483, vref_v = 0.47623 |
-| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 5.5735, overshoot_pct = 0.0095756, vref_v = 0.53976 |
-| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 5.3818, overshoot_pct = 0.14458, vref_v = 0.47623 |
-| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 5.5684, overshoot_pct = 0.0095756, vref_v = 0.53976 |
-| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 5.3669, overshoot_pct = 0.14505, vref_v = 0.47623 |
-| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 5.5655, overshoot_pct = 0.0095751, vref_v = 0.53976 |
-| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 5.4292, overshoot_pct = 0.14647, vref_v = 0.47623 |
-| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 5.6265, overshoot_pct = 0.0095744, vref_v = 0.53976 |
-| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 5.3743, overshoot_pct = 0.14616, vref_v = 0.47623 |
-| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 5.5815, overshoot_pct = 0.0095746, vref_v = 0.53976 |
-| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 5.3628, overshoot_pct = 0.14583, vref_v = 0.47623 |
-| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 5.5693, overshoot_pct = 0.0095748, vref_v = 0.53976 |
-| supply_step | trim_code=0 | excursion_pct = 2.4527 |
-| supply_step | trim_code=31 | excursion_pct = 1.8667 |
-| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 0.00013793, error_pct = 4.1919e-05, vref_v = 0.47623..0.47623 |
-| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 0.00013791, error_pct = 1.7474e-05, vref_v = 0.53976..0.53976 |
-| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.0049688, error_pct = 0.0069261, vref_v = 0.45959..0.45959 |
-| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0049689, error_pct = 0.013461, vref_v = 0.54151..0.54151 |
-| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 0.00013793, error_pct = 4.1919e-05, vref_v = 0.47623..0.47623 |
-| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 0.00013791, error_pct = 1.7474e-05, vref_v = 0.53976..0.53976 |
-| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.0049688, error_pct = 0.0069261, vref_v = 0.45959..0.45959 |
-| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0049689, error_pct = 0.013461, vref_v = 0.54151..0.54151 |
-| current | trim_code=0 | idd_ua = 6.29, ipd_na = 3.1115 |
-| current | trim_code=31 | idd_ua = 6.7625, ipd_na = 3.2033 |
-| trim | temp=27 | error_pct = -0.10465, vref_mid_v = 0.50566, code = 25, vref_v = 0.52766, tc_ppm = 87.785, t_inflect_c = 27.16 |
-| trim | against own target | own target = 0.53292 V, error = -0.986 % |
+| loop | trim_code=0 | pm_deg = 63.342, dc_gain_db = 65.924, ugf_hz = 3.104e+05 |
+| loop | trim_code=31 | pm_deg = 69.697, dc_gain_db = 65.301, ugf_hz = 2.719e+05 |
+| wake | trim_code=0 | t_wake_us = 5.3496, overshoot_pct = 0.14362, drive_v = 0.00013793, vref_v = 0.47733 |
+| wake | trim_code=31 | t_wake_us = 5.5488, overshoot_pct = 0.0094082, drive_v = 0.0001379, vref_v = 0.54082 |
+| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 5.3455, overshoot_pct = 0.14507, vref_v = 0.47733 |
+| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 5.5445, overshoot_pct = 0.0094073, vref_v = 0.54082 |
+| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 5.3509, overshoot_pct = 0.14459, vref_v = 0.47733 |
+| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 5.5515, overshoot_pct = 0.0094068, vref_v = 0.54082 |
+| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 5.3493, overshoot_pct = 0.14411, vref_v = 0.47733 |
+| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 5.5479, overshoot_pct = 0.0094084, vref_v = 0.54082 |
+| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 5.3452, overshoot_pct = 0.14337, vref_v = 0.47733 |
+| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 5.5433, overshoot_pct = 0.0094088, vref_v = 0.54082 |
+| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 5.3447, overshoot_pct = 0.14425, vref_v = 0.47733 |
+| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 5.5441, overshoot_pct = 0.0094081, vref_v = 0.54082 |
+| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 5.3976, overshoot_pct = 0.14526, vref_v = 0.47733 |
+| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 5.5916, overshoot_pct = 0.0094075, vref_v = 0.54082 |
+| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 5.3608, overshoot_pct = 0.14532, vref_v = 0.47733 |
+| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 5.5531, overshoot_pct = 0.0094083, vref_v = 0.54082 |
+| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 5.3455, overshoot_pct = 0.14507, vref_v = 0.47733 |
+| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 5.5445, overshoot_pct = 0.0094073, vref_v = 0.54082 |
+| supply_step | trim_code=0 | excursion_pct = 2.4446 |
+| supply_step | trim_code=31 | excursion_pct = 1.8374 |
+| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 0.00013793, error_pct = 9.1875e-05, vref_v = 0.47733..0.47733 |
+| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 0.00013791, error_pct = 2.3077e-05, vref_v = 0.54082 |
+| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.0049688, error_pct = 0.0067448, vref_v = 0.46054..0.46054 |
+| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0049689, error_pct = 0.013412, vref_v = 0.54242..0.54242 |
+| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 0.00013793, error_pct = 9.1875e-05, vref_v = 0.47733..0.47733 |
+| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 0.00013791, error_pct = 2.3077e-05, vref_v = 0.54082 |
+| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.0049688, error_pct = 0.0067448, vref_v = 0.46054..0.46054 |
+| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0049689, error_pct = 0.013412, vref_v = 0.54242..0.54242 |
+| current | trim_code=0 | idd_ua = 6.3011, ipd_na = 3.1139 |
+| current | trim_code=31 | idd_ua = 6.7738, ipd_na = 3.2045 |
+| trim | temp=27 | error_pct = 0.21194, vref_mid_v = 0.50665, code = 26, vref_v = 0.5313, tc_ppm = 82.129, t_inflect_c = 29.045 |
+| trim | against own target | own target = 0.53457 V, error = -0.612 % |
 
-- vref_trim_typical, met on the schematic: -0.1046473 % (at least -1, at most 1) at ff_wcs_cold_low temp=27
-- vref_trim, met on the schematic: -0.1046473 % (at least -1, at most 1) at ff_wcs_cold_low temp=27
-- tc, met on the schematic: 87.7853 ppm/C (at most 150) at ff_wcs_cold_low temp=27
-- tc_stretch, missed on the schematic: 87.7853 ppm/C (at most 60) at ff_wcs_cold_low temp=27
-- inflection, met on the schematic: 27.15975 C (at least 20, at most 40) at ff_wcs_cold_low temp=27
-- wake, met on the schematic: 5.574146 us (at most 10) at ff_wcs_cold_low trim_code=31; 2 values from 5.3675 to 5.5741
-- wake_stretch, missed on the schematic: 5.574146 us (at most 3) at ff_wcs_cold_low trim_code=31; 2 values from 5.3675 to 5.5741, 2 outside
-- startup, met on the schematic: 0.0134611 % (at most 1) at ff_wcs_cold_low ramp=1e-06 temp=85 trim_code=31; 8 values from 1.7474e-05 to 0.013461
-- phase_margin, met on the schematic: 63.4034 deg (at least 50) at ff_wcs_cold_low trim_code=0; 2 values from 63.403 to 69.733
-- idd_active, met on the schematic: 6.7625 uA (at most 12) at ff_wcs_cold_low trim_code=31; 2 values from 6.29 to 6.7625
-- idd_powerdown, met on the schematic: 3.20327 nA (at most 100) at ff_wcs_cold_low trim_code=31; 2 values from 3.1115 to 3.2033
-- loop_gain, met on the schematic: 65.26045 dB (at least 60) at ff_wcs_cold_low trim_code=31; 2 values from 65.26 to 65.871
-- wake_overshoot, met on the schematic: 0.1443856 % (at most 5) at ff_wcs_cold_low trim_code=0; 2 values from 0.0095746 to 0.14439
-- wake_idle, met on the schematic: 5.576313 us (at most 10) at ff_wcs_cold_low idle=2e-06 trim_code=31; 6 values from 5.3628 to 5.5763
-- wake_idle_overshoot, met on the schematic: 0.1458286 % (at most 5) at ff_wcs_cold_low idle=2e-07 trim_code=0; 6 values from 0.0095735 to 0.14583
-- wake_glitch, met on the schematic: 5.568411 us (at most 10) at ff_wcs_cold_low glitch_at=1e-06 trim_code=31; 4 values from 5.3669 to 5.5684
-- wake_glitch_overshoot, met on the schematic: 0.1450475 % (at most 5) at ff_wcs_cold_low glitch_at=3e-06 trim_code=0; 4 values from 0.0095751 to 0.14505
-- wake_pulse, met on the schematic: 5.62652 us (at most 10) at ff_wcs_cold_low pulse=1e-08 trim_code=31; 6 values from 5.3628 to 5.6265
-- wake_pulse_overshoot, met on the schematic: 0.1464713 % (at most 5) at ff_wcs_cold_low pulse=1e-08 trim_code=0; 6 values from 0.0095744 to 0.14647
-- supply_step, met on the schematic: 2.45265 % (at most 5) at ff_wcs_cold_low trim_code=0; 2 values from 1.8667 to 2.4527
-- startup_released, met on the schematic: 0.00496891 V (at most 0.1) at ff_wcs_cold_low ramp=1e-06 temp=85 trim_code=31; 8 values from 0.00013791 to 0.0049689
+- vref_trim_typical, met on the schematic: 0.2119389 % (at least -1, at most 1) at ff_wcs_cold_low temp=27
+- vref_trim, met on the schematic: 0.2119389 % (at least -1, at most 1) at ff_wcs_cold_low temp=27
+- tc, met on the schematic: 82.12855 ppm/C (at most 150) at ff_wcs_cold_low temp=27
+- tc_stretch, missed on the schematic: 82.12855 ppm/C (at most 60) at ff_wcs_cold_low temp=27
+- inflection, met on the schematic: 29.04498 C (at least 20, at most 40) at ff_wcs_cold_low temp=27
+- wake, met on the schematic: 5.548815 us (at most 10) at ff_wcs_cold_low trim_code=31; 2 values from 5.3496 to 5.5488
+- wake_stretch, missed on the schematic: 5.548815 us (at most 3) at ff_wcs_cold_low trim_code=31; 2 values from 5.3496 to 5.5488, 2 outside
+- startup, met on the schematic: 0.0134118 % (at most 1) at ff_wcs_cold_low ramp=1e-06 temp=85 trim_code=31; 8 values from 2.3077e-05 to 0.013412
+- phase_margin, met on the schematic: 63.3424 deg (at least 50) at ff_wcs_cold_low trim_code=0; 2 values from 63.342 to 69.697
+- idd_active, met on the schematic: 6.77376 uA (at most 12) at ff_wcs_cold_low trim_code=31; 2 values from 6.3011 to 6.7738
+- idd_powerdown, met on the schematic: 3.20446 nA (at most 100) at ff_wcs_cold_low trim_code=31; 2 values from 3.1139 to 3.2045
+- loop_gain, met on the schematic: 65.30113 dB (at least 60) at ff_wcs_cold_low trim_code=31; 2 values from 65.301 to 65.924
+- wake_overshoot, met on the schematic: 0.1436181 % (at most 5) at ff_wcs_cold_low trim_code=0; 2 values from 0.0094082 to 0.14362
+- wake_idle, met on the schematic: 5.551467 us (at most 10) at ff_wcs_cold_low idle=2e-06 trim_code=31; 6 values from 5.3455 to 5.5515
+- wake_idle_overshoot, met on the schematic: 0.1450673 % (at most 5) at ff_wcs_cold_low idle=2e-07 trim_code=0; 6 values from 0.0094068 to 0.14507
+- wake_glitch, met on the schematic: 5.544071 us (at most 10) at ff_wcs_cold_low glitch_at=3e-06 trim_code=31; 4 values from 5.3447 to 5.5441
+- wake_glitch_overshoot, met on the schematic: 0.1442534 % (at most 5) at ff_wcs_cold_low glitch_at=3e-06 trim_code=0; 4 values from 0.0094081 to 0.14425
+- wake_pulse, met on the schematic: 5.591557 us (at most 10) at ff_wcs_cold_low pulse=1e-08 trim_code=31; 6 values from 5.3455 to 5.5916
+- wake_pulse_overshoot, met on the schematic: 0.1453151 % (at most 5) at ff_wcs_cold_low pulse=5e-08 trim_code=0; 6 values from 0.0094073 to 0.14532
+- supply_step, met on the schematic: 2.44461 % (at most 5) at ff_wcs_cold_low trim_code=0; 2 values from 1.8374 to 2.4446
+- startup_released, met on the schematic: 0.00496893 V (at most 0.1) at ff_wcs_cold_low ramp=1e-06 temp=85 trim_code=31; 8 values from 0.00013791 to 0.0049689
 
 ## ff_wcs_cold_high
 
@@ -388,62 +388,62 @@ ff MOS, wcs passives, 1.32 V, -20 C.
 
 | Bench | Setting | Figures |
 |---|---|---|
-| loop | trim_code=0 | pm_deg = 56.576, dc_gain_db = 69.435, ugf_hz = 3.9935e+05 |
-| loop | trim_code=31 | pm_deg = 64.323, dc_gain_db = 68.971, ugf_hz = 3.533e+05 |
-| wake | trim_code=0 | t_wake_us = 5.3073, overshoot_pct = 0.82014, drive_v = 0.0002917, vref_v = 0.47623 |
-| wake | trim_code=31 | t_wake_us = 5.4778, overshoot_pct = 0.21312, drive_v = 0.00029167, vref_v = 0.53995 |
-| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 5.3011, overshoot_pct = 0.82101, vref_v = 0.47623 |
-| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 5.4795, overshoot_pct = 0.21316, vref_v = 0.53995 |
-| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 5.3074, overshoot_pct = 0.82091, vref_v = 0.47623 |
-| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 5.4988, overshoot_pct = 0.21321, vref_v = 0.53995 |
-| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 5.3056, overshoot_pct = 0.8205, vref_v = 0.47623 |
-| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 5.4767, overshoot_pct = 0.21302, vref_v = 0.53995 |
-| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 5.307, overshoot_pct = 0.81992, vref_v = 0.47623 |
-| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 5.473, overshoot_pct = 0.21315, vref_v = 0.53995 |
-| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 5.3016, overshoot_pct = 0.8204, vref_v = 0.47623 |
-| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 5.4862, overshoot_pct = 0.2131, vref_v = 0.53995 |
-| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 5.3306, overshoot_pct = 0.82133, vref_v = 0.47623 |
-| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 5.5072, overshoot_pct = 0.21313, vref_v = 0.53995 |
-| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 5.3044, overshoot_pct = 0.82151, vref_v = 0.47623 |
-| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 5.4829, overshoot_pct = 0.21324, vref_v = 0.53995 |
-| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 5.3011, overshoot_pct = 0.82101, vref_v = 0.47623 |
-| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 5.4795, overshoot_pct = 0.21316, vref_v = 0.53995 |
-| supply_step | trim_code=0 | excursion_pct = 2.4527 |
-| supply_step | trim_code=31 | excursion_pct = 1.8667 |
-| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 0.0002917, error_pct = 5.0349e-05, vref_v = 0.47623..0.47623 |
-| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 0.00029168, error_pct = 4.5928e-05, vref_v = 0.53995..0.53995 |
-| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.0050215, error_pct = 0.0021875, vref_v = 0.45977..0.45977 |
-| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0050218, error_pct = 0.0027835, vref_v = 0.54196..0.54196 |
-| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 0.0002917, error_pct = 5.0349e-05, vref_v = 0.47623..0.47623 |
-| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 0.00029168, error_pct = 4.5928e-05, vref_v = 0.53995..0.53995 |
-| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.0050215, error_pct = 0.0021875, vref_v = 0.45977..0.45977 |
-| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0050218, error_pct = 0.0027835, vref_v = 0.54196..0.54196 |
-| current | trim_code=0 | idd_ua = 7.8129, ipd_na = 7.3466 |
-| current | trim_code=31 | idd_ua = 8.3187, ipd_na = 7.0862 |
-| trim | temp=27 | error_pct = -0.11421, vref_mid_v = 0.50553, code = 25, vref_v = 0.52753, tc_ppm = 86.013, t_inflect_c = 27.119 |
-| trim | against own target | own target = 0.53268 V, error = -0.967 % |
+| loop | trim_code=0 | pm_deg = 56.483, dc_gain_db = 69.506, ugf_hz = 4.0173e+05 |
+| loop | trim_code=31 | pm_deg = 64.271, dc_gain_db = 69.026, ugf_hz = 3.5487e+05 |
+| wake | trim_code=0 | t_wake_us = 5.2866, overshoot_pct = 0.80256, drive_v = 0.0002917, vref_v = 0.47763 |
+| wake | trim_code=31 | t_wake_us = 5.4577, overshoot_pct = 0.21194, drive_v = 0.00029167, vref_v = 0.5413 |
+| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 5.2826, overshoot_pct = 0.80321, vref_v = 0.47763 |
+| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 5.454, overshoot_pct = 0.21188, vref_v = 0.5413 |
+| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 5.2856, overshoot_pct = 0.80246, vref_v = 0.47763 |
+| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 5.4568, overshoot_pct = 0.2118, vref_v = 0.5413 |
+| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 5.2856, overshoot_pct = 0.80255, vref_v = 0.47763 |
+| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 5.4573, overshoot_pct = 0.21179, vref_v = 0.5413 |
+| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 5.2824, overshoot_pct = 0.80249, vref_v = 0.47763 |
+| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 5.4535, overshoot_pct = 0.21177, vref_v = 0.5413 |
+| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 5.2824, overshoot_pct = 0.8028, vref_v = 0.47763 |
+| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 5.4537, overshoot_pct = 0.21191, vref_v = 0.5413 |
+| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 5.3172, overshoot_pct = 0.80317, vref_v = 0.47763 |
+| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 5.4887, overshoot_pct = 0.21199, vref_v = 0.5413 |
+| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 5.2775, overshoot_pct = 0.80327, vref_v = 0.47763 |
+| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 5.4487, overshoot_pct = 0.21199, vref_v = 0.5413 |
+| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 5.2826, overshoot_pct = 0.80321, vref_v = 0.47763 |
+| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 5.454, overshoot_pct = 0.21188, vref_v = 0.5413 |
+| supply_step | trim_code=0 | excursion_pct = 2.4446 |
+| supply_step | trim_code=31 | excursion_pct = 1.8374 |
+| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 0.0002917, error_pct = 6.4382e-05, vref_v = 0.47763..0.47763 |
+| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 0.00029168, error_pct = 5.0806e-05, vref_v = 0.5413..0.5413 |
+| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.0050215, error_pct = 0.0022468, vref_v = 0.46097..0.46097 |
+| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0050218, error_pct = 0.0027878, vref_v = 0.54311..0.54311 |
+| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 0.0002917, error_pct = 6.4382e-05, vref_v = 0.47763..0.47763 |
+| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 0.00029167, error_pct = 5.0806e-05, vref_v = 0.5413..0.5413 |
+| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.0050215, error_pct = 0.0022468, vref_v = 0.46097..0.46097 |
+| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0050218, error_pct = 0.0027878, vref_v = 0.54311..0.54311 |
+| current | trim_code=0 | idd_ua = 7.8271, ipd_na = 7.3479 |
+| current | trim_code=31 | idd_ua = 8.3331, ipd_na = 7.0877 |
+| trim | temp=27 | error_pct = 0.2273, vref_mid_v = 0.50678, code = 26, vref_v = 0.53146, tc_ppm = 80.34, t_inflect_c = 28.939 |
+| trim | against own target | own target = 0.53474 V, error = -0.614 % |
 
-- vref_trim_typical, met on the schematic: -0.1142071 % (at least -1, at most 1) at ff_wcs_cold_high temp=27
-- vref_trim, met on the schematic: -0.1142071 % (at least -1, at most 1) at ff_wcs_cold_high temp=27
-- tc, met on the schematic: 86.0126 ppm/C (at most 150) at ff_wcs_cold_high temp=27
-- tc_stretch, missed on the schematic: 86.0126 ppm/C (at most 60) at ff_wcs_cold_high temp=27
-- inflection, met on the schematic: 27.11854 C (at least 20, at most 40) at ff_wcs_cold_high temp=27
-- wake, met on the schematic: 5.477761 us (at most 10) at ff_wcs_cold_high trim_code=31; 2 values from 5.3073 to 5.4778
-- wake_stretch, missed on the schematic: 5.477761 us (at most 3) at ff_wcs_cold_high trim_code=31; 2 values from 5.3073 to 5.4778, 2 outside
-- startup, met on the schematic: 0.00278346 % (at most 1) at ff_wcs_cold_high ramp=1e-06 temp=85 trim_code=31; 8 values from 4.5928e-05 to 0.0027835
-- phase_margin, met on the schematic: 56.5758 deg (at least 50) at ff_wcs_cold_high trim_code=0; 2 values from 56.576 to 64.323
-- idd_active, met on the schematic: 8.31872 uA (at most 12) at ff_wcs_cold_high trim_code=31; 2 values from 7.8129 to 8.3187
-- idd_powerdown, met on the schematic: 7.34664 nA (at most 100) at ff_wcs_cold_high trim_code=0; 2 values from 7.0862 to 7.3466
-- loop_gain, met on the schematic: 68.97139 dB (at least 60) at ff_wcs_cold_high trim_code=31; 2 values from 68.971 to 69.435
-- wake_overshoot, met on the schematic: 0.8201375 % (at most 5) at ff_wcs_cold_high trim_code=0; 2 values from 0.21312 to 0.82014
-- wake_idle, met on the schematic: 5.498815 us (at most 10) at ff_wcs_cold_high idle=2e-06 trim_code=31; 6 values from 5.3011 to 5.4988
-- wake_idle_overshoot, met on the schematic: 0.8210105 % (at most 5) at ff_wcs_cold_high idle=2e-07 trim_code=0; 6 values from 0.21302 to 0.82101
-- wake_glitch, met on the schematic: 5.486222 us (at most 10) at ff_wcs_cold_high glitch_at=3e-06 trim_code=31; 4 values from 5.3016 to 5.4862
-- wake_glitch_overshoot, met on the schematic: 0.8203994 % (at most 5) at ff_wcs_cold_high glitch_at=3e-06 trim_code=0; 4 values from 0.2131 to 0.8204
-- wake_pulse, met on the schematic: 5.507208 us (at most 10) at ff_wcs_cold_high pulse=1e-08 trim_code=31; 6 values from 5.3011 to 5.5072
-- wake_pulse_overshoot, met on the schematic: 0.8215063 % (at most 5) at ff_wcs_cold_high pulse=5e-08 trim_code=0; 6 values from 0.21313 to 0.82151
-- supply_step, met on the schematic: 2.45265 % (at most 5) at ff_wcs_cold_high trim_code=0; 2 values from 1.8667 to 2.4527
-- startup_released, met on the schematic: 0.00502175 V (at most 0.1) at ff_wcs_cold_high ramp=1e-06 temp=85 trim_code=31; 8 values from 0.00029168 to 0.0050218
+- vref_trim_typical, met on the schematic: 0.2272966 % (at least -1, at most 1) at ff_wcs_cold_high temp=27
+- vref_trim, met on the schematic: 0.2272966 % (at least -1, at most 1) at ff_wcs_cold_high temp=27
+- tc, met on the schematic: 80.3397 ppm/C (at most 150) at ff_wcs_cold_high temp=27
+- tc_stretch, missed on the schematic: 80.3397 ppm/C (at most 60) at ff_wcs_cold_high temp=27
+- inflection, met on the schematic: 28.93898 C (at least 20, at most 40) at ff_wcs_cold_high temp=27
+- wake, met on the schematic: 5.457718 us (at most 10) at ff_wcs_cold_high trim_code=31; 2 values from 5.2866 to 5.4577
+- wake_stretch, missed on the schematic: 5.457718 us (at most 3) at ff_wcs_cold_high trim_code=31; 2 values from 5.2866 to 5.4577, 2 outside
+- startup, met on the schematic: 0.00278779 % (at most 1) at ff_wcs_cold_high ramp=1e-06 temp=85 trim_code=31; 8 values from 5.0806e-05 to 0.0027878
+- phase_margin, met on the schematic: 56.4825 deg (at least 50) at ff_wcs_cold_high trim_code=0; 2 values from 56.483 to 64.271
+- idd_active, met on the schematic: 8.33305 uA (at most 12) at ff_wcs_cold_high trim_code=31; 2 values from 7.8271 to 8.3331
+- idd_powerdown, met on the schematic: 7.34785 nA (at most 100) at ff_wcs_cold_high trim_code=0; 2 values from 7.0877 to 7.3479
+- loop_gain, met on the schematic: 69.026 dB (at least 60) at ff_wcs_cold_high trim_code=31; 2 values from 69.026 to 69.506
+- wake_overshoot, met on the schematic: 0.802557 % (at most 5) at ff_wcs_cold_high trim_code=0; 2 values from 0.21194 to 0.80256
+- wake_idle, met on the schematic: 5.457285 us (at most 10) at ff_wcs_cold_high idle=2e-05 trim_code=31; 6 values from 5.2826 to 5.4573
+- wake_idle_overshoot, met on the schematic: 0.8032137 % (at most 5) at ff_wcs_cold_high idle=2e-07 trim_code=0; 6 values from 0.21179 to 0.80321
+- wake_glitch, met on the schematic: 5.453683 us (at most 10) at ff_wcs_cold_high glitch_at=3e-06 trim_code=31; 4 values from 5.2824 to 5.4537
+- wake_glitch_overshoot, met on the schematic: 0.8027986 % (at most 5) at ff_wcs_cold_high glitch_at=3e-06 trim_code=0; 4 values from 0.21177 to 0.8028
+- wake_pulse, met on the schematic: 5.488703 us (at most 10) at ff_wcs_cold_high pulse=1e-08 trim_code=31; 6 values from 5.2775 to 5.4887
+- wake_pulse_overshoot, met on the schematic: 0.80327 % (at most 5) at ff_wcs_cold_high pulse=5e-08 trim_code=0; 6 values from 0.21188 to 0.80327
+- supply_step, met on the schematic: 2.44461 % (at most 5) at ff_wcs_cold_high trim_code=0; 2 values from 1.8374 to 2.4446
+- startup_released, met on the schematic: 0.00502176 V (at most 0.1) at ff_wcs_cold_high ramp=1e-06 temp=85 trim_code=31; 8 values from 0.00029167 to 0.0050218
 
 ## ff_wcs_hot_low
 
@@ -451,62 +451,62 @@ ff MOS, wcs passives, 1.08 V, 85 C.
 
 | Bench | Setting | Figures |
 |---|---|---|
-| loop | trim_code=0 | pm_deg = 69.111, dc_gain_db = 61.033, ugf_hz = 2.3111e+05 |
-| loop | trim_code=31 | pm_deg = 74.065, dc_gain_db = 61.116, ugf_hz = 2.0405e+05 |
-| wake | trim_code=0 | t_wake_us = 7.8119, overshoot_pct = 0.0085763, drive_v = 0.0049688, vref_v = 0.45959 |
-| wake | trim_code=31 | t_wake_us = 8.0373, overshoot_pct = 0.0025922, drive_v = 0.0049689, vref_v = 0.54151 |
-| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 7.7975, overshoot_pct = 0.0085747, vref_v = 0.45959 |
-| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 8.0233, overshoot_pct = 0.0025925, vref_v = 0.54151 |
-| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 7.8046, overshoot_pct = 0.008576, vref_v = 0.45959 |
-| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 8.0277, overshoot_pct = 0.0025933, vref_v = 0.54151 |
-| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 7.8123, overshoot_pct = 0.0085763, vref_v = 0.45959 |
-| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 8.0376, overshoot_pct = 0.0025915, vref_v = 0.54151 |
-| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 7.7985, overshoot_pct = 0.0085756, vref_v = 0.45959 |
-| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 8.0221, overshoot_pct = 0.0025926, vref_v = 0.54151 |
-| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 7.7952, overshoot_pct = 0.0085758, vref_v = 0.45959 |
-| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 8.0231, overshoot_pct = 0.0025922, vref_v = 0.54151 |
-| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 7.859, overshoot_pct = 0.0085751, vref_v = 0.45959 |
-| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 8.0939, overshoot_pct = 0.0025919, vref_v = 0.54151 |
-| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 7.8265, overshoot_pct = 0.0085745, vref_v = 0.45959 |
-| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 8.052, overshoot_pct = 0.0025926, vref_v = 0.54151 |
-| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 7.7975, overshoot_pct = 0.0085747, vref_v = 0.45959 |
-| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 8.0233, overshoot_pct = 0.0025925, vref_v = 0.54151 |
-| supply_step | trim_code=0 | excursion_pct = 4.6184 |
-| supply_step | trim_code=31 | excursion_pct = 4.4986 |
-| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 0.00013793, error_pct = 4.1919e-05, vref_v = 0.47623..0.47623 |
-| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 0.00013791, error_pct = 1.7474e-05, vref_v = 0.53976..0.53976 |
-| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.0049688, error_pct = 0.0069261, vref_v = 0.45959..0.45959 |
-| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0049689, error_pct = 0.013461, vref_v = 0.54151..0.54151 |
-| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 0.00013793, error_pct = 4.1919e-05, vref_v = 0.47623..0.47623 |
-| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 0.00013791, error_pct = 1.7474e-05, vref_v = 0.53976..0.53976 |
-| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.0049688, error_pct = 0.0069261, vref_v = 0.45959..0.45959 |
-| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0049689, error_pct = 0.013461, vref_v = 0.54151..0.54151 |
-| current | trim_code=0 | idd_ua = 7.1118, ipd_na = 55.25 |
-| current | trim_code=31 | idd_ua = 7.7221, ipd_na = 76.274 |
-| trim | temp=27 | error_pct = -0.10465, vref_mid_v = 0.50566, code = 25, vref_v = 0.52766, tc_ppm = 87.785, t_inflect_c = 27.16 |
-| trim | against own target | own target = 0.53292 V, error = -0.986 % |
+| loop | trim_code=0 | pm_deg = 69.079, dc_gain_db = 61.079, ugf_hz = 2.3186e+05 |
+| loop | trim_code=31 | pm_deg = 74.047, dc_gain_db = 61.148, ugf_hz = 2.0456e+05 |
+| wake | trim_code=0 | t_wake_us = 7.7882, overshoot_pct = 0.0084132, drive_v = 0.0049688, vref_v = 0.46054 |
+| wake | trim_code=31 | t_wake_us = 8.011, overshoot_pct = 0.0026292, drive_v = 0.0049689, vref_v = 0.54242 |
+| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 7.7823, overshoot_pct = 0.0084129, vref_v = 0.46054 |
+| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 8.0053, overshoot_pct = 0.0026281, vref_v = 0.54242 |
+| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 7.7878, overshoot_pct = 0.008414, vref_v = 0.46054 |
+| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 8.0108, overshoot_pct = 0.0026287, vref_v = 0.54242 |
+| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 7.7886, overshoot_pct = 0.0084133, vref_v = 0.46054 |
+| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 8.0112, overshoot_pct = 0.0026287, vref_v = 0.54242 |
+| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 7.7812, overshoot_pct = 0.0084124, vref_v = 0.46054 |
+| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 8.0042, overshoot_pct = 0.0026288, vref_v = 0.54242 |
+| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 7.7815, overshoot_pct = 0.0084141, vref_v = 0.46054 |
+| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 8.0048, overshoot_pct = 0.0026286, vref_v = 0.54242 |
+| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 7.8495, overshoot_pct = 0.0084126, vref_v = 0.46054 |
+| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 8.0716, overshoot_pct = 0.0026287, vref_v = 0.54242 |
+| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 7.8086, overshoot_pct = 0.008413, vref_v = 0.46054 |
+| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 8.0339, overshoot_pct = 0.0026292, vref_v = 0.54242 |
+| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 7.7823, overshoot_pct = 0.0084129, vref_v = 0.46054 |
+| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 8.0053, overshoot_pct = 0.0026281, vref_v = 0.54242 |
+| supply_step | trim_code=0 | excursion_pct = 4.5463 |
+| supply_step | trim_code=31 | excursion_pct = 4.4471 |
+| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 0.00013793, error_pct = 9.1875e-05, vref_v = 0.47733..0.47733 |
+| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 0.00013791, error_pct = 2.3077e-05, vref_v = 0.54082 |
+| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.0049688, error_pct = 0.0067448, vref_v = 0.46054..0.46054 |
+| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0049689, error_pct = 0.013412, vref_v = 0.54242..0.54242 |
+| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 0.00013793, error_pct = 9.1875e-05, vref_v = 0.47733..0.47733 |
+| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 0.00013791, error_pct = 2.3077e-05, vref_v = 0.54082 |
+| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.0049688, error_pct = 0.0067448, vref_v = 0.46054..0.46054 |
+| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0049689, error_pct = 0.013412, vref_v = 0.54242..0.54242 |
+| current | trim_code=0 | idd_ua = 7.1212, ipd_na = 55.254 |
+| current | trim_code=31 | idd_ua = 7.7315, ipd_na = 76.277 |
+| trim | temp=27 | error_pct = 0.21194, vref_mid_v = 0.50665, code = 26, vref_v = 0.5313, tc_ppm = 82.129, t_inflect_c = 29.045 |
+| trim | against own target | own target = 0.53457 V, error = -0.612 % |
 
-- vref_trim_typical, met on the schematic: -0.1046473 % (at least -1, at most 1) at ff_wcs_hot_low temp=27
-- vref_trim, met on the schematic: -0.1046473 % (at least -1, at most 1) at ff_wcs_hot_low temp=27
-- tc, met on the schematic: 87.7853 ppm/C (at most 150) at ff_wcs_hot_low temp=27
-- tc_stretch, missed on the schematic: 87.7853 ppm/C (at most 60) at ff_wcs_hot_low temp=27
-- inflection, met on the schematic: 27.15975 C (at least 20, at most 40) at ff_wcs_hot_low temp=27
-- wake, met on the schematic: 8.037293 us (at most 10) at ff_wcs_hot_low trim_code=31; 2 values from 7.8119 to 8.0373
-- wake_stretch, missed on the schematic: 8.037293 us (at most 3) at ff_wcs_hot_low trim_code=31; 2 values from 7.8119 to 8.0373, 2 outside
-- startup, met on the schematic: 0.0134611 % (at most 1) at ff_wcs_hot_low ramp=1e-06 temp=85 trim_code=31; 8 values from 1.7474e-05 to 0.013461
-- phase_margin, met on the schematic: 69.1111 deg (at least 50) at ff_wcs_hot_low trim_code=0; 2 values from 69.111 to 74.065
-- idd_active, met on the schematic: 7.72214 uA (at most 12) at ff_wcs_hot_low trim_code=31; 2 values from 7.1118 to 7.7221
-- idd_powerdown, met on the schematic: 76.2737 nA (at most 100) at ff_wcs_hot_low trim_code=31; 2 values from 55.25 to 76.274
-- loop_gain, met on the schematic: 61.03335 dB (at least 60) at ff_wcs_hot_low trim_code=0; 2 values from 61.033 to 61.116
-- wake_overshoot, met on the schematic: 0.008576308 % (at most 5) at ff_wcs_hot_low trim_code=0; 2 values from 0.0025922 to 0.0085763
-- wake_idle, met on the schematic: 8.037553 us (at most 10) at ff_wcs_hot_low idle=2e-05 trim_code=31; 6 values from 7.7975 to 8.0376
-- wake_idle_overshoot, met on the schematic: 0.008576334 % (at most 5) at ff_wcs_hot_low idle=2e-05 trim_code=0; 6 values from 0.0025915 to 0.0085763
-- wake_glitch, met on the schematic: 8.023145 us (at most 10) at ff_wcs_hot_low glitch_at=3e-06 trim_code=31; 4 values from 7.7952 to 8.0231
-- wake_glitch_overshoot, met on the schematic: 0.008575815 % (at most 5) at ff_wcs_hot_low glitch_at=3e-06 trim_code=0; 4 values from 0.0025922 to 0.0085758
-- wake_pulse, met on the schematic: 8.093893 us (at most 10) at ff_wcs_hot_low pulse=1e-08 trim_code=31; 6 values from 7.7975 to 8.0939
-- wake_pulse_overshoot, met on the schematic: 0.008575076 % (at most 5) at ff_wcs_hot_low pulse=1e-08 trim_code=0; 6 values from 0.0025919 to 0.0085751
-- supply_step, met on the schematic: 4.61839 % (at most 5) at ff_wcs_hot_low trim_code=0; 2 values from 4.4986 to 4.6184
-- startup_released, met on the schematic: 0.00496891 V (at most 0.1) at ff_wcs_hot_low ramp=1e-06 temp=85 trim_code=31; 8 values from 0.00013791 to 0.0049689
+- vref_trim_typical, met on the schematic: 0.2119389 % (at least -1, at most 1) at ff_wcs_hot_low temp=27
+- vref_trim, met on the schematic: 0.2119389 % (at least -1, at most 1) at ff_wcs_hot_low temp=27
+- tc, met on the schematic: 82.12855 ppm/C (at most 150) at ff_wcs_hot_low temp=27
+- tc_stretch, missed on the schematic: 82.12855 ppm/C (at most 60) at ff_wcs_hot_low temp=27
+- inflection, met on the schematic: 29.04498 C (at least 20, at most 40) at ff_wcs_hot_low temp=27
+- wake, met on the schematic: 8.011008 us (at most 10) at ff_wcs_hot_low trim_code=31; 2 values from 7.7882 to 8.011
+- wake_stretch, missed on the schematic: 8.011008 us (at most 3) at ff_wcs_hot_low trim_code=31; 2 values from 7.7882 to 8.011, 2 outside
+- startup, met on the schematic: 0.0134118 % (at most 1) at ff_wcs_hot_low ramp=1e-06 temp=85 trim_code=31; 8 values from 2.3077e-05 to 0.013412
+- phase_margin, met on the schematic: 69.0788 deg (at least 50) at ff_wcs_hot_low trim_code=0; 2 values from 69.079 to 74.047
+- idd_active, met on the schematic: 7.73151 uA (at most 12) at ff_wcs_hot_low trim_code=31; 2 values from 7.1212 to 7.7315
+- idd_powerdown, met on the schematic: 76.2774 nA (at most 100) at ff_wcs_hot_low trim_code=31; 2 values from 55.254 to 76.277
+- loop_gain, met on the schematic: 61.07904 dB (at least 60) at ff_wcs_hot_low trim_code=0; 2 values from 61.079 to 61.148
+- wake_overshoot, met on the schematic: 0.008413151 % (at most 5) at ff_wcs_hot_low trim_code=0; 2 values from 0.0026292 to 0.0084132
+- wake_idle, met on the schematic: 8.011234 us (at most 10) at ff_wcs_hot_low idle=2e-05 trim_code=31; 6 values from 7.7823 to 8.0112
+- wake_idle_overshoot, met on the schematic: 0.008414048 % (at most 5) at ff_wcs_hot_low idle=2e-06 trim_code=0; 6 values from 0.0026281 to 0.008414
+- wake_glitch, met on the schematic: 8.00482 us (at most 10) at ff_wcs_hot_low glitch_at=3e-06 trim_code=31; 4 values from 7.7812 to 8.0048
+- wake_glitch_overshoot, met on the schematic: 0.008414101 % (at most 5) at ff_wcs_hot_low glitch_at=3e-06 trim_code=0; 4 values from 0.0026286 to 0.0084141
+- wake_pulse, met on the schematic: 8.071559 us (at most 10) at ff_wcs_hot_low pulse=1e-08 trim_code=31; 6 values from 7.7823 to 8.0716
+- wake_pulse_overshoot, met on the schematic: 0.008413038 % (at most 5) at ff_wcs_hot_low pulse=5e-08 trim_code=0; 6 values from 0.0026281 to 0.008413
+- supply_step, met on the schematic: 4.54627 % (at most 5) at ff_wcs_hot_low trim_code=0; 2 values from 4.4471 to 4.5463
+- startup_released, met on the schematic: 0.00496893 V (at most 0.1) at ff_wcs_hot_low ramp=1e-06 temp=85 trim_code=31; 8 values from 0.00013791 to 0.0049689
 
 ## ff_wcs_hot_high
 
@@ -514,62 +514,62 @@ ff MOS, wcs passives, 1.32 V, 85 C.
 
 | Bench | Setting | Figures |
 |---|---|---|
-| loop | trim_code=0 | pm_deg = 63.846, dc_gain_db = 61.917, ugf_hz = 2.9664e+05 |
-| loop | trim_code=31 | pm_deg = 69.97, dc_gain_db = 63.392, ugf_hz = 2.6337e+05 |
-| wake | trim_code=0 | t_wake_us = 7.3209, overshoot_pct = 0.074037, drive_v = 0.0050215, vref_v = 0.45977 |
-| wake | trim_code=31 | t_wake_us = 7.5273, overshoot_pct = 0.013403, drive_v = 0.0050218, vref_v = 0.54196 |
-| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 7.3035, overshoot_pct = 0.074021, vref_v = 0.45977 |
-| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 7.5247, overshoot_pct = 0.013403, vref_v = 0.54196 |
-| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 7.3153, overshoot_pct = 0.074011, vref_v = 0.45977 |
-| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 7.5343, overshoot_pct = 0.013402, vref_v = 0.54196 |
-| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 7.316, overshoot_pct = 0.074011, vref_v = 0.45977 |
-| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 7.5263, overshoot_pct = 0.013403, vref_v = 0.54196 |
-| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 7.301, overshoot_pct = 0.074012, vref_v = 0.45977 |
-| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 7.5194, overshoot_pct = 0.013403, vref_v = 0.54196 |
-| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 7.303, overshoot_pct = 0.074016, vref_v = 0.45977 |
-| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 7.5221, overshoot_pct = 0.013404, vref_v = 0.54196 |
-| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 7.3526, overshoot_pct = 0.074028, vref_v = 0.45977 |
-| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 7.5687, overshoot_pct = 0.0134, vref_v = 0.54196 |
-| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 7.3135, overshoot_pct = 0.074016, vref_v = 0.45977 |
-| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 7.5389, overshoot_pct = 0.013403, vref_v = 0.54196 |
-| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 7.3035, overshoot_pct = 0.074021, vref_v = 0.45977 |
-| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 7.5247, overshoot_pct = 0.013403, vref_v = 0.54196 |
-| supply_step | trim_code=0 | excursion_pct = 4.6184 |
-| supply_step | trim_code=31 | excursion_pct = 4.4986 |
-| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 0.0002917, error_pct = 5.0349e-05, vref_v = 0.47623..0.47623 |
-| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 0.00029168, error_pct = 4.5928e-05, vref_v = 0.53995..0.53995 |
-| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.0050215, error_pct = 0.0021875, vref_v = 0.45977..0.45977 |
-| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0050218, error_pct = 0.0027835, vref_v = 0.54196..0.54196 |
-| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 0.0002917, error_pct = 5.0349e-05, vref_v = 0.47623..0.47623 |
-| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 0.00029168, error_pct = 4.5928e-05, vref_v = 0.53995..0.53995 |
-| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.0050215, error_pct = 0.0021875, vref_v = 0.45977..0.45977 |
-| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0050218, error_pct = 0.0027835, vref_v = 0.54196..0.54196 |
-| current | trim_code=0 | idd_ua = 8.5947, ipd_na = 68.031 |
-| current | trim_code=31 | idd_ua = 9.2683, ipd_na = 93.393 |
-| trim | temp=27 | error_pct = -0.11421, vref_mid_v = 0.50553, code = 25, vref_v = 0.52753, tc_ppm = 86.013, t_inflect_c = 27.119 |
-| trim | against own target | own target = 0.53268 V, error = -0.967 % |
+| loop | trim_code=0 | pm_deg = 63.8, dc_gain_db = 61.997, ugf_hz = 2.9783e+05 |
+| loop | trim_code=31 | pm_deg = 69.943, dc_gain_db = 63.446, ugf_hz = 2.6418e+05 |
+| wake | trim_code=0 | t_wake_us = 7.2918, overshoot_pct = 0.072122, drive_v = 0.0050215, vref_v = 0.46097 |
+| wake | trim_code=31 | t_wake_us = 7.5088, overshoot_pct = 0.013247, drive_v = 0.0050218, vref_v = 0.54311 |
+| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 7.2871, overshoot_pct = 0.072122, vref_v = 0.46097 |
+| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 7.5048, overshoot_pct = 0.013249, vref_v = 0.54311 |
+| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 7.292, overshoot_pct = 0.072115, vref_v = 0.46097 |
+| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 7.5087, overshoot_pct = 0.013248, vref_v = 0.54311 |
+| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 7.2917, overshoot_pct = 0.072129, vref_v = 0.46097 |
+| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 7.5088, overshoot_pct = 0.013247, vref_v = 0.54311 |
+| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 7.2866, overshoot_pct = 0.072135, vref_v = 0.46097 |
+| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 7.5036, overshoot_pct = 0.013248, vref_v = 0.54311 |
+| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 7.2868, overshoot_pct = 0.072126, vref_v = 0.46097 |
+| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 7.5038, overshoot_pct = 0.013247, vref_v = 0.54311 |
+| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 7.3322, overshoot_pct = 0.072119, vref_v = 0.46097 |
+| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 7.5503, overshoot_pct = 0.013248, vref_v = 0.54311 |
+| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 7.299, overshoot_pct = 0.072106, vref_v = 0.46097 |
+| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 7.5158, overshoot_pct = 0.013249, vref_v = 0.54311 |
+| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 7.2871, overshoot_pct = 0.072122, vref_v = 0.46097 |
+| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 7.5048, overshoot_pct = 0.013249, vref_v = 0.54311 |
+| supply_step | trim_code=0 | excursion_pct = 4.5463 |
+| supply_step | trim_code=31 | excursion_pct = 4.4471 |
+| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 0.0002917, error_pct = 6.4382e-05, vref_v = 0.47763..0.47763 |
+| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 0.00029168, error_pct = 5.0806e-05, vref_v = 0.5413..0.5413 |
+| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.0050215, error_pct = 0.0022468, vref_v = 0.46097..0.46097 |
+| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0050218, error_pct = 0.0027878, vref_v = 0.54311..0.54311 |
+| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 0.0002917, error_pct = 6.4382e-05, vref_v = 0.47763..0.47763 |
+| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 0.00029167, error_pct = 5.0806e-05, vref_v = 0.5413..0.5413 |
+| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.0050215, error_pct = 0.0022468, vref_v = 0.46097..0.46097 |
+| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0050218, error_pct = 0.0027878, vref_v = 0.54311..0.54311 |
+| current | trim_code=0 | idd_ua = 8.6066, ipd_na = 68.036 |
+| current | trim_code=31 | idd_ua = 9.2802, ipd_na = 93.397 |
+| trim | temp=27 | error_pct = 0.2273, vref_mid_v = 0.50678, code = 26, vref_v = 0.53146, tc_ppm = 80.34, t_inflect_c = 28.939 |
+| trim | against own target | own target = 0.53474 V, error = -0.614 % |
 
-- vref_trim_typical, met on the schematic: -0.1142071 % (at least -1, at most 1) at ff_wcs_hot_high temp=27
-- vref_trim, met on the schematic: -0.1142071 % (at least -1, at most 1) at ff_wcs_hot_high temp=27
-- tc, met on the schematic: 86.0126 ppm/C (at most 150) at ff_wcs_hot_high temp=27
-- tc_stretch, missed on the schematic: 86.0126 ppm/C (at most 60) at ff_wcs_hot_high temp=27
-- inflection, met on the schematic: 27.11854 C (at least 20, at most 40) at ff_wcs_hot_high temp=27
-- wake, met on the schematic: 7.527328 us (at most 10) at ff_wcs_hot_high trim_code=31; 2 values from 7.3209 to 7.5273
-- wake_stretch, missed on the schematic: 7.527328 us (at most 3) at ff_wcs_hot_high trim_code=31; 2 values from 7.3209 to 7.5273, 2 outside
-- startup, met on the schematic: 0.00278346 % (at most 1) at ff_wcs_hot_high ramp=1e-06 temp=85 trim_code=31; 8 values from 4.5928e-05 to 0.0027835
-- phase_margin, met on the schematic: 63.8464 deg (at least 50) at ff_wcs_hot_high trim_code=0; 2 values from 63.846 to 69.97
-- idd_active, met on the schematic: 9.26834 uA (at most 12) at ff_wcs_hot_high trim_code=31; 2 values from 8.5947 to 9.2683
-- idd_powerdown, met on the schematic: 93.3928 nA (at most 100) at ff_wcs_hot_high trim_code=31; 2 values from 68.031 to 93.393
-- loop_gain, met on the schematic: 61.91739 dB (at least 60) at ff_wcs_hot_high trim_code=0; 2 values from 61.917 to 63.392
-- wake_overshoot, met on the schematic: 0.07403652 % (at most 5) at ff_wcs_hot_high trim_code=0; 2 values from 0.013403 to 0.074037
-- wake_idle, met on the schematic: 7.534287 us (at most 10) at ff_wcs_hot_high idle=2e-06 trim_code=31; 6 values from 7.3035 to 7.5343
-- wake_idle_overshoot, met on the schematic: 0.07402125 % (at most 5) at ff_wcs_hot_high idle=2e-07 trim_code=0; 6 values from 0.013402 to 0.074021
-- wake_glitch, met on the schematic: 7.522123 us (at most 10) at ff_wcs_hot_high glitch_at=3e-06 trim_code=31; 4 values from 7.301 to 7.5221
-- wake_glitch_overshoot, met on the schematic: 0.07401574 % (at most 5) at ff_wcs_hot_high glitch_at=3e-06 trim_code=0; 4 values from 0.013403 to 0.074016
-- wake_pulse, met on the schematic: 7.568684 us (at most 10) at ff_wcs_hot_high pulse=1e-08 trim_code=31; 6 values from 7.3035 to 7.5687
-- wake_pulse_overshoot, met on the schematic: 0.07402764 % (at most 5) at ff_wcs_hot_high pulse=1e-08 trim_code=0; 6 values from 0.0134 to 0.074028
-- supply_step, met on the schematic: 4.61839 % (at most 5) at ff_wcs_hot_high trim_code=0; 2 values from 4.4986 to 4.6184
-- startup_released, met on the schematic: 0.00502175 V (at most 0.1) at ff_wcs_hot_high ramp=1e-06 temp=85 trim_code=31; 8 values from 0.00029168 to 0.0050218
+- vref_trim_typical, met on the schematic: 0.2272966 % (at least -1, at most 1) at ff_wcs_hot_high temp=27
+- vref_trim, met on the schematic: 0.2272966 % (at least -1, at most 1) at ff_wcs_hot_high temp=27
+- tc, met on the schematic: 80.3397 ppm/C (at most 150) at ff_wcs_hot_high temp=27
+- tc_stretch, missed on the schematic: 80.3397 ppm/C (at most 60) at ff_wcs_hot_high temp=27
+- inflection, met on the schematic: 28.93898 C (at least 20, at most 40) at ff_wcs_hot_high temp=27
+- wake, met on the schematic: 7.508829 us (at most 10) at ff_wcs_hot_high trim_code=31; 2 values from 7.2918 to 7.5088
+- wake_stretch, missed on the schematic: 7.508829 us (at most 3) at ff_wcs_hot_high trim_code=31; 2 values from 7.2918 to 7.5088, 2 outside
+- startup, met on the schematic: 0.00278779 % (at most 1) at ff_wcs_hot_high ramp=1e-06 temp=85 trim_code=31; 8 values from 5.0806e-05 to 0.0027878
+- phase_margin, met on the schematic: 63.8 deg (at least 50) at ff_wcs_hot_high trim_code=0; 2 values from 63.8 to 69.943
+- idd_active, met on the schematic: 9.28022 uA (at most 12) at ff_wcs_hot_high trim_code=31; 2 values from 8.6066 to 9.2802
+- idd_powerdown, met on the schematic: 93.3975 nA (at most 100) at ff_wcs_hot_high trim_code=31; 2 values from 68.036 to 93.397
+- loop_gain, met on the schematic: 61.99669 dB (at least 60) at ff_wcs_hot_high trim_code=0; 2 values from 61.997 to 63.446
+- wake_overshoot, met on the schematic: 0.07212168 % (at most 5) at ff_wcs_hot_high trim_code=0; 2 values from 0.013247 to 0.072122
+- wake_idle, met on the schematic: 7.508784 us (at most 10) at ff_wcs_hot_high idle=2e-05 trim_code=31; 6 values from 7.2871 to 7.5088
+- wake_idle_overshoot, met on the schematic: 0.07212912 % (at most 5) at ff_wcs_hot_high idle=2e-05 trim_code=0; 6 values from 0.013247 to 0.072129
+- wake_glitch, met on the schematic: 7.503767 us (at most 10) at ff_wcs_hot_high glitch_at=3e-06 trim_code=31; 4 values from 7.2866 to 7.5038
+- wake_glitch_overshoot, met on the schematic: 0.07213534 % (at most 5) at ff_wcs_hot_high glitch_at=1e-06 trim_code=0; 4 values from 0.013247 to 0.072135
+- wake_pulse, met on the schematic: 7.550289 us (at most 10) at ff_wcs_hot_high pulse=1e-08 trim_code=31; 6 values from 7.2871 to 7.5503
+- wake_pulse_overshoot, met on the schematic: 0.07212203 % (at most 5) at ff_wcs_hot_high pulse=2e-07 trim_code=0; 6 values from 0.013248 to 0.072122
+- supply_step, met on the schematic: 4.54627 % (at most 5) at ff_wcs_hot_high trim_code=0; 2 values from 4.4471 to 4.5463
+- startup_released, met on the schematic: 0.00502176 V (at most 0.1) at ff_wcs_hot_high ramp=1e-06 temp=85 trim_code=31; 8 values from 0.00029167 to 0.0050218
 
 ## tt_wcs_27
 
@@ -577,62 +577,62 @@ tt MOS, wcs passives, 1.2 V, 27 C.
 
 | Bench | Setting | Figures |
 |---|---|---|
-| loop | trim_code=0 | pm_deg = 64.501, dc_gain_db = 66.273, ugf_hz = 2.9127e+05 |
-| loop | trim_code=31 | pm_deg = 70.635, dc_gain_db = 65.713, ugf_hz = 2.5551e+05 |
-| wake | trim_code=0 | t_wake_us = 6.4446, overshoot_pct = 0.038646, drive_v = 0.0001413, vref_v = 0.52073 |
-| wake | trim_code=31 | t_wake_us = 6.6443, overshoot_pct = 0.0081322, drive_v = 0.00014129, vref_v = 0.59144 |
-| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 6.4458, overshoot_pct = 0.038702, vref_v = 0.52073 |
-| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 6.653, overshoot_pct = 0.0081306, vref_v = 0.59144 |
-| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 6.4489, overshoot_pct = 0.038669, vref_v = 0.52073 |
-| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 6.6576, overshoot_pct = 0.0081298, vref_v = 0.59144 |
-| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 6.4472, overshoot_pct = 0.038665, vref_v = 0.52073 |
-| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 6.6427, overshoot_pct = 0.0081307, vref_v = 0.59144 |
-| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 6.4408, overshoot_pct = 0.038608, vref_v = 0.52073 |
-| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 6.6332, overshoot_pct = 0.0081303, vref_v = 0.59144 |
-| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 6.4535, overshoot_pct = 0.03866, vref_v = 0.52073 |
-| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 6.6421, overshoot_pct = 0.0081314, vref_v = 0.59144 |
-| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 6.5013, overshoot_pct = 0.038699, vref_v = 0.52073 |
-| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 6.7083, overshoot_pct = 0.0081311, vref_v = 0.59144 |
-| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 6.453, overshoot_pct = 0.038709, vref_v = 0.52073 |
-| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 6.6676, overshoot_pct = 0.0081301, vref_v = 0.59144 |
-| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 6.4458, overshoot_pct = 0.038702, vref_v = 0.52073 |
-| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 6.653, overshoot_pct = 0.0081306, vref_v = 0.59144 |
-| supply_step | trim_code=0 | excursion_pct = 3.0393 |
-| supply_step | trim_code=31 | excursion_pct = 3.3075 |
-| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 5.9694e-05, error_pct = 2.0329e-05, vref_v = 0.5239 |
-| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 5.9685e-05, error_pct = 0.00011304, vref_v = 0.58649..0.58649 |
-| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.00098165, error_pct = 0.0058177, vref_v = 0.51285..0.51285 |
-| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.00098164, error_pct = 0.021149, vref_v = 0.59362..0.59362 |
-| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 5.9693e-05, error_pct = 2.0329e-05, vref_v = 0.5239..0.5239 |
-| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 5.9685e-05, error_pct = 0.00011304, vref_v = 0.58649..0.58649 |
-| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00098164, error_pct = 0.0058177, vref_v = 0.51285..0.51285 |
-| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.00098163, error_pct = 0.021149, vref_v = 0.59362..0.59362 |
-| current | trim_code=0 | idd_ua = 7.0061, ipd_na = 2.7994 |
-| current | trim_code=31 | idd_ua = 7.5224, ipd_na = 2.9257 |
-| trim | temp=27 | error_pct = -0.040319, vref_mid_v = 0.55361, code = 18, vref_v = 0.55814, tc_ppm = 42.008, t_inflect_c = 23.641 |
-| trim | against own target | own target = 0.56292 V, error = -0.849 % |
+| loop | trim_code=0 | pm_deg = 64.469, dc_gain_db = 66.303, ugf_hz = 2.9204e+05 |
+| loop | trim_code=31 | pm_deg = 70.614, dc_gain_db = 65.736, ugf_hz = 2.5608e+05 |
+| wake | trim_code=0 | t_wake_us = 6.4296, overshoot_pct = 0.038433, drive_v = 0.00014131, vref_v = 0.52142 |
+| wake | trim_code=31 | t_wake_us = 6.6264, overshoot_pct = 0.0080358, drive_v = 0.00014129, vref_v = 0.59211 |
+| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 6.424, overshoot_pct = 0.038473, vref_v = 0.52142 |
+| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 6.6212, overshoot_pct = 0.0080339, vref_v = 0.59211 |
+| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 6.4284, overshoot_pct = 0.038468, vref_v = 0.52142 |
+| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 6.6256, overshoot_pct = 0.0080372, vref_v = 0.59211 |
+| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 6.4292, overshoot_pct = 0.038448, vref_v = 0.52142 |
+| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 6.626, overshoot_pct = 0.0080346, vref_v = 0.59211 |
+| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 6.4241, overshoot_pct = 0.038401, vref_v = 0.52142 |
+| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 6.6207, overshoot_pct = 0.0080352, vref_v = 0.59211 |
+| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 6.4241, overshoot_pct = 0.038451, vref_v = 0.52142 |
+| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 6.6205, overshoot_pct = 0.0080352, vref_v = 0.59211 |
+| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 6.4862, overshoot_pct = 0.038489, vref_v = 0.52142 |
+| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 6.6833, overshoot_pct = 0.0080354, vref_v = 0.59211 |
+| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 6.4465, overshoot_pct = 0.038483, vref_v = 0.52142 |
+| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 6.6532, overshoot_pct = 0.0080359, vref_v = 0.59211 |
+| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 6.424, overshoot_pct = 0.038473, vref_v = 0.52142 |
+| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 6.6212, overshoot_pct = 0.0080339, vref_v = 0.59211 |
+| supply_step | trim_code=0 | excursion_pct = 2.9988 |
+| supply_step | trim_code=31 | excursion_pct = 3.2766 |
+| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 5.9694e-05, error_pct = 7.6241e-05, vref_v = 0.52464..0.52464 |
+| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 5.9683e-05, error_pct = 0.00011524, vref_v = 0.5872..0.5872 |
+| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.00098165, error_pct = 0.0057532, vref_v = 0.51352..0.51352 |
+| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.00098164, error_pct = 0.021144, vref_v = 0.59427..0.59427 |
+| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 5.9692e-05, error_pct = 7.6241e-05, vref_v = 0.52464..0.52464 |
+| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 5.9683e-05, error_pct = 0.00011524, vref_v = 0.5872..0.5872 |
+| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00098165, error_pct = 0.0057532, vref_v = 0.51352..0.51352 |
+| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.00098163, error_pct = 0.021144, vref_v = 0.59427..0.59427 |
+| current | trim_code=0 | idd_ua = 7.0131, ipd_na = 2.8012 |
+| current | trim_code=31 | idd_ua = 7.5295, ipd_na = 2.9253 |
+| trim | temp=27 | error_pct = -0.094534, vref_mid_v = 0.55429, code = 18, vref_v = 0.55882, tc_ppm = 42.434, t_inflect_c = 23.124 |
+| trim | against own target | own target = 0.56384 V, error = -0.891 % |
 
-- vref_trim_typical, met on the schematic: -0.04031905 % (at least -1, at most 1) at tt_wcs_27 temp=27
-- vref_trim, met on the schematic: -0.04031905 % (at least -1, at most 1) at tt_wcs_27 temp=27
-- tc, met on the schematic: 42.00798 ppm/C (at most 150) at tt_wcs_27 temp=27
-- tc_stretch, met on the schematic: 42.00798 ppm/C (at most 60) at tt_wcs_27 temp=27
-- inflection, met on the schematic: 23.64053 C (at least 20, at most 40) at tt_wcs_27 temp=27
-- wake, met on the schematic: 6.644278 us (at most 10) at tt_wcs_27 trim_code=31; 2 values from 6.4446 to 6.6443
-- wake_stretch, missed on the schematic: 6.644278 us (at most 3) at tt_wcs_27 trim_code=31; 2 values from 6.4446 to 6.6443, 2 outside
-- startup, met on the schematic: 0.0211487 % (at most 1) at tt_wcs_27 ramp=1e-06 temp=85 trim_code=31; 8 values from 2.0329e-05 to 0.021149
-- phase_margin, met on the schematic: 64.5005 deg (at least 50) at tt_wcs_27 trim_code=0; 2 values from 64.501 to 70.635
-- idd_active, met on the schematic: 7.52244 uA (at most 12) at tt_wcs_27 trim_code=31; 2 values from 7.0061 to 7.5224
-- idd_powerdown, met on the schematic: 2.92571 nA (at most 100) at tt_wcs_27 trim_code=31; 2 values from 2.7994 to 2.9257
-- loop_gain, met on the schematic: 65.71316 dB (at least 60) at tt_wcs_27 trim_code=31; 2 values from 65.713 to 66.273
-- wake_overshoot, met on the schematic: 0.03864647 % (at most 5) at tt_wcs_27 trim_code=0; 2 values from 0.0081322 to 0.038646
-- wake_idle, met on the schematic: 6.657618 us (at most 10) at tt_wcs_27 idle=2e-06 trim_code=31; 6 values from 6.4458 to 6.6576
-- wake_idle_overshoot, met on the schematic: 0.03870187 % (at most 5) at tt_wcs_27 idle=2e-07 trim_code=0; 6 values from 0.0081298 to 0.038702
-- wake_glitch, met on the schematic: 6.642099 us (at most 10) at tt_wcs_27 glitch_at=3e-06 trim_code=31; 4 values from 6.4408 to 6.6421
-- wake_glitch_overshoot, met on the schematic: 0.03865966 % (at most 5) at tt_wcs_27 glitch_at=3e-06 trim_code=0; 4 values from 0.0081303 to 0.03866
-- wake_pulse, met on the schematic: 6.708283 us (at most 10) at tt_wcs_27 pulse=1e-08 trim_code=31; 6 values from 6.4458 to 6.7083
-- wake_pulse_overshoot, met on the schematic: 0.03870862 % (at most 5) at tt_wcs_27 pulse=5e-08 trim_code=0; 6 values from 0.0081301 to 0.038709
-- supply_step, met on the schematic: 3.30753 % (at most 5) at tt_wcs_27 trim_code=31; 2 values from 3.0393 to 3.3075
-- startup_released, met on the schematic: 0.000981653 V (at most 0.1) at tt_wcs_27 ramp=1e-06 temp=85 trim_code=0; 8 values from 5.9685e-05 to 0.00098165
+- vref_trim_typical, met on the schematic: -0.09453414 % (at least -1, at most 1) at tt_wcs_27 temp=27
+- vref_trim, met on the schematic: -0.09453414 % (at least -1, at most 1) at tt_wcs_27 temp=27
+- tc, met on the schematic: 42.43444 ppm/C (at most 150) at tt_wcs_27 temp=27
+- tc_stretch, met on the schematic: 42.43444 ppm/C (at most 60) at tt_wcs_27 temp=27
+- inflection, met on the schematic: 23.12431 C (at least 20, at most 40) at tt_wcs_27 temp=27
+- wake, met on the schematic: 6.626434 us (at most 10) at tt_wcs_27 trim_code=31; 2 values from 6.4296 to 6.6264
+- wake_stretch, missed on the schematic: 6.626434 us (at most 3) at tt_wcs_27 trim_code=31; 2 values from 6.4296 to 6.6264, 2 outside
+- startup, met on the schematic: 0.0211437 % (at most 1) at tt_wcs_27 ramp=1e-06 temp=85 trim_code=31; 8 values from 7.6241e-05 to 0.021144
+- phase_margin, met on the schematic: 64.4694 deg (at least 50) at tt_wcs_27 trim_code=0; 2 values from 64.469 to 70.614
+- idd_active, met on the schematic: 7.52951 uA (at most 12) at tt_wcs_27 trim_code=31; 2 values from 7.0131 to 7.5295
+- idd_powerdown, met on the schematic: 2.92535 nA (at most 100) at tt_wcs_27 trim_code=31; 2 values from 2.8012 to 2.9253
+- loop_gain, met on the schematic: 65.73644 dB (at least 60) at tt_wcs_27 trim_code=31; 2 values from 65.736 to 66.303
+- wake_overshoot, met on the schematic: 0.03843274 % (at most 5) at tt_wcs_27 trim_code=0; 2 values from 0.0080358 to 0.038433
+- wake_idle, met on the schematic: 6.625987 us (at most 10) at tt_wcs_27 idle=2e-05 trim_code=31; 6 values from 6.424 to 6.626
+- wake_idle_overshoot, met on the schematic: 0.03847324 % (at most 5) at tt_wcs_27 idle=2e-07 trim_code=0; 6 values from 0.0080339 to 0.038473
+- wake_glitch, met on the schematic: 6.620747 us (at most 10) at tt_wcs_27 glitch_at=1e-06 trim_code=31; 4 values from 6.4241 to 6.6207
+- wake_glitch_overshoot, met on the schematic: 0.03845126 % (at most 5) at tt_wcs_27 glitch_at=3e-06 trim_code=0; 4 values from 0.0080352 to 0.038451
+- wake_pulse, met on the schematic: 6.683327 us (at most 10) at tt_wcs_27 pulse=1e-08 trim_code=31; 6 values from 6.424 to 6.6833
+- wake_pulse_overshoot, met on the schematic: 0.03848857 % (at most 5) at tt_wcs_27 pulse=1e-08 trim_code=0; 6 values from 0.0080339 to 0.038489
+- supply_step, met on the schematic: 3.27659 % (at most 5) at tt_wcs_27 trim_code=31; 2 values from 2.9988 to 3.2766
+- startup_released, met on the schematic: 0.000981653 V (at most 0.1) at tt_wcs_27 ramp=1e-06 temp=85 trim_code=0; 8 values from 5.9683e-05 to 0.00098165
 
 ## tt_bcs_27
 
@@ -640,66 +640,63 @@ tt MOS, bcs passives, 1.2 V, 27 C.
 
 | Bench | Setting | Figures |
 |---|---|---|
-| loop | trim_code=0 | pm_deg = 57.032, dc_gain_db = 66.165, ugf_hz = 4.0703e+05 |
-| loop | trim_code=31 | pm_deg = 64.798, dc_gain_db = 65.543, ugf_hz = 3.5675e+05 |
-| wake | trim_code=0 | t_wake_us = 4.4038, overshoot_pct = 0.33418, drive_v = 0.00012658, vref_v = 0.5268 |
-| wake | trim_code=31 | t_wake_us = 4.535, overshoot_pct = 0.10269, drive_v = 0.00012657, vref_v = 0.60167 |
-| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 4.3987, overshoot_pct = 0.33881, vref_v = 0.5268 |
-| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 4.5312, overshoot_pct = 0.1033, vref_v = 0.60167 |
-| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 4.4007, overshoot_pct = 0.33657, vref_v = 0.5268 |
-| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 4.529, overshoot_pct = 0.10297, vref_v = 0.60167 |
-| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 4.4003, overshoot_pct = 0.33447, vref_v = 0.5268 |
-| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 4.5309, overshoot_pct = 0.10273, vref_v = 0.60167 |
-| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 4.3986, overshoot_pct = 0.33403, vref_v = 0.5268 |
-| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 4.5257, overshoot_pct = 0.10262, vref_v = 0.60167 |
-| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 4.3976, overshoot_pct = 0.33687, vref_v = 0.5268 |
-| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 4.5265, overshoot_pct = 0.10315, vref_v = 0.60167 |
-| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 4.4391, overshoot_pct = 0.33857, vref_v = 0.5268 |
-| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 4.5699, overshoot_pct = 0.10329, vref_v = 0.60167 |
-| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 4.4003, overshoot_pct = 0.33856, vref_v = 0.5268 |
-| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 4.5311, overshoot_pct = 0.10336, vref_v = 0.60167 |
-| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 4.3987, overshoot_pct = 0.33881, vref_v = 0.5268 |
-| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 4.5312, overshoot_pct = 0.1033, vref_v = 0.60167 |
-| supply_step | trim_code=0 | excursion_pct = 2.5634 |
-| supply_step | trim_code=31 | excursion_pct = 2.9717 |
-| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 5.3563e-05, error_pct = 8.7382e-05, vref_v = 0.52923..0.52923 |
-| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 5.3557e-05, error_pct = 0.00018417, vref_v = 0.59572..0.59572 |
-| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.00087751, error_pct = 0.0097113, vref_v = 0.52028..0.52028 |
-| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0008775, error_pct = 0.001304, vref_v = 0.60553 |
-| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 5.3564e-05, error_pct = 0.00010157, vref_v = 0.52923..0.52923 |
-| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 5.3556e-05, error_pct = 0.00018417, vref_v = 0.59572..0.59572 |
-| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00087752, error_pct = 0.0097113, vref_v = 0.52028..0.52028 |
-| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0008775, error_pct = 0.001304, vref_v = 0.60553 |
-| current | trim_code=0 | idd_ua = 8.4137, ipd_na = 2.7381 |
-| current | trim_code=31 | idd_ua = 9.0772, ipd_na = 2.8627 |
-| trim | temp=27 | error_pct = 0.080751, vref_mid_v = 0.56144, code = 17, vref_v = 0.56374, tc_ppm = 31.687, t_inflect_c = 36.868 |
-| trim | against own target | own target = 0.56165 V, error = 0.372 % |
+| loop | trim_code=0 | pm_deg = 57, dc_gain_db = 66.195, ugf_hz = 4.0808e+05 |
+| loop | trim_code=31 | pm_deg = 64.778, dc_gain_db = 65.566, ugf_hz = 3.5746e+05 |
+| wake | trim_code=0 | t_wake_us = 4.3891, overshoot_pct = 0.3327, drive_v = 0.00012658, vref_v = 0.5275 |
+| wake | trim_code=31 | t_wake_us = 4.5144, overshoot_pct = 0.10123, drive_v = 0.00012657, vref_v = 0.60234 |
+| wake_idle | idle=2e-07 trim_code=0 | t_wake_us = 4.3846, overshoot_pct = 0.3368, vref_v = 0.5275 |
+| wake_idle | idle=2e-07 trim_code=31 | t_wake_us = 4.5149, overshoot_pct = 0.1034, vref_v = 0.60234 |
+| wake_idle | idle=2e-06 trim_code=0 | t_wake_us = 4.3879, overshoot_pct = 0.3351, vref_v = 0.5275 |
+| wake_idle | idle=2e-06 trim_code=31 | t_wake_us = 4.5174, overshoot_pct = 0.1031, vref_v = 0.60234 |
+| wake_idle | idle=2e-05 trim_code=0 | t_wake_us = 4.3885, overshoot_pct = 0.33332, vref_v = 0.5275 |
+| wake_idle | idle=2e-05 trim_code=31 | t_wake_us = 4.5174, overshoot_pct = 0.10282, vref_v = 0.60234 |
+| wake_glitch | glitch_at=1e-06 trim_code=0 | t_wake_us = 4.385, overshoot_pct = 0.33265, vref_v = 0.5275 |
+| wake_glitch | glitch_at=1e-06 trim_code=31 | t_wake_us = 4.514, overshoot_pct = 0.10271, vref_v = 0.60234 |
+| wake_glitch | glitch_at=3e-06 trim_code=0 | t_wake_us = 4.3846, overshoot_pct = 0.33546, vref_v = 0.5275 |
+| wake_glitch | glitch_at=3e-06 trim_code=31 | t_wake_us = 4.5143, overshoot_pct = 0.10324, vref_v = 0.60234 |
+| wake_pulse | pulse=1e-08 trim_code=0 | t_wake_us = 4.4344, overshoot_pct = 0.33761, vref_v = 0.5275 |
+| wake_pulse | pulse=1e-08 trim_code=31 | t_wake_us = 4.565, overshoot_pct = 0.10354, vref_v = 0.60234 |
+| wake_pulse | pulse=5e-08 trim_code=0 | t_wake_us = 4.3999, overshoot_pct = 0.33757, vref_v = 0.5275 |
+| wake_pulse | pulse=5e-08 trim_code=31 | t_wake_us = 4.5302, overshoot_pct = 0.10349, vref_v = 0.60234 |
+| wake_pulse | pulse=2e-07 trim_code=0 | t_wake_us = 4.3846, overshoot_pct = 0.3368, vref_v = 0.5275 |
+| wake_pulse | pulse=2e-07 trim_code=31 | t_wake_us = 4.5149, overshoot_pct = 0.1034, vref_v = 0.60234 |
+| supply_step | trim_code=0 | excursion_pct = 2.539 |
+| supply_step | trim_code=31 | excursion_pct = 2.9529 |
+| startup | ramp=1e-06 temp=-20 trim_code=0 | drive_v = 5.3562e-05, error_pct = 0.00010568, vref_v = 0.52997..0.52997 |
+| startup | ramp=1e-06 temp=-20 trim_code=31 | drive_v = 5.3556e-05, error_pct = 0.00019063, vref_v = 0.59643..0.59643 |
+| startup | ramp=1e-06 temp=85 trim_code=0 | drive_v = 0.00087752, error_pct = 0.0098191, vref_v = 0.52094 |
+| startup | ramp=1e-06 temp=85 trim_code=31 | drive_v = 0.0008775, error_pct = 0.0013483, vref_v = 0.60617..0.60617 |
+| startup | ramp=0.001 temp=-20 trim_code=0 | drive_v = 5.3563e-05, error_pct = 0.00010568, vref_v = 0.52997..0.52997 |
+| startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 5.3556e-05, error_pct = 0.00019063, vref_v = 0.59643..0.59643 |
+| startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00087752, error_pct = 0.0098191, vref_v = 0.52094 |
+| startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0008775, error_pct = 0.0013483, vref_v = 0.60617..0.60617 |
+| current | trim_code=0 | idd_ua = 8.4222, ipd_na = 2.7393 |
+| current | trim_code=31 | idd_ua = 9.0857, ipd_na = 2.8643 |
+| trim | temp=27 | error_pct = 0.048008, vref_mid_v = 0.56212, code = 17, vref_v = 0.56442, tc_ppm = 30.805, t_inflect_c = 36.309 |
+| trim | against own target | own target = 0.56260 V, error = 0.324 % |
 
-- vref_trim_typical, met on the schematic: 0.08075091 % (at least -1, at most 1) at tt_bcs_27 temp=27
-- vref_trim, met on the schematic: 0.08075091 % (at least -1, at most 1) at tt_bcs_27 temp=27
-- tc, met on the schematic: 31.68742 ppm/C (at most 150) at tt_bcs_27 temp=27
-- tc_stretch, met on the schematic: 31.68742 ppm/C (at most 60) at tt_bcs_27 temp=27
-- inflection, met on the schematic: 36.86804 C (at least 20, at most 40) at tt_bcs_27 temp=27
-- wake, met on the schematic: 4.53497 us (at most 10) at tt_bcs_27 trim_code=31; 2 values from 4.4038 to 4.535
-- wake_stretch, missed on the schematic: 4.53497 us (at most 3) at tt_bcs_27 trim_code=31; 2 values from 4.4038 to 4.535, 2 outside
-- startup, met on the schematic: 0.00971132 % (at most 1) at tt_bcs_27 ramp=1e-06 temp=85 trim_code=0; 8 values from 8.7382e-05 to 0.0097113
-- phase_margin, met on the schematic: 57.0321 deg (at least 50) at tt_bcs_27 trim_code=0; 2 values from 57.032 to 64.798
-- idd_active, met on the schematic: 9.07716 uA (at most 12) at tt_bcs_27 trim_code=31; 2 values from 8.4137 to 9.0772
-- idd_powerdown, met on the schematic: 2.86272 nA (at most 100) at tt_bcs_27 trim_code=31; 2 values from 2.7381 to 2.8627
-- loop_gain, met on the schematic: 65.54343 dB (at least 60) at tt_bcs_27 trim_code=31; 2 values from 65.543 to 66.165
-- wake_overshoot, met on the schematic: 0.3341782 % (at most 5) at tt_bcs_27 trim_code=0; 2 values from 0.10269 to 0.33418
-- wake_idle, met on the schematic: 4.531235 us (at most 10) at tt_bcs_27 idle=2e-07 trim_code=31; 6 values from 4.3987 to 4.5312
-- wake_idle_overshoot, met on the schematic: 0.3388115 % (at most 5) at tt_bcs_27 idle=2e-07 trim_code=0; 6 values from 0.10273 to 0.33881
-- wake_glitch, met on the schematic: 4.526474 us (at most 10) at tt_bcs_27 glitch_at=3e-06 trim_code=31; 4 values from 4.3976 to 4.5265
-- wake_glitch_overshoot, met on the schematic: 0.3368702 % (at most 5) at tt_bcs_27 glitch_at=3e-06 trim_code=0; 4 values from 0.10262 to 0.33687
-- wake_pulse, met on the schematic: 4.569912 us (at most 10) at tt_bcs_27 pulse=1e-08 trim_code=31; 6 values from 4.3987 to 4.5699
-- wake_pulse_overshoot, met on the schematic: 0.3388115 % (at most 5) at tt_bcs_27 pulse=2e-07 trim_code=0; 6 values from 0.10329 to 0.33881
-- supply_step, met on the schematic: 2.97172 % (at most 5) at tt_bcs_27 trim_code=31; 2 values from 2.5634 to 2.9717
-- startup_released, met on the schematic: 0.000877518 V (at most 0.1) at tt_bcs_27 ramp=0.001 temp=85 trim_code=0; 8 values from 5.3556e-05 to 0.00087752
+- vref_trim_typical, met on the schematic: 0.04800827 % (at least -1, at most 1) at tt_bcs_27 temp=27
+- vref_trim, met on the schematic: 0.04800827 % (at least -1, at most 1) at tt_bcs_27 temp=27
+- tc, met on the schematic: 30.80474 ppm/C (at most 150) at tt_bcs_27 temp=27
+- tc_stretch, met on the schematic: 30.80474 ppm/C (at most 60) at tt_bcs_27 temp=27
+- inflection, met on the schematic: 36.30883 C (at least 20, at most 40) at tt_bcs_27 temp=27
+- wake, met on the schematic: 4.514388 us (at most 10) at tt_bcs_27 trim_code=31; 2 values from 4.3891 to 4.5144
+- wake_stretch, missed on the schematic: 4.514388 us (at most 3) at tt_bcs_27 trim_code=31; 2 values from 4.3891 to 4.5144, 2 outside
+- startup, met on the schematic: 0.00981914 % (at most 1) at tt_bcs_27 ramp=1e-06 temp=85 trim_code=0; 8 values from 0.00010568 to 0.0098191
+- phase_margin, met on the schematic: 56.9999 deg (at least 50) at tt_bcs_27 trim_code=0; 2 values from 57 to 64.778
+- idd_active, met on the schematic: 9.08572 uA (at most 12) at tt_bcs_27 trim_code=31; 2 values from 8.4222 to 9.0857
+- idd_powerdown, met on the schematic: 2.86428 nA (at most 100) at tt_bcs_27 trim_code=31; 2 values from 2.7393 to 2.8643
+- loop_gain, met on the schematic: 65.56606 dB (at least 60) at tt_bcs_27 trim_code=31; 2 values from 65.566 to 66.195
+- wake_overshoot, met on the schematic: 0.332703 % (at most 5) at tt_bcs_27 trim_code=0; 2 values from 0.10123 to 0.3327
+- wake_idle, met on the schematic: 4.517422 us (at most 10) at tt_bcs_27 idle=2e-06 trim_code=31; 6 values from 4.3846 to 4.5174
+- wake_idle_overshoot, met on the schematic: 0.3368009 % (at most 5) at tt_bcs_27 idle=2e-07 trim_code=0; 6 values from 0.10282 to 0.3368
+- wake_glitch, met on the schematic: 4.514322 us (at most 10) at tt_bcs_27 glitch_at=3e-06 trim_code=31; 4 values from 4.3846 to 4.5143
+- wake_glitch_overshoot, met on the schematic: 0.3354604 % (at most 5) at tt_bcs_27 glitch_at=3e-06 trim_code=0; 4 values from 0.10271 to 0.33546
+- wake_pulse, met on the schematic: 4.565027 us (at most 10) at tt_bcs_27 pulse=1e-08 trim_code=31; 6 values from 4.3846 to 4.565
+- wake_pulse_overshoot, met on the schematic: 0.3376083 % (at most 5) at tt_bcs_27 pulse=1e-08 trim_code=0; 6 values from 0.1034 to 0.33761
+- supply_step, met on the schematic: 2.95294 % (at most 5) at tt_bcs_27 trim_code=31; 2 values from 2.539 to 2.9529
+- startup_released, met on the schematic: 0.000877517 V (at most 0.1) at tt_bcs_27 ramp=0.001 temp=85 trim_code=0; 8 values from 5.3556e-05 to 0.00087752
 
 ## Misses
 
-- ff_bcs_hot_low startup ramp=1e-06 temp=-20 trim_code=31: run failed
-- ff_bcs_hot_low startup ramp=0.001 temp=-20 trim_code=31: run failed
-- ff_bcs_hot_low trim: error 1.06 % against the own target, TC 63.2 ppm/C
-- ss_bcs_cold_high wake_idle idle=2e-06 trim_code=31: run failed
+No case missed a row of the specification or the trim's own-target bound.

@@ -192,7 +192,7 @@ With CC on VG2, a 1 us supply ramp between 1.32 and 1.08 V moved VREF by up to 1
 
 ### Reading's sigma after the bias change
 
-With the OTA biased from RB, the sigma of the code-16 reading rose from 4.93 to 5.39 mV to 5.25 to 5.99 mV (models run, 2026-12-26, ss_cold worst). RB of 45 units of 40 um in place of 50 um, a fifth more bias, gave 5.90 mV at ss_cold (trim bench, 40 samples, OTA as a schematic) but left 50.8 degrees of phase margin and 57.7 dB of loop gain at ff_hot, below the loop_gain row, so RB was kept. The row stays open with its out_of_reach record.
+With the OTA biased from RB, the sigma of the code-16 reading rose from 4.93 to 5.39 mV to 5.25 to 5.98 mV (models run, 2026-12-26, ss_cold worst). RB of 45 units of 40 um in place of 50 um, a fifth more bias, gave 5.90 mV at ss_cold (trim bench, 40 samples, OTA as a schematic) but left 50.8 degrees of phase margin and 57.7 dB of loop gain at ff_hot, below the loop_gain row, so RB was kept. The row stays open with its out_of_reach record.
 
 ### Zero-current state as a DC solution
 

@@ -24,7 +24,7 @@ T {MINIMUM POWER-DOWN} -700 -760 0 0 0.4 0.4 {}
 T {PDS = PD or (PDS and HOLD). PDS rising kicks TM up through CTM
 (16 u square); MTMN, a diode, bleeds it down, and PDS cannot fall
 before TM drops below the trip of ITM. A pd pulse of any width
-therefore gives PDS at least 51 ns at ff_hot (135 ns at ss_cold),
+therefore gives PDS at least 54 ns at ff_hot (134 ns at ss_cold),
 longer than the slowest reset below. MTMN is a diode rather than a
 gate on VDD, because an NMOS gate on VDD tunnels about 8 nA/um2 at
 ff_hot. MTMR brings TM back to VSS after the release, since the fall

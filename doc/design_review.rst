@@ -102,7 +102,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
    * - DR-18
      - The one-reading trim mistakes a resistor corner for a process shift: a tt die with wcs passives trimmed 4.5 % low, at 237 ppm/C.
      - serious
-     - The table's target is a line in the code-16 reading, fitted so that the worst error over seven rows (tt, ss_cold and ff_hot, tt with wcs and with bcs passives, ss with bcs and ff with wcs) is smallest. The line is target = 0.2102 V + 0.6289 x reading (build of 2026-12-26), and it leaves a worst gap of 0.86 % against a row's own target.
+     - The table's target is a line in the code-16 reading, fitted so that the worst error over seven rows (tt, ss_cold and ff_hot, tt with wcs and with bcs passives, ss with bcs and ff with wcs) is smallest. The line is target = 0.2199 V + 0.6124 x reading (build of 2026-12-26), and it leaves a worst gap of 0.85 % against a row's own target.
      - The trim bench runs the same procedure at every corner. The crossings run takes the one-reading procedure through the committed table at every passive crossing and compares with that crossing's own target: within -0.89 to +0.94 % at every crossing in the crossings run of 2026-12-26, with a TC after trim of at most 82.1 ppm/C (the first run, on the earlier circuit, gave +1.05 % and -1.10 % at two crossings).
    * - DR-19
      - VREF overshoots at every wake, to 1.03 V at ss_cold, because the kick acts while the OTA has no bias.
@@ -148,7 +148,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
      - With gmin stepping off, the trim bench lost its operating point on 2 of 120 mismatch samples outside the fixed set.
      - moderate
      - Every deck keeps gmin stepping off for speed and falls back to an operating point taken from a transient in which the supplies ramp up, and the trim bench's sweeps fall back likewise.
-     - ``make mc-more`` runs the trim bench on 40 further samples a corner outside CI; its result is recorded in the README.
+     - ``make mc-more`` runs the trim bench on 40 further samples a corner outside CI. On 2026-12-26 all 120 samples simulated (two at tt through the transient fallback) and met the trim, TC and range rows; the README records the figures.
    * - DR-28
      - ``make signoff`` on a fresh clone ran without the GDS of the drawn blocks and ended in SIGNOFF FAIL.
      - moderate
@@ -168,7 +168,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
      - No start-up drive both needs no start-up of its own and follows the working current; a drive from an rppd from the supply follows it only within about 2.4 times.
      - serious
      - The drive is a copy of the OTA's bias, which RB sets from the supply, so it has no zero state. It only brings diode-connected nodes near their working voltage, which moves them by n UT ln 2.4 at most, and it fades out under the loop's control.
-     - ``make drive-scaling`` runs the wake benches at the three corners and the crossings with MIA and MIB at half and one and a half times their widths, outside CI, recorded in doc/drive_scaling.md.
+     - ``make drive-scaling`` runs the wake benches at the three corners and the crossings with MIA and MIB at half and one and a half times their widths, outside CI, recorded in doc/drive_scaling.md. In its run of 2026-12-26 every case met its row: at the three corners at most 7.32 us and 0.96 %, at the crossings at most 8.13 us and 4.67 % (half the drive, a glitch at ss MOS with bcs passives, -20 C, 1.32 V; build/drive_scaling/crossings_x0.5.md of that run).
    * - DR-32
      - The OTA's bias came from node A through MTR, so biasing it during the wake and releasing without waiting for node A contradicted each other.
      - serious
@@ -182,5 +182,5 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
    * - DR-34
      - A pd pulse shorter than the slowest reset leaves the mixed state of DR-24.
      - moderate
-     - vref_pdsw stretches pd to a minimum power-down (PDS) of 51 ns at ff_hot, 68 ns at tt and 135 ns at ss_cold after a 10 ns pulse (pds_width_ns of the wake_pulse bench, signoff sim of 2026-12-26): PDS rising kicks a MIM node that must bleed away before PDS can fall. The datasheet gives the minimum width.
+     - vref_pdsw stretches pd to a minimum power-down (PDS) of 54 ns at ff_hot, 80 ns at tt and 134 ns at ss_cold after a 10 ns pulse (pds_width_ns of the wake_pulse bench in the models run): PDS rising kicks a MIM node that must bleed away before PDS can fall. The datasheet gives the minimum width.
      - Own rows wake_pulse and wake_pulse_overshoot (pd pulses of 10, 50 and 200 ns from the working point) at every corner, codes 0 and 31.

@@ -28,7 +28,7 @@ The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit
 |---|---|---|---|
 | vref_core | cells/vref_core.sch (xschem), layout/vref_core.tcl (Magic) | M1, M2, R1, R2, R3 with its trim switches, CA at node A | extracted layout |
 | vref_ota | cells/vref_ota.sch (xschem), layout/vref_ota.tcl (Magic) | PMOS pair, folded cascode with cascoded PMOS mirror, PMOS output stage MO, CC with RZ into the folding node, CVG from VG2 to VDD | extracted layout |
-| vref_startup | cells/vref_startup.sch (xschem) | bias resistor RB, wake timer, bias boost, VG2 hold, drive into A and B | schematic |
+| vref_startup | cells/vref_startup.sch (xschem) | bias resistor RB, wake timer, bias boost, VG2 hold, drive into A and B, leak into A | schematic |
 | vref_pdsw | cells/vref_pdsw.sch (xschem) | minimum power-down (pd stretcher), reset switches | schematic |
 | vref_ctrl | rtl/vref_ctrl.sv, synthesised by Yosys to sg13g2 cells | trim decoder and power-down drive | synthesised netlist |
 | vref_top | spice/vref_top.spice | the macro | |
@@ -86,14 +86,16 @@ Every figure in this table is from the models run `signoff run signoff/subvref.t
 
 Power-down comes from the pin pd through a stretcher in vref_pdsw, whose output PDS drives the logic and every switch. PDS rises with pd and cannot fall before a MIM node, kicked up by PDS, has bled away through a diode, so a pd pulse of any width gives at least the minimum power-down of the table below. With PDS high, every node that holds state goes to a rail: VREF, A, B, NSD, VBN and NZ to VSS, VG2, NTR, VBP and X to VDD, and the bias resistor RB loses its foot (MSS). A wake therefore starts from the same state after any idle, pulse or glitch.
 
-The OTA's bias comes from RB (about 1.2 Mohm of rppd from NTR to the switch) through the PMOS diode MTD, so it has no zero-current state and is valid from the release on. After the release a copy of that bias charges the timer node TB, and three steps end at rising levels of its ramp:
+The OTA's bias comes from RB (about 1.2 Mohm of rppd from NTR to the switch) through the PMOS diode MTD, so it has no zero-current state and is valid from the release on. After the release a copy of that bias charges the timer node TB, and the start-up steps end at rising levels of its ramp:
 - While TB is below about 0.3 V, MBK roughly triples the bias, so the OTA's bias nodes charge from their rails, and MHV holds VG2 at VDD, so the output stage stays off.
 - MIA and MIB drive copies of the bias into A and B (B gets 1.5 times A's current), so M1 and M2 reach their working gate voltage while VG2 is held and the loop later finds A and B near their final values.
 - The switches of that drive take TB itself as their gate, so the drive fades out as TB approaches the supply and the loop follows it to the working point.
 
+MLK, a 0.15 um by 40 um PMOS on NTR, leaks a few nA into node A at all times, so the zero-current state is no DC solution and every operating point finds the working point; without it one operating point at ff MOS, bcs passives, -20 C, 1.08 V settled at VREF = 0 V. It raises VREF by 0.4 to 1.1 mV, which the trim table takes as process.
+
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Minimum power-down after a 10 ns pd pulse (pds_width_ns, wake_pulse bench, code 0) | 68 ns | 135 ns | 51 ns |
+| Minimum power-down after a 10 ns pd pulse (pds_width_ns, wake_pulse bench, code 0, models run of 2026-12-26 on commit e282fcc) | 80 ns | 134 ns | 54 ns |
 
 ## Power-down current by block
 
@@ -130,7 +132,7 @@ The pictures are written by `make layout-plots` (layout/plot_gds.py) from the GD
 
 The trim table, trim/trim_table.txt, is the tester's product file. `make trim-table` builds it from temperature sweeps of all 32 codes (tools/trim_table.tcl) and says so in its first line. It holds for each row the VREF at 27 C at code 16 (the reading), the target, and the VREF at 27 C of every code. CI rebuilds it and fails where it differs from the committed one.
 
-One reading at 27 C cannot tell a resistor corner from a MOS corner, so the target is not looked up by corner. It is a line in the reading, fitted so that the worst gap to the rows' own targets is smallest over seven rows: tt, ss_cold and ff_hot, and tt with wcs and with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives. A row's own target is the VREF at 27 C that puts the inflection of its curve at 30 C. The table's build (`make trim-table`, 2026-12-26) fitted target = 0.210188 V + 0.628912 x reading. Against the rows' own targets it leaves gaps from -0.86 % (ff MOS with wcs passives) to +0.86 % (ff_hot), -0.27 % at tt and -0.65 % at ss_cold, so a die trims to within about 0.86 % of its own inflection target plus half a code step (at most 0.29 %) at these rows. The crossings run checks the procedure at the other crossings.
+One reading at 27 C cannot tell a resistor corner from a MOS corner, so the target is not looked up by corner. It is a line in the reading, fitted so that the worst gap to the rows' own targets is smallest over seven rows: tt, ss_cold and ff_hot, and tt with wcs and with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives. A row's own target is the VREF at 27 C that puts the inflection of its curve at 30 C. The table's build (`make trim-table`, 2026-12-26) fitted target = 0.219893 V + 0.612425 x reading. Against the rows' own targets it leaves gaps from -0.84 % (ff MOS with wcs passives) to +0.85 % (ff_hot), -0.27 % at tt and -0.68 % at ss_cold, so a die trims to within about 0.85 % of its own inflection target plus half a code step (at most 0.29 %) at these rows. The crossings run checks the procedure at the other crossings.
 
 `make trim VMEAS=<volts>` takes the reading at 27 C and code 16 and prints the 5-bit code: the code whose VREF at 27 C lies nearest the target, interpolated between the table's rows. A reading outside the table, or a target beyond codes 0 and 31, stops with a message that names the reading and the table's range. The tester reads at 27 C at the part's own supply; the table's rows were simulated at their corner's supply (1.08 V for ss, 1.2 V for tt, 1.32 V for ff), and with a line regulation of at most 3.06 mV/V in the models run, a reading at 1.2 V instead moves by at most 0.37 mV (0.07 %).
 
@@ -164,6 +166,10 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | ctrl_thermometer_slip | seg8b decoded as coarse > 2 | row logic_bench: 9 failures |
 
 With the inputs exchanged VREF leaves its working point, and every deck's operating-point check stops the run before it prints a figure. signoff counts such a stop as a crash, not a catch, so that fault is judged by an own test.
+
+## Further mismatch samples
+
+`make mc-more MC_JOBS=8` ran the trim bench on 40 further samples a corner (seeds 10001 to 10040, outside the sign-off's seeds 1 to 40) on 2026-12-26 on commit e282fcc's circuit, with vref_core and vref_ota extracted. All 120 samples simulated; two at tt took their operating point from the ramped transient fallback. The trimmed VREF landed within -0.28 to +0.74 % of the table's target, the TC after trim was at most 95.0 ppm/C (ff_hot), and the range margin at least 2.39 % (ff_hot), so these samples meet the rows that the fixed set judges. The sigma of the code-16 reading was 6.3, 6.8 and 6.1 mV at tt, ss_cold and ff_hot, above the fixed set's 5.25 to 5.98 mV and the 4 mV of the own row that stays open. The figures were in build/mc_more/figures.txt of that run.
 
 ## Crossings
 

@@ -201,3 +201,7 @@ The crossings run of 2026-12-26 stopped the start-up deck at ff MOS, bcs passive
 ### Timestep too small at the pd edge
 
 At ss MOS, bcs passives, -20 C, 1.32 V, code 31, the wake after a 2 us idle stopped on a timestep too small at the falling pd edge (crossings run, 2026-12-26). A reltol of 1e-4, a largest step of 5 ns and trtol of 1 each passed that case. reltol of 1e-4 set before the operating point made source stepping fail at ss_cold in the wake, idle, glitch, pulse and supply-step decks, whose operating points then came from ngspice's transient fallback (13 runs of the models run of 2026-12-26), so these decks run with trtol of 1 instead, with which source stepping converges there.
+
+### Supply rejection at low frequency
+
+The datasheet's hand run at tt gave a PSRR of 59.5 dB at 1 Hz against 93.6 dB before the redesign, and the line regulation at ff_hot, code 31 rose from 2.08 to 3.06 mV/V when MLK came in (models runs of 2026-12-26). The OTA's bias and the leak of MLK both follow (VDD less a PMOS gate voltage) over RB, so they move by about 16 % across the supply range. The line row keeps a quarter of its limit, and the PSRR at 100 kHz rose from 16.1 to 31.7 dB with CC on the folding node.

@@ -73,7 +73,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
      - Supply current and CI time budgets.
      - minor
      - None needed for the current. The models run was dominated by the 120 mismatch samples of the trim bench and the 24 start-up transients on the extracted core and OTA, 43 minutes of eight cores with ngspice's Sparse solver. Every simulation of the models run and the trim table's sweeps now solve with KLU, which took a trim run from 29 s to 7 s with the same printed operating points. The transient decks set their largest step, since ngspice's default (the print step) took the current bench past the 30-minute time-out.
-     - Row idd_active at codes 0 and 31, every corner. The whole .ci/run on a clean clone took 608 s on 8 cores on 2026-12-25.
+     - Row idd_active at codes 0 and 31, every corner. The whole .ci/run on a clean clone took 608 s on 8 cores on 2026-12-25, and 662 s on 2026-12-26 with the idle, glitch, pulse and supply-step benches (commit 4e6eac4).
    * - DR-13
      - A tail taken from VG2 can exceed both folding sinks after a late start-up release, so VREF latches at VDD and the detector stays off. The wake row would pass because VDD counts as settled.
      - serious
@@ -153,7 +153,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
      - ``make signoff`` on a fresh clone ran without the GDS of the drawn blocks and ended in SIGNOFF FAIL.
      - moderate
      - Every target builds the netlists and layouts that it reads.
-     - The README's two commands on a fresh clone.
+     - The README's two commands on a fresh clone: ``make signoff`` on commit 4e6eac4 built the netlists and layouts and ended in SIGNOFF OPEN on vref_mid_sigma alone, and ``make test`` passed in its CI run (198 passed, 0 failed).
    * - DR-29
      - Three leaf schematics were written by Python scripts with their notes away from the devices, and vref_pdsw was edited in xschem.
      - minor

@@ -16,7 +16,7 @@ namespace eval datasheet {
     variable t_high 85.0
     variable mid_code 16
     variable idle_s 2e-6                   ;# idle of the plotted wake_idle runs
-    variable release_s 3.01e-6             ;# end of their pd fall in benches/wake_idle.sp
+    variable release_s [expr {1.01e-6 + $idle_s}]  ;# end of their pd fall in benches/wake_idle.sp
     variable op_tolerance 0.01             ;# hand-run VREF against the table's tt code 16
     variable size "640,400"
     variable colour {tt "#222222" ss_cold "#1f5fbf" ff_hot "#c0392b"}

@@ -177,7 +177,7 @@ With the inputs exchanged VREF leaves its working point, and every deck's operat
 
 ## Release check
 
-`signoff run signoff/subvref.toml --release` was run on a clean clone of commit 6081c02 on 2026-12-26, after its CI run. It ends in SIGNOFF OPEN (exit 0), which is not a sign-off: the lock and the three planted faults pass, and 36 of the 38 spec items pass. The two that fail are the rows in signoff/pending, release_ratio (0.091 at ff_hot, code 31, against at least 0.1) and vref_mid_sigma (5.39 mV at ss_cold against at most 4 mV). Each carries an out_of_reach list naming the records of its three attempts in doc/attempts/, so the release bars let it stand, printed as unmet. The project's own crossing rows in signoff/pending are not judged by signoff. An earlier release run, on commit 53a2dc4 before the rows had their records, ended in SIGNOFF FAIL on the same two rows.
+`signoff run signoff/subvref.toml --release` was run on commit 4e6eac4 on 2026-12-26, after its CI run on a clean clone (green in 662 s on 8 cores, 198 tests passed). It ends in SIGNOFF OPEN (exit 0), which is not a sign-off: the lock and the three planted faults pass, and 43 of the 44 spec items pass. The one that fails is vref_mid_sigma (5.98 mV at ss_cold against at most 4 mV), the row in signoff/pending, which carries an out_of_reach list naming the records of its three attempts in doc/attempts/, so the release bars let it stand, printed as unmet. On a fresh clone of the same commit, `make signoff` built the netlists and layouts and ended in the same verdict.
 
 ## Running
 

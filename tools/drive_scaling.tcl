@@ -40,12 +40,20 @@ proc scale_widths {path names factor} {
 }
 
 # Worst value of each row named in signoff's "row NAME, ... VALUE UNIT ... at WHERE;" lines.
+# A row that signoff could not measure stops the run, and so does output with
+# no row at all.
 proc worst_rows {text} {
     set rows {}
     foreach line [split $text \n] {
+        if {[regexp {^row (\w+), not measured} $line -> name]} {
+            fail "row $name was not measured: $line"
+        }
         if {[regexp {^row (\w+), (met|missed)[^:]*: (\S+) (\S+) \([^)]*\) at ([^;]+);} $line -> name verdict value unit where]} {
             lappend rows [list $name $verdict $value $unit $where]
         }
+    }
+    if {![llength $rows]} {
+        fail "signoff sim printed no row: [string range $text end-2000 end]"
     }
     return $rows
 }
@@ -70,7 +78,9 @@ foreach factor $factors {
     scale_widths [file join $copy cells vref_startup.sch] $devices $factor
     cd $copy
     run make netlists layout
-    set corners [run signoff sim signoff/subvref.toml {*}$benches --corner tt,ss_cold,ff_hot -j $jobs]
+    # signoff sim exits non-zero where a row is missed, which is a figure to
+    # record here; worst_rows stops on anything that did not run.
+    catch {exec signoff sim signoff/subvref.toml {*}$benches --corner tt,ss_cold,ff_hot -j $jobs 2>@1} corners
     set crossings [run tclsh tools/crossings.tcl $jobs $benches]
     cd $root
     file copy -force [file join $copy doc crossings.md] [file join $work crossings_x$factor.md]

@@ -6,7 +6,7 @@ LEAVES := vref_core vref_ota vref_startup vref_pdsw
 BENCHES := trim wake wake_idle wake_glitch wake_pulse supply_step startup latch line loop current
 JOBS ?= $(shell nproc)
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/vref_ctrl.spice
-LAYOUT_BLOCKS := vref_core vref_ota
+LAYOUT_BLOCKS := vref_core vref_ota vref_startup vref_pdsw
 GDS := $(LAYOUT_BLOCKS:%=build/gds/%.gds)
 
 .PHONY: all netlists sim mc mc-more signoff trim-table trim-table-check trim crossings test \
@@ -107,7 +107,7 @@ pex: layout netlists
 	    signoff extract signoff/$$block.toml $$block || status=1; \
 	done; exit $$status
 
-# The committed layout pictures, doc/vref_core_layout.png and doc/vref_ota_layout.png.
+# The committed layout pictures, doc/BLOCK_layout.png for each drawn block.
 layout-plots: layout
 	for block in $(LAYOUT_BLOCKS); do \
 	    $(PYTHON_EXE) layout/plot_gds.py build/gds/$$block.gds doc/$${block}_layout.png $(PDK_ROOT) || exit 1; \

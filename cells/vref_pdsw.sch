@@ -23,9 +23,13 @@ C {iopin.sym} -900 -600 0 0 {name=p16 lab=nz}
 T {MINIMUM POWER-DOWN} -700 -760 0 0 0.4 0.4 {}
 T {PDS = PD or (PDS and HOLD). PDS rising kicks TM up through CTM
 (16 u square); MTMN, a diode, bleeds it down, and PDS cannot fall
-before TM drops below the trip of ITM. A pd pulse of any width
-therefore gives PDS at least 54 ns at ff_hot (134 ns at ss_cold),
-longer than the slowest reset below. MTMN is a diode rather than a
+before TM drops below the trip of ITM, so a pd pulse gives PDS at
+least the minimum power-down, longer than the slowest reset below.
+The hold closes only once H2 rises, so the loop pd, Q_N, PDS, TM,
+HOLD_N, H2 must be shorter than the pulse: IQP (2 u) charges CTM,
+NQNA and ITMN are 0.3 u and the NH stack 1.2 u for that. With the
+first sizes (0.6 u, 0.15 u, 0.6 u) the extracted block lost a 10 ns
+pulse at ss_cold. MTMN is a diode rather than a
 gate on VDD, because an NMOS gate on VDD tunnels about 8 nA/um2 at
 ff_hot. MTMR brings TM back to VSS after the release, since the fall
 of PDS kicks it below ground.} -700 -720 0 0 0.25 0.25 {}
@@ -37,25 +41,25 @@ C {lab_pin.sym} -580 -530 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -620 -500 0 0 {name=l2 lab=tm}
 C {lab_pin.sym} -580 -470 0 0 {name=l3 lab=hold_n}
 C {lab_pin.sym} -580 -500 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -370 0 0 {name=ITMN l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.051e-12 ad=0.051e-12
-ps=0.98e-6 pd=0.98e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -370 0 0 {name=ITMN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102e-12 ad=0.102e-12
+ps=1.28e-6 pd=1.28e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -580 -400 0 0 {name=l5 lab=hold_n}
 C {lab_pin.sym} -620 -370 0 0 {name=l6 lab=tm}
 C {lab_pin.sym} -580 -340 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -580 -370 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -500 0 0 {name=NHPA l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.204e-12 ad=0.204e-12
-ps=1.88e-6 pd=1.88e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -500 0 0 {name=NHPA l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.408e-12 ad=0.408e-12
+ps=3.08e-6 pd=3.08e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -280 -530 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} -320 -500 0 0 {name=l10 lab=q_n}
 C {lab_pin.sym} -280 -470 0 0 {name=l11 lab=nhm}
 C {lab_pin.sym} -280 -500 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -370 0 0 {name=NHPB l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.204e-12 ad=0.204e-12
-ps=1.88e-6 pd=1.88e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -370 0 0 {name=NHPB l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.408e-12 ad=0.408e-12
+ps=3.08e-6 pd=3.08e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -280 -400 0 0 {name=l13 lab=nhm}
 C {lab_pin.sym} -320 -370 0 0 {name=l14 lab=hold_n}
@@ -93,9 +97,9 @@ C {lab_pin.sym} 120 -400 0 0 {name=l29 lab=nqm}
 C {lab_pin.sym} 80 -370 0 0 {name=l30 lab=h2}
 C {lab_pin.sym} 120 -340 0 0 {name=l31 lab=q_n}
 C {lab_pin.sym} 120 -370 0 1 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -240 0 0 {name=NQNA l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.051e-12 ad=0.051e-12
-ps=0.98e-6 pd=0.98e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -240 0 0 {name=NQNA l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.102e-12 ad=0.102e-12
+ps=1.28e-6 pd=1.28e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 120 -270 0 0 {name=l33 lab=q_n}
 C {lab_pin.sym} 80 -240 0 0 {name=l34 lab=pd}
@@ -109,9 +113,9 @@ C {lab_pin.sym} 280 -270 0 0 {name=l37 lab=q_n}
 C {lab_pin.sym} 240 -240 0 0 {name=l38 lab=h2}
 C {lab_pin.sym} 280 -210 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 280 -240 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=IQP l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.204e-12 ad=0.204e-12
-ps=1.88e-6 pd=1.88e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=IQP l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.68e-12 ad=0.68e-12
+ps=4.68e-6 pd=4.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 520 -530 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 480 -500 0 0 {name=l42 lab=q_n}

@@ -152,9 +152,9 @@ T {MHV holds VG2 at VDD until the bias is up. Without it
 the OTA, waking with A above B, slammed VG2 down and
 VREF overshot by 40 to 100 %. 1 u could not hold VG2.} 440 110 0 0 0.25 0.25 {}
 T {CORE DRIVE} -300 260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 340 0 0 {name=MIA l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=0.68e-12 ad=0.68e-12
-ps=4.68e-6 pd=4.68e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 340 0 0 {name=MIA l=4u w=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.38e-12 ad=0.38e-12
+ps=3.52e-6 pd=3.52e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -180 310 0 0 {name=l61 lab=vdd}
 C {lab_pin.sym} -220 340 0 0 {name=l62 lab=ntr}
@@ -168,9 +168,9 @@ C {lab_pin.sym} -180 440 0 0 {name=l65 lab=ia}
 C {lab_pin.sym} -220 470 0 0 {name=l66 lab=tb}
 C {lab_pin.sym} -180 500 0 0 {name=l67 lab=a}
 C {lab_pin.sym} -180 470 0 1 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 340 0 0 {name=MIB l=4u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.02e-12 ad=1.02e-12
-ps=6.68e-6 pd=6.68e-6
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 340 0 0 {name=MIB l=4u w=3u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.57e-12 ad=0.57e-12
+ps=5.28e-6 pd=5.28e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 220 310 0 0 {name=l69 lab=vdd}
 C {lab_pin.sym} 180 340 0 0 {name=l70 lab=ntr}
@@ -189,6 +189,10 @@ and M2 reach their working VGS while VG2 is held.
 B gets 1.5 times A's current: with equal currents
 the wider M2 leaves B below A, and the OTA then
 slams VG2 at the hand-over (28 to 41 % at tt).
+They are drawn as one array of 0.5 u fingers (4 and
+6, B A B A B pairs), so ng carries the fingers: the
+kit's PMOS gives a narrow finger about 17 % more
+current than one 2 u device.
 MSA and MSB take their gate from TB itself, so the
 drive fades out as TB rises instead of stopping at
 once; a hard stop left a 12 % step for the loop.

@@ -11,26 +11,29 @@ xstartup vdd vss a b vg2 ntr ntrs pds pd_n vref_startup
 xpdsw vdd vss pd pds pd_n vg2 vref a b ntr ntrs nsd vbn vbp x nz vref_pdsw
 
 * ROUTING BETWEEN BLOCKS
-xcw_seg1 seg1 vss cparasitic C=10f
-xcw_seg2 seg2 vss cparasitic C=10f
-xcw_seg4 seg4 vss cparasitic C=10f
-xcw_seg8a seg8a vss cparasitic C=10f
-xcw_seg8b seg8b vss cparasitic C=10f
-xcw_seg8c seg8c vss cparasitic C=10f
-xcw_pd pd vss cparasitic C=10f
-xcw_pds pds vss cparasitic C=10f
-xcw_pdn pd_n vss cparasitic C=10f
+* Route lengths from the floorplan in the README at 0.1 fF/um. vref is the
+* core's side of the output net, vref_drive the OTA's.
+xcw_seg1 seg1 vss cparasitic C=13f
+xcw_seg2 seg2 vss cparasitic C=13f
+xcw_seg4 seg4 vss cparasitic C=13f
+xcw_seg8a seg8a vss cparasitic C=13f
+xcw_seg8b seg8b vss cparasitic C=13f
+xcw_seg8c seg8c vss cparasitic C=13f
+xcw_pd pd vss cparasitic C=5f
+xcw_pds pds vss cparasitic C=11f
+xcw_pdn pd_n vss cparasitic C=11f
 xcw_vref vref vss cparasitic C=20f
-xcw_drive vref_drive vss cparasitic C=10f
-xcw_a a vss cparasitic C=10f
-xcw_b b vss cparasitic C=10f
-xcw_ntr ntr vss cparasitic C=10f
-xcw_ntrs ntrs vss cparasitic C=5f
-xcw_nsd nsd vss cparasitic C=5f
-xcw_vbn vbn vss cparasitic C=5f
-xcw_vbp vbp vss cparasitic C=5f
-xcw_x x vss cparasitic C=5f
-xcw_nz nz vss cparasitic C=5f
+xcw_drive vref_drive vss cparasitic C=7f
+xcw_a a vss cparasitic C=23f
+xcw_b b vss cparasitic C=23f
+xcw_vg2 vg2 vss cparasitic C=8f
+xcw_ntr ntr vss cparasitic C=9f
+xcw_ntrs ntrs vss cparasitic C=1f
+xcw_nsd nsd vss cparasitic C=6f
+xcw_vbn vbn vss cparasitic C=6f
+xcw_vbp vbp vss cparasitic C=9f
+xcw_x x vss cparasitic C=8f
+xcw_nz nz vss cparasitic C=8f
 .ends vref_open
 
 * MACRO

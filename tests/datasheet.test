@@ -126,8 +126,10 @@ test datasheet_conditions {
 # NETLISTS
 test datasheet_netlist_kind {
     set dir [scratch_dir]
-    write_file [file join $dir cells.spice] "* The cells of bench wake\n* vref_core, extracted by Magic\n.subckt vref_core a\n.ends\n* vref_ota, extracted by Magic\n* vref_ctrl\n* vref_startup\n"
-    check_equal [datasheet::netlist_kind $dir] "extracted core and OTA"
+    write_file [file join $dir cells.spice] "* The cells of bench wake\n* vref_core, extracted by Magic\n.subckt vref_core a\n.ends\n* vref_ota, extracted by Magic\n* vref_ctrl\n* vref_startup, extracted by Magic\n* vref_pdsw, extracted by Magic\n"
+    check_equal [datasheet::netlist_kind $dir] "extracted analog blocks"
+    write_file [file join $dir cells.spice] "* vref_core, extracted by Magic\n* vref_ota, extracted by Magic\n* vref_ctrl\n* vref_startup\n* vref_pdsw\n"
+    check_equal [datasheet::netlist_kind $dir] "extracted vref_core, vref_ota, the rest schematic"
     write_file [file join $dir cells.spice] "* vref_core\n* vref_ota\n"
     check_equal [datasheet::netlist_kind $dir] schematic
     write_file [file join $dir cells.spice] "* vref_core, extracted by Magic\n* vref_ota\n"

@@ -150,7 +150,7 @@ if {"trim" in $benches} {
 # REPORT
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set text "# Crossings\n\n"
-append text "Each block's shortest bench was run once at the crossings of the specification's ranges, with vref_core and vref_ota simulated from their extracted layouts and the other blocks from their schematics, by `make crossings` (tools/crossings.tcl) on $date. "
+append text "Each block's shortest bench was run once at the crossings of the specification's ranges, with vref_core, vref_ota, vref_startup and vref_pdsw simulated from their extracted layouts and vref_ctrl from its synthesised netlist, by `make crossings` (tools/crossings.tcl) on $date. "
 append text "Every case has its own MOS corner, passive corner (res, cap and hbt together), supply and temperature. "
 append text "The benches run as in sign-off: loop, wake and current at codes 0 and 31, start-up at both temperature ends, both ramps and codes 0 and 31. "
 append text "The wakes after an idle (0.2, 2 and 20 us), after a 200 ns pd glitch 1 and 3 us into a wake and after a pd pulse (10, 50 and 200 ns), and the 1 us supply ramps between 1.08 and 1.32 V, run at codes 0 and 31 as well. "

@@ -151,8 +151,8 @@ proc datasheet::netlist_kind {dir} {
     if {![llength $extracted]} {
         return schematic
     }
-    if {[lsort $extracted] eq {vref_core vref_ota}} {
-        return "extracted core and OTA"
+    if {[lsort $extracted] eq {vref_core vref_ota vref_pdsw vref_startup}} {
+        return "extracted analog blocks"
     }
     return "extracted [join [lsort $extracted] {, }], the rest schematic"
 }
@@ -514,7 +514,7 @@ proc datasheet::main {arguments} {
     set started [clock seconds]
 
     # LAYOUT PICTURES
-    foreach block {vref_core vref_ota} {
+    foreach block {vref_core vref_ota vref_startup vref_pdsw} {
         if {![file isfile [file join $root doc ${block}_layout.png]]} {
             error "doc/${block}_layout.png does not exist, run make layout-plots"
         }
@@ -851,8 +851,8 @@ write loop.raw loop_gain_db loop_phase_deg
     }
 
     set kinds [lsort -unique [dict values $bench_kind]]
-    if {$kinds eq [list "extracted core and OTA"]} {
-        set signoff_netlists "vref_core and vref_ota from their extracted layouts (capacitance only) and the other blocks from their schematics"
+    if {$kinds eq [list "extracted analog blocks"]} {
+        set signoff_netlists "vref_core, vref_ota, vref_startup and vref_pdsw from their extracted layouts (capacitance only) and vref_ctrl from its synthesised netlist"
     } elseif {$kinds eq "schematic"} {
         set signoff_netlists "every block from its schematic"
     } else {
@@ -950,8 +950,10 @@ write loop.raw loop_gain_db loop_phase_deg
     append doc [table {Block {Current (nA)}} $pd_rows]
 
     append doc "\n## Layout\n\n"
-    append doc "vref_core and vref_ota are drawn with the kit's device generators. The pictures are written by `make layout-plots`.\n\n"
-    append doc "!\[vref_core layout\](vref_core_layout.png)\n\n!\[vref_ota layout\](vref_ota_layout.png)\n"
+    append doc "vref_core, vref_ota, vref_startup and vref_pdsw are drawn with the kit's device generators. The pictures are written by `make layout-plots`.\n"
+    foreach block {vref_core vref_ota vref_startup vref_pdsw} {
+        append doc "\n!\[$block layout\](${block}_layout.png)\n"
+    }
 
     append doc "\n## Missed and open rows\n\n"
     append doc "These rows fail or stay open in run S, or stand in signoff/pending:\n\n"

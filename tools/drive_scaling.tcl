@@ -39,6 +39,22 @@ proc scale_widths {path names factor} {
     close $channel
 }
 
+# The drawn array has one finger count, so the scaled start-up is simulated
+# from its schematic: its layout key goes from the copy's configuration.
+proc schematic_startup {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set key "\[\[cell\]\]\nname = \"vref_startup\"\nlayout = \"build/gds/vref_startup.gds\"\n"
+    if {[string first $key $text] < 0} {
+        fail "$path has no layout key for vref_startup"
+    }
+    set text [string map [list $key ""] $text]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # Worst value of each row named in signoff's "row NAME, ... VALUE UNIT ... at WHERE;" lines.
 # A row that signoff could not measure stops the run, and so does output with
 # no row at all.
@@ -76,6 +92,7 @@ foreach factor $factors {
         file copy $file [file join $copy $file]
     }
     scale_widths [file join $copy cells vref_startup.sch] $devices $factor
+    schematic_startup [file join $copy signoff subvref.toml]
     cd $copy
     run make netlists layout
     # signoff sim exits non-zero where a row is missed, which is a figure to
@@ -95,7 +112,7 @@ foreach factor $factors {
 set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 set text "# Drive scaling\n\n"
 append text "The start-up drive into nodes A and B (MIA and MIB in vref_startup) follows the working current only within about 2.4 times over the crossings and codes, so the wake benches were run with both devices at half and at one and a half times their drawn widths. "
-append text "`make drive-scaling` (tools/drive_scaling.tcl) ran them on $date on a copy of the sources for each factor, with vref_core and vref_ota simulated from their extracted layouts and the other blocks from their schematics: the wake, idle, glitch and pulse benches at tt, ss_cold and ff_hot by `signoff sim`, and the same benches at the eleven crossings by tools/crossings.tcl. "
+append text "`make drive-scaling` (tools/drive_scaling.tcl) ran them on $date on a copy of the sources for each factor, with vref_core, vref_ota and vref_pdsw simulated from their extracted layouts, vref_startup from its scaled schematic and vref_ctrl from its synthesised netlist: the wake, idle, glitch and pulse benches at tt, ss_cold and ff_hot by `signoff sim`, and the same benches at the eleven crossings by tools/crossings.tcl. "
 append text "The full crossing tables are left in build/drive_scaling/.\n"
 foreach {factor rows misses} $sections {
     append text "\n## Drive at $factor times\n\n| Row | Worst at the three corners | Where |\n|---|---|---|\n"

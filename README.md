@@ -28,8 +28,8 @@ The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit
 |---|---|---|---|
 | vref_core | cells/vref_core.sch (xschem), layout/vref_core.tcl (Magic) | M1, M2, R1, R2, R3 with its trim switches, CA at node A | extracted layout |
 | vref_ota | cells/vref_ota.sch (xschem), layout/vref_ota.tcl (Magic) | PMOS pair, folded cascode with cascoded PMOS mirror, PMOS output stage MO, CC with RZ into the folding node, CVG from VG2 to VDD | extracted layout |
-| vref_startup | cells/vref_startup.sch (xschem) | bias resistor RB, wake timer, bias boost, VG2 hold, drive into A and B, leak into A | schematic |
-| vref_pdsw | cells/vref_pdsw.sch (xschem) | minimum power-down (pd stretcher), reset switches | schematic |
+| vref_startup | cells/vref_startup.sch (xschem), layout/vref_startup.tcl (Magic) | bias resistor RB, wake timer, bias boost, VG2 hold, drive into A and B, leak into A | extracted layout |
+| vref_pdsw | cells/vref_pdsw.sch (xschem), layout/vref_pdsw.tcl (Magic) | minimum power-down (pd stretcher), reset switches | extracted layout |
 | vref_ctrl | rtl/vref_ctrl.sv, synthesised by Yosys to sg13g2 cells | trim decoder and power-down drive | synthesised netlist |
 | vref_top | spice/vref_top.spice | the macro | |
 | vref_model | model/vref_model.sv | real-number model of the macro | fitted at each corner by the model bench |
@@ -113,20 +113,59 @@ The logic's share is leakage of the synthesised sg13g2 cells, whose segment outp
 
 ## Layout
 
-vref_core and vref_ota are drawn by short Magic scripts (layout/vref_core.tcl, layout/vref_ota.tcl) that place the kit's own device generators and wire them. `make layout` writes the GDS into build/gds, `make drc` and `make lvs` run DRC and LVS through the analog configurations signoff/vref_core.toml and signoff/vref_ota.toml, and `make pex` extracts capacitance only. The sign-off simulates both blocks from their extracted netlists.
+Every analog block is drawn by a short Magic script (layout/vref_core.tcl, vref_ota.tcl, vref_startup.tcl and vref_pdsw.tcl) that places the kit's own device generators and wires them in bands of devices with metal 2 tracks and metal 3 trunks. `make layout` writes the four GDS into build/gds, `make drc` and `make lvs` run DRC and LVS through each block's analog configuration (signoff/vref_core.toml, vref_ota.toml, vref_startup.toml and vref_pdsw.toml), and `make pex` extracts capacitance only. The sign-off simulates all four from their extracted netlists.
 
-vref_core covers 13667 um2 and vref_ota 11437 um2 (the area figures of `signoff run signoff/vref_core.toml` and `signoff run signoff/vref_ota.toml`, 2026-12-26). vref_startup and vref_pdsw are not drawn yet.
+| Block | Size | Area | Own row of its configuration |
+|---|---|---|---|
+| vref_core | 119.1 x 114.8 um | 13667 um2 | core_vref_mid: VREF at code 16 against the trim table |
+| vref_ota | 127.2 x 89.9 um | 11437 um2 | ota_dc_gain: open-loop gain at 1 Hz |
+| vref_startup | 80.5 x 73.9 um | 5941 um2 | startup_drive_on and startup_drive_off: drive into A and B held at 0.276 V, while it acts and after it lets go |
+| vref_pdsw | 37.4 x 43.9 um | 1640 um2 | pdsw_leak: leakage into VREF, A and B at the working point with pd low |
+
+The areas are the figures of `signoff run signoff/BLOCK.toml` of 2026-12-26.
 
 ![vref_core layout](doc/vref_core_layout.png)
 
 ![vref_ota layout](doc/vref_ota_layout.png)
 
+![vref_startup layout](doc/vref_startup_layout.png)
+
+![vref_pdsw layout](doc/vref_pdsw_layout.png)
+
 The pictures are written by `make layout-plots` (layout/plot_gds.py) from the GDS of `make layout`.
 
 - vref_core: M1 and the four M2 stacks in common centroid with dummy stacks on both sides, one orientation and gate direction; R1, R2 and the fixed part of R3 as equal rppd units interdigitated in one array with dummies at both ends, the trim units beside it, CA beside node A.
 - vref_ota: the input pair as an ABBA array of 25 um fingers with dummies, the folding sinks and the PMOS mirror interleaved, RZ, CC and CVG beside the output stage. The bias nodes NSD, VBN, VBP, X and NZ are pins for the reset switches of vref_pdsw.
+- vref_startup: RB as one array of 45 rppd units in a guard ring with CTB beside it, the timer and boost logic above CTB with MBK beside the NTR trunk and MHV beside the VG2 trunk, and MIA and MIB as one array of 0.5 um fingers (B A B A B drain-sharing pairs, a dummy at each end) between their switches MSA and MSB, with MTB and MLK in the same well.
+- vref_pdsw: the reset switches in one row, each beside the trunk of the node that it resets, which runs straight to its pin; MRA and MRB drawn alike side by side; the stretcher and CTM apart from them.
 - layout/kit_rules.py measures LU.b and the wide-line spacing rules on each drawn GDS; its figures are own rows of the models run (tests in tests/kit_rules.test).
 - The layout fault of signoff/vref_core.toml (tests/faults/core_ms1_wrong_segment.patch) wires the seg1 trim switch across the three lowest ladder units instead of one, and LVS of the analog configuration refuses it.
+
+### Floorplan and wire loads
+
+The wire loads between the blocks in spice/vref_top.spice are estimated from this floorplan of the four drawn blocks and the routed logic (vref_ctrl, 100 x 100 um with its power ring), in macro coordinates with the origin at the lower left:
+
+| Block | Placed at | Orientation | Pins |
+|---|---|---|---|
+| vref_core | (0, 0) to (119, 115) | as drawn | A and B near (72, 51), VREF on the left edge, segment lines on the bottom edge |
+| vref_ota | (0, 120) to (127, 210) | as drawn | bias and output pins on its right-hand trunks, inputs at its top right |
+| vref_pdsw | (125, 70) to (162, 114) | mirrored, pins on the top edge | every pin on the top edge |
+| vref_startup | (132, 120) to (212, 194) | turned 180 degrees | every pin near its lower left corner |
+| vref_ctrl | (170, 0) to (270, 100) | as routed | |
+
+The macro is 270 x 210 um. Each net's route is the Manhattan length between its pins, and 0.1 fF/um is taken for a 0.4 um wide route on Metal 3 or 4: Magic's extraction tables give about 0.07 fF/um of area and fringe capacitance to the substrate, and the rest stands for the neighbours in a bus.
+
+| Nets | Route | Load |
+|---|---|---|
+| A, B (core, OTA inputs, start-up, switches) | 230 um | 23 fF each |
+| VREF, core side (core, switch, pin) | 195 um | 20 fF |
+| VREF, OTA side | 66 um | 7 fF |
+| seg1 to seg8c (logic to core) | 130 um | 13 fF each |
+| PDS, PD_N (logic, switches, start-up) | 107 um | 11 fF each |
+| NTR, VG2 (OTA, start-up, switches) | 84 to 86 um | 9 and 8 fF |
+| NSD, VBN, VBP, X, NZ (OTA to switches) | 60 to 85 um | 6 to 9 fF |
+| PD (pin to switches) | 50 um | 5 fF |
+| NTRS (start-up to MSS) | 10 um | 1 fF |
 
 ## Trim
 

@@ -205,3 +205,23 @@ At ss MOS, bcs passives, -20 C, 1.32 V, code 31, the wake after a 2 us idle stop
 ### Supply rejection at low frequency
 
 The datasheet's hand run at tt gave a PSRR of 59.5 dB at 1 Hz against 93.6 dB before the redesign, and the line regulation at ff_hot, code 31 rose from 2.08 to 3.06 mV/V when MLK came in (models runs of 2026-12-26). The OTA's bias and the leak of MLK both follow (VDD less a PMOS gate voltage) over RB, so they move by about 16 % across the supply range. The line row keeps a quarter of its limit, and the PSRR at 100 kHz rose from 16.1 to 31.7 dB with CC on the folding node.
+
+### Stretcher that lost a short pulse once extracted
+
+With vref_pdsw drawn and extracted, a 10 ns pd pulse at ss_cold gave a PDS of 7.5 ns instead of the 134 ns of the schematic, and VREF overshot by 6.9 to 7.6 % in the wake that followed (wake_pulse bench, extracted vref_pdsw, 2026-12-26). The hold closes only once H2 rises, so the loop from pd through Q_N, PDS, TM and HOLD_N to H2 must be shorter than the pulse. IQP (0.6 um) charged CTM's 16 um square top plate slowly, and PDS reached 0.9 V only 6 ns after Q_N fell, by which time pd was already falling. IQP is now 2 um, NQNA and ITMN 0.3 um and the NH stack 1.2 um. The extracted block then holds from a pulse with no flat top at all (10 ns edges), where the first sizes lost a 10 ns pulse and held a 20 ns one, and the minimum power-down became 76, 108 and 206 ns at ff_hot, tt and ss_cold. The power-down current at ff_hot, code 31 rose by 0.6 nA.
+
+### Contacts on 0.15 um devices
+
+The band script of vref_ota draws its diffusion contacts across the full width, which a 0.15 um device cannot hold. vref_startup and vref_pdsw widen the diffusion to 0.3 um at each contact, 0.07 um clear of the gate, as the kit's generator does. Their extracted source and drain areas are about twice the schematic's (0.1 pF against 0.051 pF), which moved no figure of the leakage bench.
+
+### Start-up drive in narrow fingers
+
+MIA and MIB cannot share their drains in one strip as 1 um fingers (two and three) with a dummy at each end, since every device but the last needs an even count. They are drawn as 0.5 um fingers, four and six. The kit's PMOS gives four 0.5 um fingers 17 % more current than one 2 um device, and the extracted drive at tt was 19 % above the schematic's, so the schematic now carries the fingers (ng 4 and 6) as the OTA's pair does.
+
+### Coupling between the timer's tracks
+
+The first layout of vref_startup ran the metal 2 tracks of TB, TLB, TLH, BST1 and BST1_N side by side across the block, with 41 fF between TB and TLB alone and 757 fF of wiring in all. Ending the logic bands against their trunks brought the wiring to 528 fF, and the compact layout, with those tracks between vdd and vss tracks, to 448 fF, with 7.5 fF between the five nets in all.
+
+### Maximum of negative figures in an ngspice deck
+
+`compose` read a list of negative currents as one subtraction, so the first leakage bench of vref_pdsw printed 0.19 nA as the largest leak where the largest was 0.076 nA. The bench takes the maximum in a loop instead.

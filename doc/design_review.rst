@@ -182,5 +182,5 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
    * - DR-34
      - A pd pulse shorter than the slowest reset leaves the mixed state of DR-24.
      - moderate
-     - vref_pdsw stretches pd to a minimum power-down (PDS) of 54 ns at ff_hot, 80 ns at tt and 134 ns at ss_cold after a 10 ns pulse (pds_width_ns of the wake_pulse bench in the models run): PDS rising kicks a MIM node that must bleed away before PDS can fall. The datasheet gives the minimum width.
-     - Own rows wake_pulse and wake_pulse_overshoot (pd pulses of 10, 50 and 200 ns from the working point) at every corner, codes 0 and 31.
+     - vref_pdsw stretches pd to a minimum power-down (PDS) of 76 ns at ff_hot, 108 ns at tt and 206 ns at ss_cold after a 10 ns pulse (pds_width_ns of the wake_pulse bench in the models run of 424b45e, vref_pdsw extracted): PDS rising kicks a MIM node that must bleed away before PDS can fall. Once drawn and extracted, the first sizes lost a 10 ns pulse at ss_cold, because the loop that closes the hold was slower than the pulse; its stages were widened (doc/failures.md, "Stretcher that lost a short pulse once extracted"). The datasheet gives the minimum width.
+     - Own rows wake_pulse and wake_pulse_overshoot (pd pulses of 10, 50 and 200 ns from the working point) at every corner, codes 0 and 31. ``signoff sim signoff/subvref.toml wake_pulse --at pulse=0`` (10 ns edges with no flat top) at the three corners on 424b45e gave PDS of 76 to 206 ns and at most 0.56 % overshoot.

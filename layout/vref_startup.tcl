@@ -153,8 +153,10 @@ set y [band 3 $y {tb vss tlb vdd tlh vg2 bst1 bst1_n} {tlh pds tb bst1_n tlb bst
 
 set height [expr {max($rb_height, $y - $band_dev(1) - 1.3)}]
 set y [band 1 [expr {-($tap_w + 0.7)}] $band_1_bottom $band_1_top $height]
-set y [band 4 $y {vdd a} {ntr} $mlk_w]
-set y [band 5 $y {vdd a ia ib b tb} {vdd ntr tb} 1.0]
+# Node A's tracks keep away from vdd, which a supply step would couple into
+# the core through them.
+set y [band 4 $y {a vdd} {ntr} $mlk_w 1.1]
+set y [band 5 $y {a ia vdd ib b tb} {vdd ntr tb} 1.0 1.1]
 set layout_top [expr {$y - 1.0 + 0.6}]
 
 proc track {band side net} {

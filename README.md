@@ -48,34 +48,34 @@ Every leaf schematic is its block's source and is edited in xschem, with each si
 
 ## Results
 
-Every figure in this table is from the models run `signoff run signoff/subvref.toml` of 2026-12-26 on commit e282fcc, in which vref_core and vref_ota are simulated from their extracted layouts (capacitance only) and vref_startup, vref_pdsw and vref_ctrl from their netlists. signoff's own table calls this mixed run "on the schematic", since not every block is drawn. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
+Every figure in this table is from the models run `signoff run signoff/subvref.toml` of 2026-12-26 on commit 424b45e, in which vref_core, vref_ota, vref_startup and vref_pdsw are simulated from their extracted layouts (capacitance only) and vref_ctrl from its synthesised netlist, with the wire loads between the blocks of the floorplan below. signoff's own table calls this run "on the schematic", since the logic is not a drawn block. Every analog figure in the table is therefore from the extracted blocks. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
 | Trimmed VREF at 27 C against the table's target, all corners | within 1 % | +0.18 % (tt) | trim |
-| Trimmed VREF, 40 mismatch samples a corner | within 1 % | 0.40 % (ff_hot) | trim |
+| Trimmed VREF, 40 mismatch samples a corner | within 1 % | 0.39 % (ff_hot) | trim |
 | Trim range margin, 40 samples a corner | at least 0 % | 2.95 % (ss_cold) | trim |
 | Box TC after trim, -20 to 85 C | at most 150 ppm/C | 59.4 (ff_hot); 30.5 at tt | trim |
-| Box TC after trim, 40 samples a corner | at most 150 ppm/C | 74.8 (ff_hot) | trim |
-| Wake to 1 % of settled VREF from a long power-down, codes 0 and 31 | at most 10 us | 5.73 us (ss_cold), 4.91 us at ff_hot | wake |
-| Start-up, 1 us and 1 ms ramps, -20 and 85 C | at most 1 % | 0.045 % | startup |
+| Box TC after trim, 40 samples a corner | at most 150 ppm/C | 79.7 (ff_hot) | trim |
+| Wake to 1 % of settled VREF from a long power-down, codes 0 and 31 | at most 10 us | 5.88 us (ss_cold), 5.19 us at ff_hot | wake |
+| Start-up, 1 us and 1 ms ramps, -20 and 85 C | at most 1 % | 0.0030 % | startup |
 | Line regulation, 1.08 to 1.32 V | at most 4 mV/V | 3.06 mV/V (ff_hot, code 31) | line |
-| Net loop phase margin, codes 0 and 31 | at least 50 deg | 56.1 deg (ff_hot, code 0) | loop |
+| Net loop phase margin, codes 0 and 31 | at least 50 deg | 56.0 deg (ff_hot, code 0) | loop |
 | Active supply current | at most 12 uA | 8.23 uA (tt, code 31) | current |
-| Power-down current, codes 0 and 31 | at most 100 nA | 93.4 nA (ff_hot, code 31), 68.0 nA at code 0 | current |
-| Own row: recovery from VREF at VDD and VG2 at VSS | at most 1 % | 0.045 % | latch |
+| Power-down current, codes 0 and 31 | at most 100 nA | 94.1 nA (ff_hot, code 31), 68.7 nA at code 0 | current |
+| Own row: recovery from VREF at VDD and VG2 at VSS | at most 1 % | 0.0030 % | latch |
 | Own row: net loop gain at 1 Hz, codes 0 and 31 | at least 60 dB | 61.4 dB (ff_hot) | loop |
-| Own row: wake overshoot, codes 0 and 31 | at most 5 % | 0.61 % (ff_hot) | wake |
-| Own rows: wake after an idle of 0.2, 2 and 20 us from operation | at most 10 us, 5 % | 5.72 us (ss_cold), 0.61 % (ff_hot) | wake_idle |
-| Own rows: wake after a 200 ns pd glitch 1 or 3 us into a wake | at most 10 us, 5 % | 5.74 us (ss_cold), 0.61 % (ff_hot) | wake_glitch |
-| Own rows: wake after a pd pulse of 10, 50 or 200 ns from operation | at most 10 us, 5 % | 5.83 us (ss_cold), 0.61 % (ff_hot) | wake_pulse |
-| Own row: VREF excursion during 1 us supply ramps between 1.32 and 1.08 V | at most 5 % | 4.03 % (ff_hot, code 31) | supply_step |
+| Own row: wake overshoot, codes 0 and 31 | at most 5 % | 0.56 % (ff_hot) | wake |
+| Own rows: wake after an idle of 0.2, 2 and 20 us from operation | at most 10 us, 5 % | 5.88 us (ss_cold), 0.56 % (ff_hot) | wake_idle |
+| Own rows: wake after a 200 ns pd glitch 1 or 3 us into a wake | at most 10 us, 5 % | 5.89 us (ss_cold), 0.56 % (ff_hot) | wake_glitch |
+| Own rows: wake after a pd pulse of 10, 50 or 200 ns from operation | at most 10 us, 5 % | 6.06 us (ss_cold), 0.56 % (ff_hot) | wake_pulse |
+| Own row: VREF excursion during 1 us supply ramps between 1.32 and 1.08 V | at most 5 % | 4.43 % (ff_hot, code 31) | supply_step |
 | Own row: start-up drive off at the end of the ramp (supply less its gate) | at most 0.1 V | 4.5 mV | startup |
 | Own row: sigma of the code-16 reading, 40 samples a corner | at most 4 mV | **5.98 mV (ss_cold), missed** | trim |
 | Own row: inversion coefficient of M1 at code 31 | at most 0.1 | 0.094 (ss_cold) | inversion |
-| Own rows: LU.b and wide-line spacing on both GDS | kit rules | all met (LU.b 4.7 um core, 8.1 um OTA, against 20 um) | kit_rules_core, kit_rules_ota |
+| Own rows: LU.b and wide-line spacing on the four GDS | kit rules | all met (LU.b 4.7 um core, 8.1 um OTA, 3.0 um start-up, 2.2 um switches, against 20 um) | kit_rules_core, kit_rules_ota, kit_rules_startup, kit_rules_pdsw |
 | Stretch: TC at tt | at most 60 ppm/C | 30.5 ppm/C | trim |
-| Stretch: wake | at most 3 us | 4.9 to 5.7 us, missed | wake |
+| Stretch: wake | at most 3 us | 5.2 to 5.9 us, missed | wake |
 | Real-number model against the transistors, -20 to 85 C, code 16 and the trimmed code | at most 2 mV | 0.70 mV (ff_hot), 0.40 at tt | model |
 | Logic testbench around the model (607 checks) | no failure | 0 | logic |
 | Reset test, RTL and Yosys netlist | no unknown output | 0 | logic |
@@ -95,21 +95,21 @@ MLK, a 0.15 um by 40 um PMOS on NTR, leaks a few nA into node A at all times, so
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Minimum power-down after a 10 ns pd pulse (pds_width_ns, wake_pulse bench, code 0, models run of 2026-12-26 on commit e282fcc) | 80 ns | 134 ns | 54 ns |
+| Minimum power-down after a 10 ns pd pulse (pds_width_ns, wake_pulse bench, code 0, models run of 2026-12-26 on commit 424b45e) | 108 ns | 206 ns | 76 ns |
 
 ## Power-down current by block
 
-The bench pd_split (benches/pd_split.sp) gives each block its own supply source and averages each current from 100 to 120 us after pd rises, in one transient at ff_hot (ff MOS, bcs passives, 85 C, 1.32 V) and code 16, with vref_core and vref_ota extracted (`signoff sim signoff/subvref.toml pd_split --corner ff_hot`, run on 2026-12-26). The core has no supply pin: it hangs from VREF, which the switches hold at VSS.
+The bench pd_split (benches/pd_split.sp) gives each block its own supply source and averages each current from 100 to 120 us after pd rises, in one transient at ff_hot (ff MOS, bcs passives, 85 C, 1.32 V) and code 16, with all four analog blocks extracted (`signoff sim signoff/subvref.toml pd_split --corner ff_hot`, run on 2026-12-26 on commit 424b45e). The core has no supply pin: it hangs from VREF, which the switches hold at VSS.
 
 | Block | Power-down current at ff_hot, code 16 |
 |---|---|
 | vref_ctrl | 30.1 nA |
-| vref_pdsw | 15.4 nA |
+| vref_pdsw | 15.9 nA |
 | vref_startup | 12.6 nA |
 | vref_ota | 5.1 nA |
-| total | 63.1 nA |
+| total | 63.7 nA |
 
-The logic's share is leakage of the synthesised sg13g2 cells, whose segment outputs are low in power-down (DR-21). It grows with the trim code, and the current bench gives 68.0 nA at code 0 and 93.4 nA at code 31. Most of the rest is gate tunnelling of the reset switches and the stretcher, whose NMOS gates sit at VDD in power-down, and the off-state leakage of the start-up's timer logic.
+The logic's share is leakage of the synthesised sg13g2 cells, whose segment outputs are low in power-down (DR-21). It grows with the trim code, and the current bench gives 68.7 nA at code 0 and 94.1 nA at code 31. Most of the rest is gate tunnelling of the reset switches and the stretcher, whose NMOS gates sit at VDD in power-down, and the off-state leakage of the start-up's timer logic.
 
 ## Layout
 
@@ -119,7 +119,7 @@ Every analog block is drawn by a short Magic script (layout/vref_core.tcl, vref_
 |---|---|---|---|
 | vref_core | 119.1 x 114.8 um | 13667 um2 | core_vref_mid: VREF at code 16 against the trim table |
 | vref_ota | 127.2 x 89.9 um | 11437 um2 | ota_dc_gain: open-loop gain at 1 Hz |
-| vref_startup | 80.5 x 73.9 um | 5941 um2 | startup_drive_on and startup_drive_off: drive into A and B held at 0.276 V, while it acts and after it lets go |
+| vref_startup | 80.5 x 76.3 um | 6134 um2 | startup_drive_on and startup_drive_off: drive into A and B held at 0.276 V, while it acts and after it lets go |
 | vref_pdsw | 37.4 x 43.9 um | 1640 um2 | pdsw_leak: leakage into VREF, A and B at the working point with pd low |
 
 The areas are the figures of `signoff run signoff/BLOCK.toml` of 2026-12-26.
@@ -150,7 +150,7 @@ The wire loads between the blocks in spice/vref_top.spice are estimated from thi
 | vref_core | (0, 0) to (119, 115) | as drawn | A and B near (72, 51), VREF on the left edge, segment lines on the bottom edge |
 | vref_ota | (0, 120) to (127, 210) | as drawn | bias and output pins on its right-hand trunks, inputs at its top right |
 | vref_pdsw | (125, 70) to (162, 114) | mirrored, pins on the top edge | every pin on the top edge |
-| vref_startup | (132, 120) to (212, 194) | turned 180 degrees | every pin near its lower left corner |
+| vref_startup | (132, 120) to (213, 197) | turned 180 degrees | every pin near its lower left corner |
 | vref_ctrl | (170, 0) to (270, 100) | as routed | |
 
 The macro is 270 x 210 um. Each net's route is the Manhattan length between its pins, and 0.1 fF/um is taken for a 0.4 um wide route on Metal 3 or 4: Magic's extraction tables give about 0.07 fF/um of area and fringe capacitance to the substrate, and the rest stands for the neighbours in a bus.
@@ -200,7 +200,7 @@ Each fault is a patch that signoff applies to a copy of the project. Its first l
 | Fault | Slip | Caught by |
 |---|---|---|
 | core_ms1_wrong_segment (signoff/vref_core.toml) | the seg1 switch drawn across three ladder units | LVS of vref_core |
-| startup_drive_b_tied_off | the gate of MSB, the start-up drive's switch into node B, on vdd | row wake_overshoot: 29 to 110 % at the three corners |
+| startup_drive_b_tied_off | the gate of MSB, the start-up drive's switch into node B, on vdd in the schematic and the layout | row wake_overshoot: 32 to 110 % at the three corners |
 | ota_inputs_swapped | the OTA's inputs exchanged in vref_top, so the net feedback of the loop is positive | `make model-check`, whose trim procedure refuses a reading of 0.02 to 0.09 V |
 | ctrl_thermometer_slip | seg8b decoded as coarse > 2 | row logic_bench: 9 failures |
 

@@ -52,6 +52,14 @@ let drive_end = drive[length(drive) - 1]
 echo "drive_v = $&drive_end"
 
 * WORKING OPERATING POINT
+* The optran fallback ramps each source's time-zero value, which is zero for
+* this supply, so the ramp is flattened to the supply's DC value first.
+let supply = @vsup[dc]
+let flat = vector(4)
+let flat[1] = supply
+let flat[2] = 1
+let flat[3] = supply
+alter @vsup[pwl] = flat
 op
 let vref_op = v(vref)
 echo "vref_op_v = $&vref_op"

@@ -239,10 +239,10 @@ Every deck takes its operating point by source stepping alone (`.option gminstep
 | make mc-more | outside CI: the trim bench on 40 further mismatch samples a corner (tt, ss_cold, ff_hot), seeds 10001 to 10040 (signoff's --seed draw MC_DRAW, default 1) outside the sign-off's seeds 1 to 40; figures and failures into build/mc_more/figures.txt, failing where a sample does not simulate |
 | make trim-table, make trim-table-check | build the trim table, or build it and compare with the committed one |
 | make trim VMEAS=v | the trim code for one reading |
-| make layout, drc, lvs, pex | the GDS of vref_core and vref_ota, then DRC, LVS or extraction through their analog configurations |
-| make layout-plots | the two layout pictures in doc/ |
+| make layout, drc, lvs, pex | the GDS of vref_core, vref_ota, vref_startup and vref_pdsw, then DRC, LVS or extraction through their analog configurations |
+| make layout-plots | the four layout pictures in doc/ |
 | make crossings | the crossings run into doc/crossings.md |
-| make drive-scaling | the wake benches at the three corners and the crossings with the start-up drive at half and one and a half times its width, into doc/drive_scaling.md |
+| make drive-scaling | the wake benches at the three corners and the crossings with the start-up drive at half and one and a half times its width, vref_startup then simulated from its scaled schematic, into doc/drive_scaling.md |
 | make model-check | the model bench at the three corners, and the tt fit into model/vref_model_tt.svh |
 | make datasheet | doc/datasheet.md and its plots, from the last sign-off run (made first if missing) and hand runs at tt; installs gnuplot-nox where gnuplot is missing |
 

@@ -21,12 +21,14 @@ T {MO 4 u / 1 u keeps VG2 low enough for the PMOS cascodes} 1000 -490 0 0 0.25 0
 T {CC from VREF into FA, the source of the output cascode MCA, so the
 Miller current no longer flows into VG2 and VG2 can follow a supply
 step. With CC on VG2 a 1 us ramp of the supply moved VREF by 15 to
-17 %, with a capacitor from VG2 to VDD as well. CC 26 u square: 21 u
-left 44 degrees at ff_hot, 30 u made the supply step worse. RZ is two
-units of 25 u.} 1000 -50 0 0 0.25 0.25 {}
-T {CVG 10 u square ties VG2 to VDD at high frequency, so MO keeps its
+17 %, with a capacitor from VG2 to VDD as well. CC 25 u square with
+RZ of 16 units of 25 u (400 u): each micron more of CC adds about
+0.3 % to the worst supply step at the crossings and each 100 u of RZ
+about 2 degrees of phase margin. CC 26 u with 50 u of RZ left 49.7
+degrees and a 5.0 % step at the crossings with every block extracted.} 1000 -50 0 0 0.25 0.25 {}
+T {CVG 8 u square ties VG2 to VDD at high frequency, so MO keeps its
 gate drive through a supply step: 3.3 % at ff_hot against 20.8 %
-without it.} 1260 -160 0 0 0.25 0.25 {}
+without it. 13 u gave less phase margin and a larger step.} 1260 -160 0 0 0.25 0.25 {}
 C {iopin.sym} -820 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -820 -680 0 0 {name=p2 lab=vss}
 C {ipin.sym} -820 -660 0 0 {name=p3 lab=inp}
@@ -191,12 +193,12 @@ C {lab_pin.sym} 1080 -450 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 1040 -420 0 0 {name=l80 lab=vg2}
 C {lab_pin.sym} 1080 -390 0 0 {name=l81 lab=vref}
 C {lab_pin.sym} 1080 -420 0 1 {name=l82 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1060 -240 0 0 {name=CC model=cap_cmim w=26.0e-6 l=26.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1060 -240 0 0 {name=CC model=cap_cmim w=25.0e-6 l=25.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -270 0 0 {name=l83 lab=fa}
 C {lab_pin.sym} 1060 -210 0 0 {name=l84 lab=nz}
-C {sg13g2_pr/rppd.sym} 1060 -120 0 0 {name=RZ[2:1] w=1e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1060 -150 0 0 {name=l85 lab=nz,rzn[1:1]}
-C {lab_pin.sym} 1060 -90 0 0 {name=l86 lab=rzn[1:1],vref}
-C {sg13g2_pr/cap_cmim.sym} 1260 -240 0 0 {name=CVG model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1060 -120 0 0 {name=RZ[16:1] w=1e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1060 -150 0 0 {name=l85 lab=nz,rzn[15:1]}
+C {lab_pin.sym} 1060 -90 0 0 {name=l86 lab=rzn[15:1],vref}
+C {sg13g2_pr/cap_cmim.sym} 1260 -240 0 0 {name=CVG model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -270 0 0 {name=l87 lab=vg2}
 C {lab_pin.sym} 1260 -210 0 0 {name=l88 lab=vdd}

@@ -147,7 +147,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
    * - DR-27
      - With gmin stepping off, the trim bench lost its operating point on 2 of 120 mismatch samples outside the fixed set.
      - moderate
-     - Every deck keeps gmin stepping off for speed and falls back to an operating point taken from a transient in which the supplies ramp up, and the trim bench's sweeps fall back likewise.
+     - Every deck keeps gmin stepping off for speed and falls back to an operating point taken from a transient in which the supplies ramp up, and the trim bench's sweeps fall back likewise. That fallback ramps each source's time-zero value, so the start-up deck, whose supply is a ramp from zero, sets the ramp flat at the supply before its working operating point; without that, the fallback at ff_hot, -20 C, code 31 gave 0 V (models run of 149bec6).
      - ``make mc-more`` runs the trim bench on 40 further samples a corner outside CI. On 2026-12-26 all 120 samples simulated (two at tt through the transient fallback) and met the trim, TC and range rows; the README records the figures.
    * - DR-28
      - ``make signoff`` on a fresh clone ran without the GDS of the drawn blocks and ended in SIGNOFF FAIL.

@@ -29,11 +29,11 @@ set mbp2_l 20.0
 set mo_w 4.0
 set mo_l 1.0
 
-set cc_w 26.0
-set cvg_w 10.0
+set cc_w 25.0
+set cvg_w 8.0
 set rz_w 1.0
 set rz_l 25.0
-set rz_units 2              ;# in series, 50 um in all
+set rz_units 16             ;# in series, 400 um in all
 
 # PATHS
 set root [file dirname [file dirname [file normalize [info script]]]]

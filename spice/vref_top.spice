@@ -23,17 +23,17 @@ xcw_pd pd vss cparasitic C=5f
 xcw_pds pds vss cparasitic C=11f
 xcw_pdn pd_n vss cparasitic C=11f
 xcw_vref vref vss cparasitic C=20f
-xcw_drive vref_drive vss cparasitic C=7f
-xcw_a a vss cparasitic C=23f
-xcw_b b vss cparasitic C=23f
-xcw_vg2 vg2 vss cparasitic C=8f
-xcw_ntr ntr vss cparasitic C=9f
+xcw_drive vref_drive vss cparasitic C=4f
+xcw_a a vss cparasitic C=15f
+xcw_b b vss cparasitic C=15f
+xcw_vg2 vg2 vss cparasitic C=6f
+xcw_ntr ntr vss cparasitic C=8f
 xcw_ntrs ntrs vss cparasitic C=1f
-xcw_nsd nsd vss cparasitic C=6f
-xcw_vbn vbn vss cparasitic C=6f
-xcw_vbp vbp vss cparasitic C=9f
+xcw_nsd nsd vss cparasitic C=8f
+xcw_vbn vbn vss cparasitic C=9f
+xcw_vbp vbp vss cparasitic C=8f
 xcw_x x vss cparasitic C=8f
-xcw_nz nz vss cparasitic C=8f
+xcw_nz nz vss cparasitic C=6f
 .ends vref_open
 
 * MACRO

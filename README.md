@@ -148,7 +148,7 @@ The wire loads between the blocks in spice/vref_top.spice are estimated from thi
 | Block | Placed at | Orientation | Pins |
 |---|---|---|---|
 | vref_core | (0, 0) to (119, 115) | as drawn | A and B near (72, 51), VREF on the left edge, segment lines on the bottom edge |
-| vref_ota | (0, 120) to (127, 210) | as drawn | bias and output pins on its right-hand trunks, inputs at its top right |
+| vref_ota | (0, 120) to (127, 210) | mirrored top to bottom | inputs at its lower right, near the core, bias and output pins on its right-hand trunks |
 | vref_pdsw | (125, 70) to (162, 114) | mirrored, pins on the top edge | every pin on the top edge |
 | vref_startup | (132, 120) to (213, 197) | turned 180 degrees | every pin near its lower left corner |
 | vref_ctrl | (170, 0) to (270, 100) | as routed | |
@@ -157,13 +157,13 @@ The macro is 270 x 210 um. Each net's route is the Manhattan length between its 
 
 | Nets | Route | Load |
 |---|---|---|
-| A, B (core, OTA inputs, start-up, switches) | 230 um | 23 fF each |
+| A, B (core, OTA inputs, start-up, switches) | 145 to 147 um | 15 fF each |
 | VREF, core side (core, switch, pin) | 195 um | 20 fF |
-| VREF, OTA side | 66 um | 7 fF |
+| VREF, OTA side | 41 um | 4 fF |
 | seg1 to seg8c (logic to core) | 130 um | 13 fF each |
 | PDS, PD_N (logic, switches, start-up) | 107 um | 11 fF each |
-| NTR, VG2 (OTA, start-up, switches) | 84 to 86 um | 9 and 8 fF |
-| NSD, VBN, VBP, X, NZ (OTA to switches) | 60 to 85 um | 6 to 9 fF |
+| NTR, VG2 (OTA, start-up, switches) | 83 and 61 um | 8 and 6 fF |
+| NSD, VBN, VBP, X, NZ (OTA to switches) | 58 to 85 um | 6 to 9 fF |
 | PD (pin to switches) | 50 um | 5 fF |
 | NTRS (start-up to MSS) | 10 um | 1 fF |
 

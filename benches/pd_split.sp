@@ -32,7 +32,9 @@ cload vref 0 2p
 .control
 set num_threads=1
 optran 0 0 1 100n 100u 20u
-option method=gear
+* trtol of 1, as in the current and wake decks, where the default stopped
+* on a timestep too small at the pd edge.
+option method=gear trtol=1
 save v(vref) i(vctrl) i(vota) i(vstartup) i(vpdsw)
 
 * The averages start 100 us after the edge, as in the current bench.

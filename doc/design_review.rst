@@ -62,7 +62,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
    * - DR-10
      - The node-B pole costs twice its simple phase because the net factor is a difference.
      - serious
-     - CA, a 26 um by 26 um MIM at node A, which with the stack gates puts the node-A pole near the node-B pole; a larger CA slowed the ss_cold wake past 10 us. The first design's Miller CC on VG2 (21 um square, RZ of 1000 um) gave way to CC of 26 um square from VREF through RZ (50 um) into the folding node FA (DR-30).
+     - CA, a 26 um by 26 um MIM at node A, which with the stack gates puts the node-A pole near the node-B pole; a larger CA slowed the ss_cold wake past 10 us. The first design's Miller CC on VG2 (21 um square, RZ of 1000 um) gave way to CC from VREF through RZ into the folding node FA (DR-30), now 25 um square with 400 um of RZ.
      - Row phase_margin by Tian's double injection at VREF, codes 0 and 31, every corner, and at every crossing.
    * - DR-11
      - Wake at ss_cold takes about 4.5 us, so the 3 us stretch fails there.
@@ -162,8 +162,8 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
    * - DR-30
      - A capacitor from VG2 to VDD alone cannot hold VREF through a supply ramp, because the Miller capacitor still asks the OTA for its current while VREF stands still.
      - serious
-     - CC (26 um square) now returns from VREF through RZ (50 um of rppd) into FA, the source of the output cascode, and CVG (10 um square) ties VG2 to VDD. With CC on VG2, the same CVG left the step at 15.9 %.
-     - Own row supply_step at every corner and crossing. Row phase_margin: 56.1 to 72.2 degrees in the same run.
+     - CC now returns from VREF through RZ into FA, the source of the output cascode, and CVG ties VG2 to VDD. With CC on VG2, a 10 um square CVG left the step at 15.9 %. CC of 26 um square, RZ of 50 um and CVG of 10 um square met both rows until the start-up and the switches were extracted, which left 49.7 degrees and a 5.1 % step at two crossings; CC is now 25 um square, RZ 400 um and CVG 8 um square (doc/failures.md, "Phase margin and supply step at the crossings").
+     - Own row supply_step at every corner and crossing, and row phase_margin at the crossings. The crossings run and the models run of f95aec9 give the figures in the README.
    * - DR-31
      - No start-up drive both needs no start-up of its own and follows the working current; a drive from an rppd from the supply follows it only within about 2.4 times.
      - serious

@@ -48,34 +48,34 @@ Every leaf schematic is its block's source and is edited in xschem, with each si
 
 ## Results
 
-Every figure in this table is from the models run `signoff run signoff/subvref.toml` of 2026-12-26 on commit 424b45e, in which vref_core, vref_ota, vref_startup and vref_pdsw are simulated from their extracted layouts (capacitance only) and vref_ctrl from its synthesised netlist, with the wire loads between the blocks of the floorplan below. signoff's own table calls this run "on the schematic", since the logic is not a drawn block. Every analog figure in the table is therefore from the extracted blocks. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
+Every figure in this table is from the models run `signoff run signoff/subvref.toml` of 2026-12-26 on commit f95aec9, in which vref_core, vref_ota, vref_startup and vref_pdsw are simulated from their extracted layouts (capacitance only) and vref_ctrl from its synthesised netlist, with the wire loads between the blocks of the floorplan below. signoff's own table calls this run "on the schematic", since the logic is not a drawn block. Every analog figure in the table is therefore from the extracted blocks. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
 | Trimmed VREF at 27 C against the table's target, all corners | within 1 % | +0.18 % (tt) | trim |
-| Trimmed VREF, 40 mismatch samples a corner | within 1 % | 0.39 % (ff_hot) | trim |
-| Trim range margin, 40 samples a corner | at least 0 % | 2.95 % (ss_cold) | trim |
+| Trimmed VREF, 40 mismatch samples a corner | within 1 % | 0.52 % (ff_hot) | trim |
+| Trim range margin, 40 samples a corner | at least 0 % | 2.76 % (ss_cold) | trim |
 | Box TC after trim, -20 to 85 C | at most 150 ppm/C | 59.4 (ff_hot); 30.5 at tt | trim |
-| Box TC after trim, 40 samples a corner | at most 150 ppm/C | 79.7 (ff_hot) | trim |
-| Wake to 1 % of settled VREF from a long power-down, codes 0 and 31 | at most 10 us | 5.88 us (ss_cold), 5.19 us at ff_hot | wake |
+| Box TC after trim, 40 samples a corner | at most 150 ppm/C | 71.7 (ff_hot) | trim |
+| Wake to 1 % of settled VREF from a long power-down, codes 0 and 31 | at most 10 us | 6.08 us (ss_cold), 5.29 us at ff_hot | wake |
 | Start-up, 1 us and 1 ms ramps, -20 and 85 C | at most 1 % | 0.0030 % | startup |
 | Line regulation, 1.08 to 1.32 V | at most 4 mV/V | 3.06 mV/V (ff_hot, code 31) | line |
-| Net loop phase margin, codes 0 and 31 | at least 50 deg | 56.0 deg (ff_hot, code 0) | loop |
+| Net loop phase margin, codes 0 and 31 | at least 50 deg | 62.6 deg (ff_hot, code 0) | loop |
 | Active supply current | at most 12 uA | 8.23 uA (tt, code 31) | current |
 | Power-down current, codes 0 and 31 | at most 100 nA | 94.1 nA (ff_hot, code 31), 68.7 nA at code 0 | current |
 | Own row: recovery from VREF at VDD and VG2 at VSS | at most 1 % | 0.0030 % | latch |
 | Own row: net loop gain at 1 Hz, codes 0 and 31 | at least 60 dB | 61.4 dB (ff_hot) | loop |
-| Own row: wake overshoot, codes 0 and 31 | at most 5 % | 0.56 % (ff_hot) | wake |
-| Own rows: wake after an idle of 0.2, 2 and 20 us from operation | at most 10 us, 5 % | 5.88 us (ss_cold), 0.56 % (ff_hot) | wake_idle |
-| Own rows: wake after a 200 ns pd glitch 1 or 3 us into a wake | at most 10 us, 5 % | 5.89 us (ss_cold), 0.56 % (ff_hot) | wake_glitch |
-| Own rows: wake after a pd pulse of 10, 50 or 200 ns from operation | at most 10 us, 5 % | 6.06 us (ss_cold), 0.56 % (ff_hot) | wake_pulse |
-| Own row: VREF excursion during 1 us supply ramps between 1.32 and 1.08 V | at most 5 % | 4.43 % (ff_hot, code 31) | supply_step |
+| Own row: wake overshoot, codes 0 and 31 | at most 5 % | 0.093 % (ss_cold) | wake |
+| Own rows: wake after an idle of 0.2, 2 and 20 us from operation | at most 10 us, 5 % | 6.01 us (ss_cold), 0.077 % (ss_cold) | wake_idle |
+| Own rows: wake after a 200 ns pd glitch 1 or 3 us into a wake | at most 10 us, 5 % | 6.09 us (ss_cold), 0.094 % (ss_cold) | wake_glitch |
+| Own rows: wake after a pd pulse of 10, 50 or 200 ns from operation | at most 10 us, 5 % | 6.18 us (ss_cold), 0.075 % (ss_cold) | wake_pulse |
+| Own row: VREF excursion during 1 us supply ramps between 1.32 and 1.08 V | at most 5 % | 4.19 % (ff_hot, code 31) | supply_step |
 | Own row: start-up drive off at the end of the ramp (supply less its gate) | at most 0.1 V | 4.5 mV | startup |
-| Own row: sigma of the code-16 reading, 40 samples a corner | at most 4 mV | **5.98 mV (ss_cold), missed** | trim |
+| Own row: sigma of the code-16 reading, 40 samples a corner | at most 4 mV | **6.08 mV (ss_cold), missed** | trim |
 | Own row: inversion coefficient of M1 at code 31 | at most 0.1 | 0.094 (ss_cold) | inversion |
 | Own rows: LU.b and wide-line spacing on the four GDS | kit rules | all met (LU.b 4.7 um core, 8.1 um OTA, 3.0 um start-up, 2.2 um switches, against 20 um) | kit_rules_core, kit_rules_ota, kit_rules_startup, kit_rules_pdsw |
 | Stretch: TC at tt | at most 60 ppm/C | 30.5 ppm/C | trim |
-| Stretch: wake | at most 3 us | 5.2 to 5.9 us, missed | wake |
+| Stretch: wake | at most 3 us | 5.3 to 6.1 us, missed | wake |
 | Real-number model against the transistors, -20 to 85 C, code 16 and the trimmed code | at most 2 mV | 0.70 mV (ff_hot), 0.40 at tt | model |
 | Logic testbench around the model (607 checks) | no failure | 0 | logic |
 | Reset test, RTL and Yosys netlist | no unknown output | 0 | logic |
@@ -95,11 +95,11 @@ MLK, a 0.15 um by 40 um PMOS on NTR, leaks a few nA into node A at all times, so
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Minimum power-down after a 10 ns pd pulse (pds_width_ns, wake_pulse bench, code 0, models run of 2026-12-26 on commit 424b45e) | 108 ns | 206 ns | 76 ns |
+| Minimum power-down after a 10 ns pd pulse (pds_width_ns, wake_pulse bench, code 0, models run of 2026-12-26 on commit f95aec9) | 109 ns | 207 ns | 76 ns |
 
 ## Power-down current by block
 
-The bench pd_split (benches/pd_split.sp) gives each block its own supply source and averages each current from 100 to 120 us after pd rises, in one transient at ff_hot (ff MOS, bcs passives, 85 C, 1.32 V) and code 16, with all four analog blocks extracted (`signoff sim signoff/subvref.toml pd_split --corner ff_hot`, run on 2026-12-26 on commit 424b45e). The core has no supply pin: it hangs from VREF, which the switches hold at VSS.
+The bench pd_split (benches/pd_split.sp) gives each block its own supply source and averages each current from 100 to 120 us after pd rises, in one transient at ff_hot (ff MOS, bcs passives, 85 C, 1.32 V) and code 16, with all four analog blocks extracted (`signoff sim signoff/subvref.toml pd_split --corner ff_hot`, run on 2026-12-26 on commit f95aec9). The core has no supply pin: it hangs from VREF, which the switches hold at VSS.
 
 | Block | Power-down current at ff_hot, code 16 |
 |---|---|

@@ -228,8 +228,26 @@ The first layout of vref_startup ran the metal 2 tracks of TB, TLB, TLH, BST1 an
 
 ### Figures moved by the extracted start-up and switches
 
-Against the models run of e282fcc, in which vref_startup and vref_pdsw were schematics with estimated wire loads, the run of 424b45e with all four blocks extracted moved two rows by more than a tenth of their margin. The supply-step excursion at ff_hot, code 31 rose from 4.03 to 4.43 % against 5 %. The floorplan's wire loads gave 0.12 % of it (4.15 % with vref_startup and vref_pdsw as schematics), and the extracted vref_startup the other 0.28 %. Its node A tracks ran beside vdd tracks under MLK and the drive array, 10 fF in all and 0.10 % of the step when removed from the netlist. With node A's tracks moved away from vdd and spaced 1.1 um, that coupling is 4.8 fF and the step 4.37 %. The rest comes from NTR, with 18 fF to vdd and 12 fF to vss (0.07 % for the latter), and from VG2 (0.06 %); with every capacitance of the extracted vref_startup removed the step is 4.15 %. The power-down current at ff_hot, code 31 rose from 93.4 to 94.1 nA against 100, 0.6 nA of it from the faster stretcher. Every other row moved by less than a tenth of its margin. The wake at ss_cold went from 5.73 to 5.88 us, and the start-up and latch errors fell from 0.045 to 0.003 %.
+Against the models run of e282fcc, in which vref_startup and vref_pdsw were schematics with estimated wire loads, the run of 424b45e with all four blocks extracted moved two rows by more than a tenth of their margin. The supply-step excursion at ff_hot, code 31 rose from 4.03 to 4.43 % against 5 %. The floorplan's wire loads gave 0.12 % of it (4.15 % with vref_startup and vref_pdsw as schematics), and the extracted vref_startup the other 0.28 %. Its node A tracks ran beside vdd tracks under MLK and the drive array, 10 fF in all and 0.10 % of the step when removed from the netlist. With node A's tracks moved away from vdd and spaced 1.1 um, that coupling is 4.8 fF and the step 4.37 %. The rest comes from NTR, with 18 fF to vdd and 12 fF to vss (0.07 % for the latter), and from VG2 (0.06 %); with every capacitance of the extracted vref_startup removed the step is 4.15 %. With the loop changed for the crossings (below), the models run of f95aec9 gives a step of 4.19 % and a phase margin of at least 62.6 degrees. The power-down current at ff_hot, code 31 rose from 93.4 to 94.1 nA against 100, 0.6 nA of it from the faster stretcher. Every other row moved by less than a tenth of its margin. The wake at ss_cold went from 5.73 to 5.88 us, and the start-up and latch errors fell from 0.045 to 0.003 %.
 
 ### Transient fallback on a ramped supply
 
 In the models run of 149bec6 the start-up deck stopped at ff_hot, -20 C, code 31 with a working operating point of 0 V. Its transient from zero had settled at 0.5505 V, but source stepping failed in the operating point that followed it, and ngspice's optran fallback ramps each source's time-zero value, which is 0 V for the deck's supply ramp, so the whole macro came out unpowered. The deck now sets the ramp flat at the supply's DC value before that operating point. With the fallback forced, the same case gives 0.5505 V.
+
+### Phase margin and supply step at the crossings
+
+The crossings run with all four blocks extracted (e180330) missed two rows that the schematic start-up and switches had met: 49.7 degrees of phase margin at ss MOS with bcs passives, -20 C, 1.32 V, code 0, and a 5.11 % supply step at ff MOS with wcs passives, 85 C, code 0, against 50 degrees and 5 %. Shorter routes to A and B, with the OTA mirrored so that its inputs face the core, gave 49.8 degrees and 5.01 %. The worst of the crossings, from `tclsh tools/crossings.tcl 8 "loop supply_step"` on the extracted OTA:
+
+| CC | CVG | RZ | Phase margin | Supply step |
+|---|---|---|---|---|
+| 26 um | 10 um | 50 um | 49.8 deg | 5.01 % |
+| 26 um | 13 um | 50 um | 48.1 deg | 5.07 % |
+| 26 um | 8 um | 50 um | 50.7 deg | 5.00 % |
+| 26 um | 4 um | 50 um | 52.1 deg | 5.09 % |
+| 28 um | 10 um | 50 um | 55.9 deg | 5.60 % |
+| 26 um | 8 um | 200 um | 55.3 deg | 4.87 % |
+| 26 um | 8 um | 400 um | 60.9 deg | 4.73 % |
+| 25 um | 8 um | 400 um | 57.1 deg | 4.52 % |
+| 24 um | 8 um | 400 um | 53.0 deg | 4.31 % |
+
+CC trades phase margin against the step, CVG helps neither beyond 8 um, and RZ helps both. The design takes CC 25 um, CVG 8 um and RZ 400 um (16 units of 25 um), which leave the margin and the step about equally far from their limits.

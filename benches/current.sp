@@ -22,16 +22,16 @@ cload vref 0 2p
 .control
 set num_threads=1
 optran 0 0 1 100n 100u 20u
-* trtol of 1, as in the wake decks, because the default stopped on a
-* timestep too small at the pd edge at tt with wcs passives, code 31.
-option method=gear trtol=1
+option method=gear
 save v(vref) i(vsup)
 
 * The power-down average starts 100 us after the edge, once VG2, VREF and the
 * core nodes have discharged.
-* Steps of up to 1 us: with ngspice's default, one print step, the run on the
-* extracted core and OTA took 20 to 30 minutes for the same averages.
-tran 10n 160u 0 1u
+* Steps of up to 0.2 us: with ngspice's default, one print step, the run on
+* the extracted core and OTA took 20 to 30 minutes for the same averages, and
+* with 1 us it stopped on a timestep too small at the pd edge at tt with wcs
+* passives, code 31.
+tran 10n 160u 0 0.2u
 meas tran vref_op_v find v(vref) at=0
 meas tran supply_active avg i(vsup) from=30u to=40u
 meas tran supply_pd avg i(vsup) from=140u to=160u

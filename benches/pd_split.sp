@@ -32,14 +32,12 @@ cload vref 0 2p
 .control
 set num_threads=1
 optran 0 0 1 100n 100u 20u
-* trtol of 1, as in the current and wake decks, where the default stopped
-* on a timestep too small at the pd edge.
-option method=gear trtol=1
+option method=gear
 save v(vref) i(vctrl) i(vota) i(vstartup) i(vpdsw)
 
 * The averages start 100 us after the edge, as in the current bench.
-* Steps of up to 1 us, as in the current bench.
-tran 10n 160u 0 1u
+* Steps of up to 0.2 us, as in the current bench.
+tran 10n 160u 0 0.2u
 meas tran vref_op_v find v(vref) at=0
 meas tran ctrl avg i(vctrl) from=140u to=160u
 meas tran ota avg i(vota) from=140u to=160u

@@ -99,7 +99,7 @@ MLK, a 0.15 um by 40 um PMOS on NTR, leaks a few nA into node A at all times, so
 
 ## Power-down current by block
 
-The bench pd_split (benches/pd_split.sp) gives each block its own supply source and averages each current from 100 to 120 us after pd rises, in one transient at ff_hot (ff MOS, bcs passives, 85 C, 1.32 V) and code 16, with all four analog blocks extracted (`signoff sim signoff/subvref.toml pd_split --corner ff_hot`, run on 2026-12-26 on commit f95aec9). The core has no supply pin: it hangs from VREF, which the switches hold at VSS.
+The bench pd_split (benches/pd_split.sp) gives each block its own supply source and averages each current from 100 to 120 us after pd rises, in one transient at ff_hot (ff MOS, bcs passives, 85 C, 1.32 V) and code 16, with all four analog blocks extracted (`signoff sim signoff/subvref.toml pd_split --corner ff_hot`, run on 2026-12-26 on commit e5ad95a). The core has no supply pin: it hangs from VREF, which the switches hold at VSS.
 
 | Block | Power-down current at ff_hot, code 16 |
 |---|---|

@@ -200,7 +200,7 @@ The crossings run of 2026-12-26 stopped the start-up deck at ff MOS, bcs passive
 
 ### Timestep too small at the pd edge
 
-At ss MOS, bcs passives, -20 C, 1.32 V, code 31, the wake after a 2 us idle stopped on a timestep too small at the falling pd edge (crossings run, 2026-12-26). A reltol of 1e-4, a largest step of 5 ns and trtol of 1 each passed that case. reltol of 1e-4 set before the operating point made source stepping fail at ss_cold in the wake, idle, glitch, pulse and supply-step decks, whose operating points then came from ngspice's transient fallback (13 runs of the models run of 2026-12-26), so these decks run with trtol of 1 instead, with which source stepping converges there.
+At ss MOS, bcs passives, -20 C, 1.32 V, code 31, the wake after a 2 us idle stopped on a timestep too small at the falling pd edge (crossings run, 2026-12-26). A reltol of 1e-4, a largest step of 5 ns and trtol of 1 each passed that case. reltol of 1e-4 set before the operating point made source stepping fail at ss_cold in the wake, idle, glitch, pulse and supply-step decks, whose operating points then came from ngspice's transient fallback (13 runs of the models run of 2026-12-26), so these decks run with trtol of 1 instead, with which source stepping converges there. The crossings run of f95aec9 met the same stop in the current deck at tt with wcs passives, 27 C, code 31, 40 us into the run at the pd edge, and trtol of 1 did not pass it there. Steps of at most 0.2 us in place of 1 us did, so the current and power-down split decks take those.
 
 ### Supply rejection at low frequency
 

@@ -208,11 +208,11 @@ With the inputs exchanged VREF leaves its working point, and every deck's operat
 
 ## Further mismatch samples
 
-`make mc-more MC_JOBS=8` ran the trim bench on 40 further samples a corner (seeds 10001 to 10040, outside the sign-off's seeds 1 to 40) on 2026-12-26 on commit e282fcc's circuit, with vref_core and vref_ota extracted. All 120 samples simulated; two at tt took their operating point from the ramped transient fallback. The trimmed VREF landed within -0.28 to +0.74 % of the table's target, the TC after trim was at most 95.0 ppm/C (ff_hot), and the range margin at least 2.39 % (ff_hot), so these samples meet the rows that the fixed set judges. The sigma of the code-16 reading was 6.3, 6.8 and 6.1 mV at tt, ss_cold and ff_hot, above the fixed set's 5.25 to 5.98 mV and the 4 mV of the own row that stays open. The figures were in build/mc_more/figures.txt of that run.
+`make mc-more MC_JOBS=8` ran the trim bench on 40 further samples a corner (seeds 10001 to 10040, outside the sign-off's seeds 1 to 40) on 2026-12-26 on commit e282fcc's circuit, with vref_core and vref_ota extracted. All 120 samples simulated; two at tt took their operating point from the ramped transient fallback. The trimmed VREF landed within -0.28 to +0.74 % of the table's target, the TC after trim was at most 95.0 ppm/C (ff_hot), and the range margin at least 2.39 % (ff_hot), so these samples meet the rows that the fixed set judges. The sigma of the code-16 reading was 6.3, 6.8 and 6.1 mV at tt, ss_cold and ff_hot, above the fixed set's 5.25 to 5.98 mV and the 4 mV of the own row that stays open. The figures were in build/mc_more/figures.txt of that run. It was not repeated once vref_startup and vref_pdsw were drawn and the loop's RZ, CC and CVG changed. The models run simulates its own 40 samples a corner on the present circuit.
 
 ## Crossings
 
-`make crossings` (outside CI) runs the loop, wake, idle, glitch, pulse, supply-step, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. In the run of 2026-12-26 on commit e282fcc, no case missed a row: the one-reading trim landed within -0.89 to +0.94 % of each crossing's own target with a TC after trim of at most 82.1 ppm/C, the loop gain was at least 60.6 dB and the phase margin at least 50.6 degrees (ss MOS with bcs passives, -20 C, 1.32 V, code 0), every wake took at most 8.07 us with at most 1.5 % overshoot (the slowest at ff MOS with wcs passives, 85 C, 1.08 V, where RB gives the least bias against the largest core current), and the supply ramps moved VREF by at most 4.5 %.
+`make crossings` (outside CI) runs the loop, wake, idle, glitch, pulse, supply-step, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. In the run of 2026-12-26 on commit 1059ece, with every analog block extracted, no case missed a row: the one-reading trim landed within -0.89 to +0.95 % of each crossing's own target with a TC after trim of at most 82.1 ppm/C, the loop gain was at least 60.6 dB and the phase margin at least 57.1 degrees (ss MOS with bcs passives, -20 C, 1.32 V, code 0), every wake took at most 8.53 us (ff MOS with wcs passives, 85 C, where RB gives the least bias against the largest core current) with at most 1.67 % overshoot, the supply ramps moved VREF by at most 4.52 %, and the power-down current was at most 94.1 nA. The run before the loop change (e180330) missed the phase margin with 49.7 degrees and the supply step with 5.11 % at one crossing each (doc/failures.md).
 
 ## Release check
 

@@ -103,8 +103,8 @@ ss MOS, bcs passives, 1.08 V, -20 C.
 | startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 1.3614e-05, error_pct = 0.00063087, vref_v = 0.63134..0.63134 |
 | startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00015129, error_pct = 7.7698e-05, vref_v = 0.5639..0.5639 |
 | startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.00015129, error_pct = 2.3947e-05, vref_v = 0.64496..0.64497 |
-| current | trim_code=0 | idd_ua = 6.5957, ipd_na = 0.74852 |
-| current | trim_code=31 | idd_ua = 7.1453, ipd_na = 0.72234 |
+| current | trim_code=0 | idd_ua = 6.5957, ipd_na = 0.75124 |
+| current | trim_code=31 | idd_ua = 7.1453, ipd_na = 0.72481 |
 | trim | temp=27 | error_pct = -0.034876, vref_mid_v = 0.60103, code = 10, vref_v = 0.58778, tc_ppm = 26.873, t_inflect_c = 33.047 |
 | trim | against own target | own target = 0.58724 V, error = 0.092 % |
 
@@ -118,7 +118,7 @@ ss MOS, bcs passives, 1.08 V, -20 C.
 - startup, met on the schematic: 0.00617735 % (at most 1) at ss_bcs_cold_low ramp=1e-06 temp=-20 trim_code=0; 8 values from 2.3947e-05 to 0.0061773
 - phase_margin, met on the schematic: 65.1089 deg (at least 50) at ss_bcs_cold_low trim_code=0; 2 values from 65.109 to 72.369
 - idd_active, met on the schematic: 7.14529 uA (at most 12) at ss_bcs_cold_low trim_code=31; 2 values from 6.5957 to 7.1453
-- idd_powerdown, met on the schematic: 0.74852 nA (at most 100) at ss_bcs_cold_low trim_code=0; 2 values from 0.72234 to 0.74852
+- idd_powerdown, met on the schematic: 0.75124 nA (at most 100) at ss_bcs_cold_low trim_code=0; 2 values from 0.72481 to 0.75124
 - loop_gain, met on the schematic: 64.03533 dB (at least 60) at ss_bcs_cold_low trim_code=31; 2 values from 64.035 to 64.797
 - wake_overshoot, met on the schematic: 0.4143321 % (at most 5) at ss_bcs_cold_low trim_code=0; 2 values from 0.34143 to 0.41433
 - wake_idle, met on the schematic: 4.41003 us (at most 10) at ss_bcs_cold_low idle=2e-05 trim_code=31; 6 values from 4.1261 to 4.41
@@ -166,8 +166,8 @@ ss MOS, bcs passives, 1.32 V, -20 C.
 | startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 2.6588e-05, error_pct = 0.00098409, vref_v = 0.63187..0.63187 |
 | startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00017252, error_pct = 0.011226, vref_v = 0.5641 |
 | startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.00017252, error_pct = 0.021799, vref_v = 0.64564..0.64564 |
-| current | trim_code=0 | idd_ua = 8.4039, ipd_na = 1.178 |
-| current | trim_code=31 | idd_ua = 8.9588, ipd_na = 1.1141 |
+| current | trim_code=0 | idd_ua = 8.4039, ipd_na = 1.1814 |
+| current | trim_code=31 | idd_ua = 8.9588, ipd_na = 1.1165 |
 | trim | temp=27 | error_pct = -0.01746, vref_mid_v = 0.60132, code = 10, vref_v = 0.58805, tc_ppm = 26.308, t_inflect_c = 33.281 |
 | trim | against own target | own target = 0.58741 V, error = 0.109 % |
 
@@ -181,7 +181,7 @@ ss MOS, bcs passives, 1.32 V, -20 C.
 - startup, met on the schematic: 0.021799 % (at most 1) at ss_bcs_cold_high ramp=1e-06 temp=85 trim_code=31; 8 values from 0.00098409 to 0.021799
 - phase_margin, met on the schematic: 57.0988 deg (at least 50) at ss_bcs_cold_high trim_code=0; 2 values from 57.099 to 66.715
 - idd_active, met on the schematic: 8.9588 uA (at most 12) at ss_bcs_cold_high trim_code=31; 2 values from 8.4039 to 8.9588
-- idd_powerdown, met on the schematic: 1.178 nA (at most 100) at ss_bcs_cold_high trim_code=0; 2 values from 1.1141 to 1.178
+- idd_powerdown, met on the schematic: 1.18144 nA (at most 100) at ss_bcs_cold_high trim_code=0; 2 values from 1.1165 to 1.1814
 - loop_gain, met on the schematic: 68.12109 dB (at least 60) at ss_bcs_cold_high trim_code=31; 2 values from 68.121 to 68.818
 - wake_overshoot, met on the schematic: 0.2535299 % (at most 5) at ss_bcs_cold_high trim_code=0; 2 values from 0.098952 to 0.25353
 - wake_idle, met on the schematic: 4.175809 us (at most 10) at ss_bcs_cold_high idle=2e-05 trim_code=31; 6 values from 3.9196 to 4.1758
@@ -229,8 +229,8 @@ ss MOS, bcs passives, 1.08 V, 85 C.
 | startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 1.3614e-05, error_pct = 0.00063087, vref_v = 0.63134..0.63134 |
 | startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00015129, error_pct = 7.7698e-05, vref_v = 0.5639..0.5639 |
 | startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.00015129, error_pct = 2.3947e-05, vref_v = 0.64496..0.64497 |
-| current | trim_code=0 | idd_ua = 7.5426, ipd_na = 4.7248 |
-| current | trim_code=31 | idd_ua = 8.2457, ipd_na = 5.021 |
+| current | trim_code=0 | idd_ua = 7.5426, ipd_na = 4.7278 |
+| current | trim_code=31 | idd_ua = 8.2457, ipd_na = 5.0236 |
 | trim | temp=27 | error_pct = -0.034876, vref_mid_v = 0.60103, code = 10, vref_v = 0.58778, tc_ppm = 26.873, t_inflect_c = 33.047 |
 | trim | against own target | own target = 0.58724 V, error = 0.092 % |
 
@@ -244,7 +244,7 @@ ss MOS, bcs passives, 1.08 V, 85 C.
 - startup, met on the schematic: 0.00617735 % (at most 1) at ss_bcs_hot_low ramp=1e-06 temp=-20 trim_code=0; 8 values from 2.3947e-05 to 0.0061773
 - phase_margin, met on the schematic: 70.0287 deg (at least 50) at ss_bcs_hot_low trim_code=0; 2 values from 70.029 to 75.764
 - idd_active, met on the schematic: 8.24575 uA (at most 12) at ss_bcs_hot_low trim_code=31; 2 values from 7.5426 to 8.2457
-- idd_powerdown, met on the schematic: 5.02098 nA (at most 100) at ss_bcs_hot_low trim_code=31; 2 values from 4.7248 to 5.021
+- idd_powerdown, met on the schematic: 5.0236 nA (at most 100) at ss_bcs_hot_low trim_code=31; 2 values from 4.7278 to 5.0236
 - loop_gain, met on the schematic: 60.59916 dB (at least 60) at ss_bcs_hot_low trim_code=31; 2 values from 60.599 to 61.547
 - wake_overshoot, met on the schematic: 0.01367263 % (at most 5) at ss_bcs_hot_low trim_code=0; 2 values from 0.013586 to 0.013673
 - wake_idle, met on the schematic: 5.958128 us (at most 10) at ss_bcs_hot_low idle=2e-05 trim_code=31; 6 values from 5.7703 to 5.9581
@@ -292,8 +292,8 @@ ss MOS, bcs passives, 1.32 V, 85 C.
 | startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 2.6588e-05, error_pct = 0.00098409, vref_v = 0.63187..0.63187 |
 | startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00017252, error_pct = 0.011226, vref_v = 0.5641 |
 | startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.00017252, error_pct = 0.021799, vref_v = 0.64564..0.64564 |
-| current | trim_code=0 | idd_ua = 9.2873, ipd_na = 6.0657 |
-| current | trim_code=31 | idd_ua = 9.9986, ipd_na = 6.3937 |
+| current | trim_code=0 | idd_ua = 9.2873, ipd_na = 6.0695 |
+| current | trim_code=31 | idd_ua = 9.9986, ipd_na = 6.397 |
 | trim | temp=27 | error_pct = -0.01746, vref_mid_v = 0.60132, code = 10, vref_v = 0.58805, tc_ppm = 26.308, t_inflect_c = 33.281 |
 | trim | against own target | own target = 0.58741 V, error = 0.109 % |
 
@@ -307,7 +307,7 @@ ss MOS, bcs passives, 1.32 V, 85 C.
 - startup, met on the schematic: 0.021799 % (at most 1) at ss_bcs_hot_high ramp=1e-06 temp=85 trim_code=31; 8 values from 0.00098409 to 0.021799
 - phase_margin, met on the schematic: 64.4341 deg (at least 50) at ss_bcs_hot_high trim_code=0; 2 values from 64.434 to 71.559
 - idd_active, met on the schematic: 9.99858 uA (at most 12) at ss_bcs_hot_high trim_code=31; 2 values from 9.2873 to 9.9986
-- idd_powerdown, met on the schematic: 6.39373 nA (at most 100) at ss_bcs_hot_high trim_code=31; 2 values from 6.0657 to 6.3937
+- idd_powerdown, met on the schematic: 6.39697 nA (at most 100) at ss_bcs_hot_high trim_code=31; 2 values from 6.0695 to 6.397
 - loop_gain, met on the schematic: 65.3571 dB (at least 60) at ss_bcs_hot_high trim_code=31; 2 values from 65.357 to 65.881
 - wake_overshoot, met on the schematic: 0.01795804 % (at most 5) at ss_bcs_hot_high trim_code=31; 2 values from 0.016609 to 0.017958
 - wake_idle, met on the schematic: 5.584618 us (at most 10) at ss_bcs_hot_high idle=2e-05 trim_code=31; 6 values from 5.4414 to 5.5846
@@ -355,8 +355,8 @@ ff MOS, wcs passives, 1.08 V, -20 C.
 | startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 0.00013696, error_pct = 7.5552e-05, vref_v = 0.54082..0.54082 |
 | startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.0049659, error_pct = 0.00037616, vref_v = 0.46054..0.46054 |
 | startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.0049661, error_pct = 6.8972e-07, vref_v = 0.54242 |
-| current | trim_code=0 | idd_ua = 6.3013, ipd_na = 3.2685 |
-| current | trim_code=31 | idd_ua = 6.7739, ipd_na = 3.361 |
+| current | trim_code=0 | idd_ua = 6.3013, ipd_na = 3.2708 |
+| current | trim_code=31 | idd_ua = 6.7739, ipd_na = 3.3624 |
 | trim | temp=27 | error_pct = 0.21108, vref_mid_v = 0.50665, code = 26, vref_v = 0.5313, tc_ppm = 82.111, t_inflect_c = 29.049 |
 | trim | against own target | own target = 0.53453 V, error = -0.604 % |
 
@@ -370,7 +370,7 @@ ff MOS, wcs passives, 1.08 V, -20 C.
 - startup, met on the schematic: 0.000376158 % (at most 1) at ff_wcs_cold_low ramp=1e-06 temp=85 trim_code=0; 8 values from 6.8972e-07 to 0.00037616
 - phase_margin, met on the schematic: 71.3473 deg (at least 50) at ff_wcs_cold_low trim_code=0; 2 values from 71.347 to 77.574
 - idd_active, met on the schematic: 6.77392 uA (at most 12) at ff_wcs_cold_low trim_code=31; 2 values from 6.3013 to 6.7739
-- idd_powerdown, met on the schematic: 3.36101 nA (at most 100) at ff_wcs_cold_low trim_code=31; 2 values from 3.2685 to 3.361
+- idd_powerdown, met on the schematic: 3.36241 nA (at most 100) at ff_wcs_cold_low trim_code=31; 2 values from 3.2708 to 3.3624
 - loop_gain, met on the schematic: 65.24027 dB (at least 60) at ff_wcs_cold_low trim_code=31; 2 values from 65.24 to 65.893
 - wake_overshoot, met on the schematic: 0.05402464 % (at most 5) at ff_wcs_cold_low trim_code=31; 2 values from 0.025826 to 0.054025
 - wake_idle, met on the schematic: 5.942264 us (at most 10) at ff_wcs_cold_low idle=2e-05 trim_code=31; 6 values from 5.6508 to 5.9423
@@ -418,8 +418,8 @@ ff MOS, wcs passives, 1.32 V, -20 C.
 | startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 0.00029014, error_pct = 5.6863e-05, vref_v = 0.5413..0.5413 |
 | startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.0050167, error_pct = 8.8083e-05, vref_v = 0.46097..0.46097 |
 | startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.005017, error_pct = 0.00019216, vref_v = 0.54311..0.54311 |
-| current | trim_code=0 | idd_ua = 7.8273, ipd_na = 7.6481 |
-| current | trim_code=31 | idd_ua = 8.3332, ipd_na = 7.3861 |
+| current | trim_code=0 | idd_ua = 7.8273, ipd_na = 7.65 |
+| current | trim_code=31 | idd_ua = 8.3332, ipd_na = 7.3889 |
 | trim | temp=27 | error_pct = 0.22758, vref_mid_v = 0.50678, code = 26, vref_v = 0.53147, tc_ppm = 80.322, t_inflect_c = 28.947 |
 | trim | against own target | own target = 0.53475 V, error = -0.613 % |
 
@@ -433,7 +433,7 @@ ff MOS, wcs passives, 1.32 V, -20 C.
 - startup, met on the schematic: 0.000542284 % (at most 1) at ff_wcs_cold_high ramp=1e-06 temp=-20 trim_code=0; 8 values from 5.6863e-05 to 0.00054228
 - phase_margin, met on the schematic: 66.0774 deg (at least 50) at ff_wcs_cold_high trim_code=0; 2 values from 66.077 to 73.943
 - idd_active, met on the schematic: 8.33325 uA (at most 12) at ff_wcs_cold_high trim_code=31; 2 values from 7.8273 to 8.3332
-- idd_powerdown, met on the schematic: 7.64808 nA (at most 100) at ff_wcs_cold_high trim_code=0; 2 values from 7.3861 to 7.6481
+- idd_powerdown, met on the schematic: 7.65001 nA (at most 100) at ff_wcs_cold_high trim_code=0; 2 values from 7.3889 to 7.65
 - loop_gain, met on the schematic: 69.02277 dB (at least 60) at ff_wcs_cold_high trim_code=31; 2 values from 69.023 to 69.58
 - wake_overshoot, met on the schematic: 1.650635 % (at most 5) at ff_wcs_cold_high trim_code=0; 2 values from 0.028406 to 1.6506
 - wake_idle, met on the schematic: 6.41277 us (at most 10) at ff_wcs_cold_high idle=2e-06 trim_code=0; 6 values from 5.8687 to 6.4128
@@ -496,7 +496,7 @@ ff MOS, wcs passives, 1.08 V, 85 C.
 - startup, met on the schematic: 0.000376158 % (at most 1) at ff_wcs_hot_low ramp=1e-06 temp=85 trim_code=0; 8 values from 6.8972e-07 to 0.00037616
 - phase_margin, met on the schematic: 75.614 deg (at least 50) at ff_wcs_hot_low trim_code=0; 2 values from 75.614 to 80.299
 - idd_active, met on the schematic: 7.73179 uA (at most 12) at ff_wcs_hot_low trim_code=31; 2 values from 7.1214 to 7.7318
-- idd_powerdown, met on the schematic: 76.5613 nA (at most 100) at ff_wcs_hot_low trim_code=31; 2 values from 55.56 to 76.561
+- idd_powerdown, met on the schematic: 76.5615 nA (at most 100) at ff_wcs_hot_low trim_code=31; 2 values from 55.56 to 76.561
 - loop_gain, met on the schematic: 61.04855 dB (at least 60) at ff_wcs_hot_low trim_code=0; 2 values from 61.049 to 61.106
 - wake_overshoot, met on the schematic: 0.003963653 % (at most 5) at ff_wcs_hot_low trim_code=0; 2 values from 0.0022077 to 0.0039637
 - wake_idle, met on the schematic: 8.443219 us (at most 10) at ff_wcs_hot_low idle=2e-06 trim_code=31; 6 values from 8.2384 to 8.4432
@@ -544,7 +544,7 @@ ff MOS, wcs passives, 1.32 V, 85 C.
 | startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 0.00029014, error_pct = 5.6863e-05, vref_v = 0.5413..0.5413 |
 | startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.0050167, error_pct = 8.8083e-05, vref_v = 0.46097..0.46097 |
 | startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.005017, error_pct = 0.00019216, vref_v = 0.54311..0.54311 |
-| current | trim_code=0 | idd_ua = 8.6072, ipd_na = 68.739 |
+| current | trim_code=0 | idd_ua = 8.6072, ipd_na = 68.74 |
 | current | trim_code=31 | idd_ua = 9.2809, ipd_na = 94.061 |
 | trim | temp=27 | error_pct = 0.22758, vref_mid_v = 0.50678, code = 26, vref_v = 0.53147, tc_ppm = 80.322, t_inflect_c = 28.947 |
 | trim | against own target | own target = 0.53475 V, error = -0.613 % |
@@ -559,7 +559,7 @@ ff MOS, wcs passives, 1.32 V, 85 C.
 - startup, met on the schematic: 0.000542284 % (at most 1) at ff_wcs_hot_high ramp=1e-06 temp=-20 trim_code=0; 8 values from 5.6863e-05 to 0.00054228
 - phase_margin, met on the schematic: 71.744 deg (at least 50) at ff_wcs_hot_high trim_code=0; 2 values from 71.744 to 77.744
 - idd_active, met on the schematic: 9.28087 uA (at most 12) at ff_wcs_hot_high trim_code=31; 2 values from 8.6072 to 9.2809
-- idd_powerdown, met on the schematic: 94.0605 nA (at most 100) at ff_wcs_hot_high trim_code=31; 2 values from 68.739 to 94.061
+- idd_powerdown, met on the schematic: 94.0607 nA (at most 100) at ff_wcs_hot_high trim_code=31; 2 values from 68.74 to 94.061
 - loop_gain, met on the schematic: 61.96575 dB (at least 60) at ff_wcs_hot_high trim_code=0; 2 values from 61.966 to 63.416
 - wake_overshoot, met on the schematic: 0.007305291 % (at most 5) at ff_wcs_hot_high trim_code=0; 2 values from 0.0025842 to 0.0073053
 - wake_idle, met on the schematic: 8.001146 us (at most 10) at ff_wcs_hot_high idle=2e-06 trim_code=31; 6 values from 7.8013 to 8.0011
@@ -607,8 +607,8 @@ tt MOS, wcs passives, 1.2 V, 27 C.
 | startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 5.9333e-05, error_pct = 0.0003411, vref_v = 0.5872..0.5872 |
 | startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00098055, error_pct = 7.4602e-05, vref_v = 0.51352..0.51352 |
 | startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.00098054, error_pct = 4.2913e-05, vref_v = 0.59427..0.59427 |
-| current | trim_code=0 | idd_ua = 7.0134, ipd_na = 3.036 |
-| current | trim_code=31 | run failed: ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.0003e-05, timestep = 1.25e-18: trouble with node "trim0", tran simulation(s) aborted; see build/crossings/tt_wcs_27/spec/current/tt_wcs_27_trim_code_31/run.log |
+| current | trim_code=0 | idd_ua = 7.0134, ipd_na = 3.04 |
+| current | trim_code=31 | idd_ua = 7.5297, ipd_na = 3.1658 |
 | trim | temp=27 | error_pct = -0.095836, vref_mid_v = 0.55429, code = 18, vref_v = 0.55882, tc_ppm = 42.451, t_inflect_c = 23.05 |
 | trim | against own target | own target = 0.56384 V, error = -0.890 % |
 
@@ -621,8 +621,8 @@ tt MOS, wcs passives, 1.2 V, 27 C.
 - wake_stretch, missed on the schematic: 6.954948 us (at most 3) at tt_wcs_27 trim_code=31; 2 values from 6.8113 to 6.9549, 2 outside
 - startup, met on the schematic: 0.00313215 % (at most 1) at tt_wcs_27 ramp=1e-06 temp=-20 trim_code=0; 8 values from 4.2913e-05 to 0.0031322
 - phase_margin, met on the schematic: 72.1731 deg (at least 50) at tt_wcs_27 trim_code=0; 2 values from 72.173 to 78.084
-- idd_active, not measured: 1 of 2 runs gave no value: at tt_wcs_27 trim_code=31, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.0003e-05, timestep = 1.25e-18: trouble with node "trim0", tran simulation(s) aborted; see build/crossings/tt_wcs_27/spec/current/tt_wcs_27_trim_code_31/run.log
-- idd_powerdown, not measured: 1 of 2 runs gave no value: at tt_wcs_27 trim_code=31, ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.0003e-05, timestep = 1.25e-18: trouble with node "trim0", tran simulation(s) aborted; see build/crossings/tt_wcs_27/spec/current/tt_wcs_27_trim_code_31/run.log
+- idd_active, met on the schematic: 7.52975 uA (at most 12) at tt_wcs_27 trim_code=31; 2 values from 7.0134 to 7.5297
+- idd_powerdown, met on the schematic: 3.16583 nA (at most 100) at tt_wcs_27 trim_code=31; 2 values from 3.04 to 3.1658
 - loop_gain, met on the schematic: 65.74821 dB (at least 60) at tt_wcs_27 trim_code=31; 2 values from 65.748 to 66.315
 - wake_overshoot, met on the schematic: 0.01777247 % (at most 5) at tt_wcs_27 trim_code=31; 2 values from 0.012285 to 0.017772
 - wake_idle, met on the schematic: 6.957074 us (at most 10) at tt_wcs_27 idle=2e-06 trim_code=31; 6 values from 6.7999 to 6.9571
@@ -670,8 +670,8 @@ tt MOS, bcs passives, 1.2 V, 27 C.
 | startup | ramp=0.001 temp=-20 trim_code=31 | drive_v = 5.3245e-05, error_pct = 0.0002264, vref_v = 0.59643..0.59643 |
 | startup | ramp=0.001 temp=85 trim_code=0 | drive_v = 0.00087654, error_pct = 0.000194, vref_v = 0.52094..0.52094 |
 | startup | ramp=0.001 temp=85 trim_code=31 | drive_v = 0.00087654, error_pct = 0.000179, vref_v = 0.60617..0.60617 |
-| current | trim_code=0 | idd_ua = 8.4224, ipd_na = 2.9623 |
-| current | trim_code=31 | idd_ua = 9.086, ipd_na = 3.0886 |
+| current | trim_code=0 | idd_ua = 8.4224, ipd_na = 2.9662 |
+| current | trim_code=31 | idd_ua = 9.086, ipd_na = 3.0912 |
 | trim | temp=27 | error_pct = 0.049741, vref_mid_v = 0.56212, code = 17, vref_v = 0.56442, tc_ppm = 30.467, t_inflect_c = 36.282 |
 | trim | against own target | own target = 0.56260 V, error = 0.324 % |
 
@@ -685,7 +685,7 @@ tt MOS, bcs passives, 1.2 V, 27 C.
 - startup, met on the schematic: 0.00278632 % (at most 1) at tt_bcs_27 ramp=1e-06 temp=-20 trim_code=0; 8 values from 0.000179 to 0.0027863
 - phase_margin, met on the schematic: 63.2877 deg (at least 50) at tt_bcs_27 trim_code=0; 2 values from 63.288 to 71.069
 - idd_active, met on the schematic: 9.08595 uA (at most 12) at tt_bcs_27 trim_code=31; 2 values from 8.4224 to 9.086
-- idd_powerdown, met on the schematic: 3.08862 nA (at most 100) at tt_bcs_27 trim_code=31; 2 values from 2.9623 to 3.0886
+- idd_powerdown, met on the schematic: 3.09116 nA (at most 100) at tt_bcs_27 trim_code=31; 2 values from 2.9662 to 3.0912
 - loop_gain, met on the schematic: 65.57738 dB (at least 60) at tt_bcs_27 trim_code=31; 2 values from 65.577 to 66.206
 - wake_overshoot, met on the schematic: 0.02466349 % (at most 5) at tt_bcs_27 trim_code=31; 2 values from 0.02045 to 0.024663
 - wake_idle, met on the schematic: 4.772413 us (at most 10) at tt_bcs_27 idle=2e-05 trim_code=31; 6 values from 4.6522 to 4.7724
@@ -699,4 +699,4 @@ tt MOS, bcs passives, 1.2 V, 27 C.
 
 ## Misses
 
-- tt_wcs_27 current trim_code=31: run failed
+No case missed a row of the specification or the trim's own-target bound.

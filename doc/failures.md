@@ -178,6 +178,8 @@ With equal currents into A and B, B stays below A at the hand-over and the OTA s
 
 With the drive devices at half their widths, the first sizing (MIA 1.6 um, MIB 2.4 um) woke in 11.1 us at ss_cold. At 2 um and 3 um the wake at half and one and a half times the widths stays at 8.3 to 8.5 us and 5.1 us at ss_cold and ff_hot with at most 1.4 % overshoot, and 3.6 um and 5.4 um (one and a half times 2.4 and 3.6 um) overshot by 5.8 % at ff_hot.
 
+After RZ, CC and CVG changed for the extracted blocks (f95aec9), one and a half times the drive overshot by 5.31 to 5.34 % at ff MOS with wcs passives, -20 C, 1.32 V, code 0 (`make drive-scaling` on 1059ece), where the drawn drive gives 1.65 % and the run before the change met 5 % at every case. Which of the three changes moved it was not isolated. The drawn drive meets every row at every crossing, so the design was left as it is, and the case stands in doc/drive_scaling.md.
+
 ### Power-down current of the new switches
 
 The first complete version drew 215 nA in power-down at ff_hot, code 31 (operating points with a supply source for each block). The bias resistor's switch MSS (4 um by 0.5 um) had the full supply across it, because RB now holds its drain at VDD, and leaked about 100 nA; it is now 0.3 um by 2 um. An NMOS gate on VDD tunnels about 8 nA/um2 at ff_hot, so the stretcher's bleed is a diode rather than a device with its gate on VDD, the resets are as small as their nodes allow, and logic that was only buffering went. The macro draws 93.4 nA there (current bench, 2026-12-26), against 79.5 nA before the resets.

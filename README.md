@@ -48,7 +48,7 @@ Every leaf schematic is its block's source and is edited in xschem, with each si
 
 ## Results
 
-Every figure in this table is from the models run `signoff run signoff/subvref.toml` of 2026-12-26 on commit f95aec9, in which vref_core, vref_ota, vref_startup and vref_pdsw are simulated from their extracted layouts (capacitance only) and vref_ctrl from its synthesised netlist, with the wire loads between the blocks of the floorplan below. signoff's own table calls this run "on the schematic", since the logic is not a drawn block. Every analog figure in the table is therefore from the extracted blocks. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
+Every figure in this table is from the release run `signoff run signoff/subvref.toml --release` of 2026-12-26 on commit c68d1c9 (the models run of f95aec9 printed the same table), in which vref_core, vref_ota, vref_startup and vref_pdsw are simulated from their extracted layouts (capacitance only) and vref_ctrl from its synthesised netlist, with the wire loads between the blocks of the floorplan below. signoff's own table calls this run "on the schematic", since the logic is not a drawn block. Every analog figure in the table is therefore from the extracted blocks. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
@@ -95,7 +95,7 @@ MLK, a 0.15 um by 40 um PMOS on NTR, leaks a few nA into node A at all times, so
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Minimum power-down after a 10 ns pd pulse (pds_width_ns, wake_pulse bench, code 0, models run of 2026-12-26 on commit f95aec9) | 109 ns | 207 ns | 76 ns |
+| Minimum power-down after a 10 ns pd pulse (pds_width_ns, wake_pulse bench, code 0, release run of 2026-12-26 on commit c68d1c9) | 109 ns | 207 ns | 76 ns |
 
 ## Power-down current by block
 
@@ -216,7 +216,7 @@ With the inputs exchanged VREF leaves its working point, and every deck's operat
 
 ## Release check
 
-`signoff run signoff/subvref.toml --release` was run on commit 4e6eac4 on 2026-12-26, after its CI run on a clean clone (green in 662 s on 8 cores, 198 tests passed). It ends in SIGNOFF OPEN (exit 0), which is not a sign-off: the lock and the three planted faults pass, and 43 of the 44 spec items pass. The one that fails is vref_mid_sigma (5.98 mV at ss_cold against at most 4 mV), the row in signoff/pending, which carries an out_of_reach list naming the records of its three attempts in doc/attempts/, so the release bars let it stand, printed as unmet. On a fresh clone of the same commit, `make signoff` built the netlists and layouts and ended in the same verdict.
+`signoff run signoff/subvref.toml --release` was run on commit c68d1c9 on 2026-12-26, with vref_core, vref_ota, vref_startup and vref_pdsw simulated from their extracted layouts. It ends in SIGNOFF OPEN (exit 0), which is not a sign-off: the lock and the three planted faults pass, and 55 of the 56 spec items pass. The one that fails is vref_mid_sigma (6.08 mV at ss_cold against at most 4 mV), the row in signoff/pending, which carries an out_of_reach list naming the records of its three attempts in doc/attempts/, so the release bars let it stand, printed as unmet. The commit after it regenerated the model's tt defaults (`make model-check`) and the datasheet from that run and changed only documents besides.
 
 ## Running
 

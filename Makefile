@@ -84,7 +84,7 @@ PYTHON_EXE ?= python3
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.tcl layout/fix_gds.py
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/fix_gds.py
 	rm -rf $@ build/magic/$*
 	mkdir -p build/magic/$* build/gds
 	cd build/magic/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl \

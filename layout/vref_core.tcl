@@ -38,69 +38,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set gds_file [file join $root build gds vref_core.gds]
 
 # HELPERS
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
-    paint $layer
-}
-
-proc pad {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# One cut between metal n and n+1 at (x, y), with square landing pads.
-proc via {n x y} {
-    pad via$n $x $y 0.1
-    pad m$n $x $y [expr {$n == 1 ? 0.15 : 0.2}]
-    pad m[expr {$n + 1}] $x $y 0.2
-}
-
-proc via_stack {from to x y} {
-    for {set n $from} {$n < $to} {incr n} {
-        via $n $x $y
-    }
-}
-
-# Substrate tie strip: pSD diffusion, contacts down the middle, metal 1 over all.
-proc tap {x1 y1 x2 y2} {
-    rect psd $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    rect m1 $x1 $y1 $x2 $y2
-}
+source [file join $root layout draw.tcl]
 
 proc tap_ring {x1 y1 x2 y2 width} {
-    tap $x1 $y1 $x2 [expr {$y1 + $width}]
-    tap $x1 [expr {$y2 - $width}] $x2 $y2
-    tap $x1 $y1 [expr {$x1 + $width}] $y2
-    tap [expr {$x2 - $width}] $y1 $x2 $y2
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
-proc place_cell {cell name x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [on_grid $x] [on_grid $y]
-    identify $name
-    select clear
-}
-
-proc vertical {layer x y1 y2 {half 0.2}} {
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc horizontal {layer y x1 x2 {half 0.2}} {
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+    tap n $x1 $y1 $x2 [expr {$y1 + $width}]
+    tap n $x1 [expr {$y2 - $width}] $x2 $y2
+    tap n $x1 $y1 [expr {$x1 + $width}] $y2
+    tap n [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
 # Series chain through array positions: links alternate bottom, top, bottom.
@@ -156,10 +100,10 @@ set mos_right [expr {$stacks * $stack_pitch + $tap_w}]
 
 for {set j 0} {$j <= $stacks} {incr j} {
     set x [expr {$j * $stack_pitch}]
-    tap $x $mos_bottom [expr {$x + $tap_w}] $mos_top
+    tap n $x $mos_bottom [expr {$x + $tap_w}] $mos_top
 }
-tap 0 $mos_bottom $mos_right [expr {$mos_bottom + $tap_w}]
-tap 0 [expr {$mos_top - $tap_w}] $mos_right $mos_top
+tap n 0 $mos_bottom $mos_right [expr {$mos_bottom + $tap_w}]
+tap n 0 [expr {$mos_top - $tap_w}] $mos_right $mos_top
 
 set columns {}
 for {set i 0} {$i < $stacks} {incr i} {

@@ -12,6 +12,7 @@ source [file join $root tcl limits.tcl]
 namespace eval datasheet {
     variable root $::root
     variable corners {tt ss_cold ff_hot}
+    variable drawn_blocks {vref_core vref_ota vref_startup vref_pdsw}
     variable t_low -20.0
     variable t_high 85.0
     variable mid_code 16
@@ -151,7 +152,8 @@ proc datasheet::netlist_kind {dir} {
     if {![llength $extracted]} {
         return schematic
     }
-    if {[lsort $extracted] eq {vref_core vref_ota vref_pdsw vref_startup}} {
+    variable drawn_blocks
+    if {[lsort $extracted] eq [lsort $drawn_blocks]} {
         return "extracted analog blocks"
     }
     return "extracted [join [lsort $extracted] {, }], the rest schematic"
@@ -483,6 +485,7 @@ proc datasheet::plot {work name png commands} {
 proc datasheet::main {arguments} {
     variable root
     variable corners
+    variable drawn_blocks
     variable colour
     variable pale
     variable release_s
@@ -514,7 +517,7 @@ proc datasheet::main {arguments} {
     set started [clock seconds]
 
     # LAYOUT PICTURES
-    foreach block {vref_core vref_ota vref_startup vref_pdsw} {
+    foreach block $drawn_blocks {
         if {![file isfile [file join $root doc ${block}_layout.png]]} {
             error "doc/${block}_layout.png does not exist, run make layout-plots"
         }
@@ -951,7 +954,7 @@ write loop.raw loop_gain_db loop_phase_deg
 
     append doc "\n## Layout\n\n"
     append doc "vref_core, vref_ota, vref_startup and vref_pdsw are drawn with the kit's device generators. The pictures are written by `make layout-plots`.\n"
-    foreach block {vref_core vref_ota vref_startup vref_pdsw} {
+    foreach block $drawn_blocks {
         append doc "\n!\[$block layout\](${block}_layout.png)\n"
     }
 

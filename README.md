@@ -113,7 +113,7 @@ The logic's share is leakage of the synthesised sg13g2 cells, whose segment outp
 
 ## Layout
 
-Every analog block is drawn by a short Magic script (layout/vref_core.tcl, vref_ota.tcl, vref_startup.tcl and vref_pdsw.tcl) that places the kit's own device generators and wires them in bands of devices with metal 2 tracks and metal 3 trunks. `make layout` writes the four GDS into build/gds, `make drc` and `make lvs` run DRC and LVS through each block's analog configuration (signoff/vref_core.toml, vref_ota.toml, vref_startup.toml and vref_pdsw.toml), and `make pex` extracts capacitance only. The sign-off simulates all four from their extracted netlists.
+Every analog block is drawn by a short Magic script (layout/vref_core.tcl, vref_ota.tcl, vref_startup.tcl and vref_pdsw.tcl) that places the kit's own device generators and wires them in bands of devices with metal 2 tracks and metal 3 trunks. The scripts take their drawing primitives and band-track helpers from layout/draw.tcl. `make layout` writes the four GDS into build/gds, `make drc` and `make lvs` run DRC and LVS through each block's analog configuration (signoff/vref_core.toml, vref_ota.toml, vref_startup.toml and vref_pdsw.toml), and `make pex` extracts capacitance only. The sign-off simulates all four from their extracted netlists.
 
 | Block | Size | Area | Own row of its configuration |
 |---|---|---|---|

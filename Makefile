@@ -125,10 +125,13 @@ model-check: netlists layout
 
 # DATASHEET
 # From the last sign-off run of the models configuration, which a clean clone
-# makes first, and from hand runs at tt. A run is made only where it is
+# makes first, from runs of the loop, psrr and pd_split benches, and from a
+# hand run of the noise deck at tt. A run is made only where it is
 # missing, so netlists and layout come before it without making it stale.
 SIGNOFF_REPORT := build/signoff/subvref/report.json
 PD_SPLIT_LOG := build/signoff/subvref.sim.pd_split/spec/pd_split/ff_hot/run.log
+LOOP_LOG := build/signoff/subvref.sim.loop/spec/loop/ff_hot_trim_code_16.0/run.log
+PSRR_LOG := build/signoff/subvref.sim.psrr/spec/psrr/ff_hot/run.log
 
 $(SIGNOFF_REPORT): | netlists layout
 	signoff run $(CONFIG)
@@ -136,7 +139,13 @@ $(SIGNOFF_REPORT): | netlists layout
 $(PD_SPLIT_LOG): | netlists layout
 	signoff sim $(CONFIG) pd_split --corner ff_hot
 
-datasheet: netlists layout $(SIGNOFF_REPORT) $(PD_SPLIT_LOG)
+$(LOOP_LOG): | netlists layout
+	signoff sim $(CONFIG) loop --corner tt,ss_cold,ff_hot --at trim_code=16 -j 3
+
+$(PSRR_LOG): | netlists layout
+	signoff sim $(CONFIG) psrr --corner tt,ss_cold,ff_hot -j 3
+
+datasheet: netlists layout $(SIGNOFF_REPORT) $(PD_SPLIT_LOG) $(LOOP_LOG) $(PSRR_LOG)
 	command -v gnuplot >/dev/null || apt-get install -y -qq --no-install-recommends gnuplot-nox
 	tclsh tools/datasheet.tcl
 

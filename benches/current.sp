@@ -22,7 +22,9 @@ cload vref 0 2p
 .control
 set num_threads=1
 optran 0 0 1 100n 100u 20u
-option method=gear
+* trtol of 1, as in the wake decks: with the default, tt MOS with bcs passives,
+* code 31 stopped on a timestep too small at the pd edge.
+option method=gear trtol=1
 save v(vref) i(vsup)
 
 * The power-down average starts 100 us after the edge, once VG2, VREF and the

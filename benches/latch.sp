@@ -14,7 +14,7 @@ cload vref 0 2p
 * The output stage fully on and VREF at the rail, the state that a late
 * start-up release leaves. The transient holds these nodes for its initial
 * solution only.
-.ic v(vref)={vdd} v(xdut.xmacro.vg2)=0
+.ic v(vref)={vdd} v(xdut.vg2)=0
 
 * The operating point goes straight to source stepping, because gmin
 * stepping fails on this macro and takes minutes before it gives up.
@@ -27,14 +27,14 @@ cload vref 0 2p
 set num_threads=1
 optran 0 0 1 100n 100u 20u
 option method=gear
-save v(vref) v(xdut.xmacro.vg2) v(vdd) v(xdut.xmacro.xstartup.tb)
+save v(vref) v(xdut.vg2) v(vdd) v(xdut.xmacro.xstartup.tb)
 
 * RELEASE FROM THE RAIL
 * Steps of up to 200 ns: the deck reads only the settled VREF and the drive.
 tran 10n 60u 0 200n
 meas tran vref_v avg v(vref) from=58u to=60u
 meas tran vref_start find v(vref) at=0
-meas tran vg2_start find v(xdut.xmacro.vg2) at=0
+meas tran vg2_start find v(xdut.vg2) at=0
 foreach name vref_v vref_start vg2_start
   let found = 0
   if length($name) > 0

@@ -17,7 +17,7 @@ rpd pd 0 1k
 * operating point fails at ss_cold.
 xctrl pds trim0 trim1 trim2 trim3 trim4 seg1 seg2 seg4 seg8a seg8b seg8c pd_n vdd 0 vref_ctrl
 xcore vref a b 0 seg1 seg2 seg4 seg8a seg8b seg8c vref_core
-xota vdd 0 inp inn vref vg2 ntr nsd vbn vbp x nz vref_ota
+xota vdd 0 inp inn vref vg2 ntr nsd vbn vbp x nz vg2 vref_ota
 xstartup vdd 0 a b vg2 ntr ntrs pds pd_n vref_startup
 xpdsw vdd 0 pd pds pd_n vg2 vref a b ntr ntrs nsd vbn vbp x nz vref_pdsw
 cload vref 0 2p

@@ -17,7 +17,7 @@ rpd pds pd 1k
 * Joined as in vref_open, with the supplies apart.
 xctrl pds trim0 trim1 trim2 trim3 trim4 seg1 seg2 seg4 seg8a seg8b seg8c pd_n vdd_ctrl 0 vref_ctrl
 xcore vref a b 0 seg1 seg2 seg4 seg8a seg8b seg8c vref_core
-xota vdd_ota 0 a b vref vg2 ntr nsd vbn vbp x nz vref_ota
+xota vdd_ota 0 a b vref vg2 ntr nsd vbn vbp x nz vg2 vref_ota
 xstartup vdd_startup 0 a b vg2 ntr ntrs pds pd_n vref_startup
 xpdsw vdd_pdsw 0 pd pds pd_n vg2 vref a b ntr ntrs nsd vbn vbp x nz vref_pdsw
 cload vref 0 2p

@@ -55,6 +55,20 @@ echo "psrr_100khz_db = $&psrr_100khz_db"
 echo "psrr_1mhz_db = $&psrr_1mhz_db"
 echo "psrr_min_db = $&psrr_min_db"
 
+* FREQUENCY OF THE LEAST REJECTION
+let f = real(frequency)
+let least = psrr_db[0]
+let psrr_min_hz = f[0]
+let k = 1
+while k < length(f)
+  if psrr_db[k] < least
+    let least = psrr_db[k]
+    let psrr_min_hz = f[k]
+  end
+  let k = k + 1
+end
+echo "psrr_min_hz = $&psrr_min_hz"
+
 * CURVE FOR THE DATASHEET
 * The AC plot has a complex frequency scale, so the curve is copied into a
 * plot of its own to be written as real data.

@@ -17,18 +17,23 @@ T {MPA, MPB: four 25 u / 2 u fingers a side, as drawn. The kit gives a
 ff, 85 C.} -80 -520 0 0 0.25 0.25 {}
 T {MSA, MSB 4 u / 30 u in strong inversion, so their mismatch reaches
 the inputs scaled down by their gm against the pair's} -60 -30 0 0 0.25 0.25 {}
-T {MO 4 u / 1 u keeps VG2 low enough for the PMOS cascodes} 1000 -490 0 0 0.25 0.25 {}
-T {CC from VREF into FA, the source of the output cascode MCA, so the
-Miller current no longer flows into VG2 and VG2 can follow a supply
-step. With CC on VG2 a 1 us ramp of the supply moved VREF by 15 to
-17 %, with a capacitor from VG2 to VDD as well. CC 25 u square with
-RZ of 16 units of 25 u (400 u): each micron more of CC adds about
-0.3 % to the worst supply step at the crossings and each 100 u of RZ
-about 2 degrees of phase margin. CC 26 u with 50 u of RZ left 49.7
-degrees and a 5.0 % step at the crossings with every block extracted.} 1000 -50 0 0 0.25 0.25 {}
-T {CVG 8 u square ties VG2 to VDD at high frequency, so MO keeps its
-gate drive through a supply step: 3.3 % at ff_hot against 20.8 %
-without it. 13 u gave less phase margin and a larger step.} 1260 -160 0 0 0.25 0.25 {}
+T {MO 4 u / 1 u keeps VG2 low enough for the PMOS cascodes. Its gate is
+the pin mo_gate, tied to VG2 in vref_top, so that the loop bench can open
+the loop there.} 1000 -520 0 0 0.25 0.25 {}
+T {MCA, MCB 2 u / 2 u over MFA, MFB 2 u / 9 u: split-length cascodes with
+about the W/L of a single 15 u device, so the folding nodes keep their
+headroom, while the 2 u upper halves pass the Miller current from MA on
+to VG2 far above the Miller loop's crossover.} 360 120 0 0 0.25 0.25 {}
+T {CH, the size of CC, holds MB as CC holds MA, so a supply step moves
+both upper halves alike and the mirror cancels it.} 760 120 0 0 0.25 0.25 {}
+T {CC 26.5 u square from VREF into MA, below the output cascode, so the
+Miller current does not flow into VG2 and VG2 can follow a supply step.
+RZ, 16 units of 0.5 u by 25 u (about 210 k), adds the zero that holds
+the outer loop's phase margin.} 1000 -50 0 0 0.25 0.25 {}
+T {CVG 8 u square ties VG2 to VDD, so MO keeps its gate drive through
+a supply step. CD 20 u square through RD, 30 units of 0.5 u by 25 u
+(about 390 k), makes VG2 resistive above about 0.7 MHz, which damps the
+Miller loop, while CVG alone carries the supply step.} 1260 30 0 0 0.25 0.25 {}
 C {iopin.sym} -820 -700 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -820 -680 0 0 {name=p2 lab=vss}
 C {ipin.sym} -820 -660 0 0 {name=p3 lab=inp}
@@ -41,6 +46,7 @@ C {iopin.sym} -820 -540 0 0 {name=p9 lab=vbn}
 C {iopin.sym} -820 -520 0 0 {name=p10 lab=vbp}
 C {iopin.sym} -820 -500 0 0 {name=p11 lab=x}
 C {iopin.sym} -820 -480 0 0 {name=p12 lab=nz}
+C {iopin.sym} -820 -460 0 0 {name=p13 lab=mo_gate}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -420 0 0 {name=MTD l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.36e-12 ad=1.36e-12
 ps=8.68e-6 pd=8.68e-6
@@ -121,22 +127,41 @@ C {lab_pin.sym} 180 30 0 0 {name=l43 lab=fb}
 C {lab_pin.sym} 140 60 0 0 {name=l44 lab=nsd}
 C {lab_pin.sym} 180 90 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 180 60 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -80 0 0 {name=MCA l=15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68e-12 ad=0.68e-12
-ps=4.68e-6 pd=4.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -80 0 0 {name=MCA l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.38e-12 ad=0.68e-12
+ps=0.38e-6 pd=4.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 420 -110 0 0 {name=l47 lab=vg2}
 C {lab_pin.sym} 380 -80 0 0 {name=l48 lab=vbn}
-C {lab_pin.sym} 420 -50 0 0 {name=l49 lab=fa}
+C {lab_pin.sym} 420 -50 0 0 {name=l49 lab=ma}
 C {lab_pin.sym} 420 -80 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MCB l=15u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68e-12 ad=0.68e-12
-ps=4.68e-6 pd=4.68e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -80 0 0 {name=MCB l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.38e-12 ad=0.68e-12
+ps=0.38e-6 pd=4.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 620 -110 0 0 {name=l51 lab=x}
 C {lab_pin.sym} 580 -80 0 0 {name=l52 lab=vbn}
-C {lab_pin.sym} 620 -50 0 0 {name=l53 lab=fb}
+C {lab_pin.sym} 620 -50 0 0 {name=l53 lab=mb}
 C {lab_pin.sym} 620 -80 0 1 {name=l54 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 40 0 0 {name=MFA l=9u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68e-12 ad=0.38e-12
+ps=4.68e-6 pd=0.38e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 420 10 0 0 {name=l89 lab=ma}
+C {lab_pin.sym} 380 40 0 0 {name=l90 lab=vbn}
+C {lab_pin.sym} 420 70 0 0 {name=l91 lab=fa}
+C {lab_pin.sym} 420 40 0 1 {name=l92 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 40 0 0 {name=MFB l=9u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68e-12 ad=0.38e-12
+ps=4.68e-6 pd=0.38e-6
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} 620 10 0 0 {name=l93 lab=mb}
+C {lab_pin.sym} 580 40 0 0 {name=l94 lab=vbn}
+C {lab_pin.sym} 620 70 0 0 {name=l95 lab=fb}
+C {lab_pin.sym} 620 40 0 1 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 860 40 0 0 {name=CH model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 860 10 0 0 {name=l101 lab=mb}
+C {lab_pin.sym} 860 70 0 0 {name=l102 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -420 0 0 {name=MMA[2:1] l=12u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 as=1.02e-12 ad=1.02e-12
 ps=6.68e-6 pd=6.68e-6
@@ -190,15 +215,21 @@ as=1.36e-12 ad=1.36e-12
 ps=8.68e-6 pd=8.68e-6
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1080 -450 0 0 {name=l79 lab=vdd}
-C {lab_pin.sym} 1040 -420 0 0 {name=l80 lab=vg2}
+C {lab_pin.sym} 1040 -420 0 0 {name=l80 lab=mo_gate}
 C {lab_pin.sym} 1080 -390 0 0 {name=l81 lab=vref}
 C {lab_pin.sym} 1080 -420 0 1 {name=l82 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1060 -240 0 0 {name=CC model=cap_cmim w=25.0e-6 l=25.0e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1060 -270 0 0 {name=l83 lab=fa}
+C {sg13g2_pr/cap_cmim.sym} 1060 -240 0 0 {name=CC model=cap_cmim w=26.5e-6 l=26.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1060 -270 0 0 {name=l83 lab=ma}
 C {lab_pin.sym} 1060 -210 0 0 {name=l84 lab=nz}
-C {sg13g2_pr/rppd.sym} 1060 -120 0 0 {name=RZ[16:1] w=1e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1060 -120 0 0 {name=RZ[16:1] w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1060 -150 0 0 {name=l85 lab=nz,rzn[15:1]}
 C {lab_pin.sym} 1060 -90 0 0 {name=l86 lab=rzn[15:1],vref}
 C {sg13g2_pr/cap_cmim.sym} 1260 -240 0 0 {name=CVG model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -270 0 0 {name=l87 lab=vg2}
 C {lab_pin.sym} 1260 -210 0 0 {name=l88 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 1460 -240 0 0 {name=CD model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1460 -270 0 0 {name=l99 lab=nd}
+C {lab_pin.sym} 1460 -210 0 0 {name=l100 lab=vdd}
+C {sg13g2_pr/rppd.sym} 1460 -120 0 0 {name=RD[30:1] w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1460 -150 0 0 {name=l97 lab=vg2,rdn[29:1]}
+C {lab_pin.sym} 1460 -90 0 0 {name=l98 lab=rdn[29:1],nd}

@@ -8,8 +8,9 @@ set pair_fingers 4          ;# fingers to a device, in drain-sharing pairs
 
 set sink_w 4.0              ;# MSA and MSB
 set sink_l 30.0
-set cascode_n_w 2.0         ;# MCA and MCB
-set cascode_n_l 15.0
+set cascode_n_w 2.0         ;# MCA and MCB over MFA and MFB
+set cascode_n_l 2.0
+set fold_n_l 9.0
 set msd_w 4.0
 set msd_l 30.0
 set mbp1_w 1.0
@@ -29,11 +30,16 @@ set mbp2_l 20.0
 set mo_w 4.0
 set mo_l 1.0
 
-set cc_w 25.0
+set cc_w 26.5
+set ch_w 26.5
 set cvg_w 8.0
-set rz_w 1.0
+set cd_w 20.0
+set rz_w 0.5
 set rz_l 25.0
-set rz_units 16             ;# in series, 400 um in all
+set rz_units 16             ;# in series, 800 squares
+set rd_w 0.5
+set rd_l 25.0
+set rd_units 30             ;# in series, 1500 squares
 
 # PATHS
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -52,11 +58,12 @@ set tap_w 0.3
 set tap_space 0.4
 
 set bands {
+    0 {vss vdd mb vg2 nd}                           {}              28.0
     1 {vss vbn}                                     {vbn}           4.0
-    2 {vss vg2 fa fb x}                             {vbn nsd}       4.0
+    2 {vss vg2 ma fa fb mb x}                       {vbn nsd}       4.0
     3 {vss nsd vbp}                                 {nsd}           4.0
-    4 {vdd vbn ntr tail nsd ya yb vg2 x vbp vref}   {ntr x vbp vg2} 4.0
-    5 {vss vdd tail fa fb nz vref vg2}              {inp inn tail}  28.0
+    4 {vdd vbn ntr tail nsd ya yb vg2 x vbp vref}   {ntr x vbp vg2 mo_gate} 4.0
+    5 {vss vdd tail fa fb ma nz vref vg2}           {inp inn tail}  28.0
 }
 
 set y 0.0
@@ -218,10 +225,12 @@ set x [mos_island 1 n 1.0 $mbn_w $mbn_l {vbn vss} {vbn} vss]
 set band_right(1) $x
 
 # BAND 2: FOLDING SINKS AND CASCODES
-# Sinks share vss in the middle, each cascode sits beside its own sink.
-set x [mos_island 2 n 1.0 $cascode_n_w $cascode_n_l {vg2 fa} {vbn} vss]
+# Sinks share vss in the middle, each split-length cascode sits beside its
+# own sink with its long half on the folding node. Their middle diffusions
+# ma and mb carry CC and CH.
+set x [mos_island 2 n 1.0 $cascode_n_w [list $cascode_n_l $fold_n_l] {vg2 ma fa} {vbn vbn} vss]
 set x [mos_island 2 n [expr {$x + $tap_space}] $sink_w $sink_l {fa vss fb} {nsd nsd} vss]
-set x [mos_island 2 n [expr {$x + $tap_space}] $cascode_n_w $cascode_n_l {fb x} {vbn} vss]
+set x [mos_island 2 n [expr {$x + $tap_space}] $cascode_n_w [list $fold_n_l $cascode_n_l] {fb mb x} {vbn vbn} vss]
 set band_right(2) $x
 
 # BAND 3: NMOS BIAS
@@ -238,7 +247,7 @@ set x [mos_island 4 p [expr {$x + $tap_space}] $mirror_w $mirror_l {ya vdd yb vd
 set x [mos_island 4 p [expr {$x + $tap_space}] $cascode_p_w $cascode_p_l {vg2 ya vg2} {vbp vbp} vdd]
 set x [mos_island 4 p [expr {$x + $tap_space}] $cascode_p_w $cascode_p_l {x yb x} {vbp vbp} vdd]
 set x [mos_island 4 p [expr {$x + $tap_space}] $mbp2_w $mbp2_l {vbp vdd} {vbp} vdd]
-set x [mos_island 4 p [expr {$x + $tap_space}] $mo_w $mo_l {vref vdd} {vg2} vdd]
+set x [mos_island 4 p [expr {$x + $tap_space}] $mo_w $mo_l {vref vdd} {mo_gate} vdd]
 set band_right(4) $x
 
 # BAND 5: INPUT PAIR
@@ -270,13 +279,13 @@ set x [resistor_array 5 rz [expr {$x + 2.5}] $rz_w $rz_l $rz_units nz vref]
 # The top plate (TopMetal1) meets a via stack left of the plate, the bottom
 # plate (Metal5) leaves through a tab on the right. The generator draws Metal5
 # 0.6 um beyond the MIM and TopMetal1 0.2 um inside it. Returns the right edge.
-proc mim {name side x top_net bottom_net} {
+proc mim {band name side x top_net bottom_net} {
     global band_dev
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $side l $side doports 0]
     set half [expr {$side / 2.0 + 0.6}]
     set link_x [expr {$x + 3.0}]
     set cap_x [expr {$link_x + 2.7 + $half}]
-    set cap_y [expr {$band_dev(5) + 0.5 + $half}]
+    set cap_y [expr {$band_dev($band) + 0.5 + $half}]
     place_cell $cell $name $cap_x $cap_y
     set plate_bottom [expr {$cap_y - $half + 0.8}]
     set link_y [expr {$plate_bottom + 1.0}]
@@ -284,23 +293,31 @@ proc mim {name side x top_net bottom_net} {
     pad m5 $link_x $link_y 0.7
     pad via5 $link_x $link_y 0.31
     rect m6 [expr {$link_x - 1.0}] $plate_bottom [expr {$cap_x - $half + 0.8}] [expr {$link_y + 1.0}]
-    stub 5 bottom $top_net $link_x $link_y
+    stub $band bottom $top_net $link_x $link_y
 
     set tab_x [expr {$cap_x + $half + 1.0}]
     set tab_y [expr {$cap_y - $half + 2.0}]
     rect m5 [expr {$cap_x + $half - 0.1}] [expr {$tab_y - 0.5}] [expr {$tab_x + 0.5}] [expr {$tab_y + 0.5}]
     via_stack 1 5 $tab_x $tab_y
-    stub 5 bottom $bottom_net $tab_x $tab_y
+    stub $band bottom $bottom_net $tab_x $tab_y
     return [expr {$tab_x + 0.5}]
 }
 
-# CC carries the Miller current into fa, CVG ties vg2 to vdd.
-set x [mim cc $cc_w $x fa nz]
-set band_right(5) [mim cvg $cvg_w [expr {$x + 1.0}] vg2 vdd]
+# CC carries the Miller current into ma and CVG ties vg2 to vdd.
+set x [mim 5 cc $cc_w $x ma nz]
+set band_right(5) [mim 5 cvg $cvg_w [expr {$x + 1.0}] vg2 vdd]
+
+# BAND 0: CH, CD AND RD
+# Below the devices, so that the pair at the top of the drawing stays next to
+# the core once the block is placed mirrored. CH holds mb as CC holds ma, and
+# RD with CD damps vg2 to vdd.
+set x [mim 0 ch $ch_w 1.0 mb vss]
+set x [mim 0 cd $cd_w [expr {$x + 1.0}] nd vdd]
+set band_right(0) [resistor_array 0 rd [expr {$x + 2.5}] $rd_w $rd_l $rd_units vg2 nd]
 
 # TRUNKS
-set trunks {vss vdd ntr tail nsd vbn vbp fa fb x ya yb vg2 nz vref inp inn}
-set ports {vdd vss inp inn vref vg2 ntr nsd vbn vbp x nz}
+set trunks {vss vdd ntr tail nsd vbn vbp fa fb ma mb x ya yb vg2 mo_gate nz nd vref inp inn}
+set ports {vdd vss inp inn vref vg2 ntr nsd vbn vbp x nz mo_gate}
 set spine_left 0.0
 foreach band [array names band_right] {
     set spine_left [expr {max($spine_left, $band_right($band) + 2.0)}]

@@ -1,12 +1,13 @@
 * 0.55 V trimmed subthreshold reference, IHP SG13G2
 
-* MACRO WITH THE OUTPUT NODE OPENED
-* vref_drive is the output stage and Miller network, vref the core and the pin.
-* vref_top joins them; the loop bench probes between them.
-.subckt vref_open vdd vss pd trim0 trim1 trim2 trim3 trim4 vref vref_drive
+* MACRO WITH THE LOOP OPENED
+* vref_drive is the output stage and Miller network, vref the core and the pin,
+* vg2 the first stage's output and mo_gate the gate of the output device.
+* vref_top joins each pair; the loop bench probes between them.
+.subckt vref_open vdd vss pd trim0 trim1 trim2 trim3 trim4 vref vref_drive vg2 mo_gate
 xctrl pds trim0 trim1 trim2 trim3 trim4 seg1 seg2 seg4 seg8a seg8b seg8c pd_n vdd vss vref_ctrl
 xcore vref a b vss seg1 seg2 seg4 seg8a seg8b seg8c vref_core
-xota vdd vss a b vref_drive vg2 ntr nsd vbn vbp x nz vref_ota
+xota vdd vss a b vref_drive vg2 ntr nsd vbn vbp x nz mo_gate vref_ota
 xstartup vdd vss a b vg2 ntr ntrs pds pd_n vref_startup
 xpdsw vdd vss pd pds pd_n vg2 vref a b ntr ntrs nsd vbn vbp x nz vref_pdsw
 
@@ -38,5 +39,5 @@ xcw_nz nz vss cparasitic C=6f
 
 * MACRO
 .subckt vref_top vdd vss pd trim0 trim1 trim2 trim3 trim4 vref
-xmacro vdd vss pd trim0 trim1 trim2 trim3 trim4 vref vref vref_open
+xmacro vdd vss pd trim0 trim1 trim2 trim3 trim4 vref vref vg2 vg2 vref_open
 .ends vref_top

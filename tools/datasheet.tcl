@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tools/datasheet.tcl ?-signoff dir? ?-pd-split dir? ?-table path? ?-out dir? ?-work dir?
+# Usage: tclsh tools/datasheet.tcl ?-signoff dir? ?-pd-split dir? ?-loop dir? ?-psrr dir? ?-table path? ?-out dir? ?-work dir?
 package require Tcl 8.6
 package require json
 package require csv
@@ -416,6 +416,27 @@ proc datasheet::hand_run {name deck work corner {extra ""}} {
     return [dict create dir $dir log $text path $log]
 }
 
+# A run folder of `signoff sim` with the figures that its log prints. how is
+# the command's arguments, for the message where the run is missing.
+proc datasheet::sim_run {sim bench case names how} {
+    set dirs [glob -nocomplain -types d [file join $sim spec $bench $case]]
+    if {[llength $dirs] != 1} {
+        error "[file join $sim spec $bench] holds [llength $dirs] run folders named $case, run `signoff sim signoff/subvref.toml $how` first"
+    }
+    set dir [lindex $dirs 0]
+    set log [file join $dir run.log]
+    if {![file isfile $log]} {
+        error "$log does not exist, run `signoff sim signoff/subvref.toml $how` first"
+    }
+    set text [slurp $log "$bench log"]
+    set figures [dict create]
+    foreach name $names {
+        dict set figures $name [printed $text $name $log]
+    }
+    set date [clock format [file mtime $log] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    return [dict create dir $dir figures $figures date $date kind [netlist_kind $dir]]
+}
+
 # The operating point of a hand run against the trim table's VREF at the same
 # corner and the mid code.
 proc datasheet::check_op {run rows corner} {
@@ -494,10 +515,12 @@ proc datasheet::main {arguments} {
 
     set options [dict create -signoff [file join $root build signoff subvref] \
             -pd-split [file join $root build signoff subvref.sim.pd_split] \
+            -loop [file join $root build signoff subvref.sim.loop] \
+            -psrr [file join $root build signoff subvref.sim.psrr] \
             -table [file join $root trim trim_table.txt] \
             -out [file join $root doc] -work [file join $root build datasheet]]
     if {[llength $arguments] % 2} {
-        error "usage: tclsh tools/datasheet.tcl ?-signoff dir? ?-pd-split dir? ?-table path? ?-out dir? ?-work dir?"
+        error "usage: tclsh tools/datasheet.tcl ?-signoff dir? ?-pd-split dir? ?-loop dir? ?-psrr dir? ?-table path? ?-out dir? ?-work dir?"
     }
     foreach {option value} $arguments {
         if {![dict exists $options $option]} {
@@ -705,57 +728,73 @@ proc datasheet::main {arguments} {
         lappend character [list $label $low $typical $high $unit $limit [conditions $entries] [dict get $bench_kind $bench] S]
     }
 
-    # HAND RUNS AT TT
+    # LOOP AND SUPPLY REJECTION
+    # signoff sim runs of the loop and psrr benches at the mid code at the
+    # three corners, on the netlists of the models configuration.
     set tt [dict get $corner_of tt]
-    set loop_extra {
-set loopplot = $curplot
-setplot new
-let frequency_hz = real({$loopplot}.frequency)
-let loop_gain_db = {$loopplot}.loop_db
-let loop_phase_deg = {$loopplot}.loop_deg
-setscale frequency_hz
-write loop.raw loop_gain_db loop_phase_deg
-}
-    set loop [hand_run loop benches/loop.sp $work $tt $loop_extra]
-    set psrr [hand_run psrr benches/psrr.sp $work $tt]
-    set noise [hand_run noise benches/noise.sp $work $tt]
-    foreach run [list $loop $psrr $noise] {
-        check_op $run $table_rows tt
+    set loop_how "loop --corner [join $corners ,] --at trim_code=$mid_code -j 3"
+    set psrr_how "psrr --corner [join $corners ,] -j 3"
+    set loop_runs [dict create]
+    set psrr_runs [dict create]
+    foreach corner $corners {
+        # signoff names the folder after the code as given, 16 or 16.0.
+        dict set loop_runs $corner [sim_run ${-loop} loop "${corner}_trim_code_$mid_code{,.0}" \
+            {pm_deg pm_vref_deg pm_gate_deg gm_db ugf_hz ugf_gate_hz dc_gain_db zout_peaking} $loop_how]
+        dict set psrr_runs $corner [sim_run ${-psrr} psrr $corner \
+            {psrr_1hz_db psrr_1khz_db psrr_100khz_db psrr_1mhz_db psrr_min_db psrr_min_hz} $psrr_how]
     }
-    set hand_date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-    set hand_where "tt, [dict get $tt vdd] V, [dict get $tt temp] C, code $mid_code"
+    set small_kinds [lsort -unique [lmap run [concat [dict values $loop_runs] [dict values $psrr_runs]] {dict get $run kind}]]
+    if {[llength $small_kinds] != 1} {
+        error "the loop and psrr runs differ in their netlists: [join $small_kinds {; }]"
+    }
+    set small_kind [lindex $small_kinds 0]
+    set small_date [dict get $loop_runs tt date]
+    set loop_figures [dict get $loop_runs tt figures]
 
-    # LOOP
-    set loop_figures [dict create]
-    foreach name {pm_deg ugf_hz dc_gain_db gm_db} {
-        dict set loop_figures $name [printed [dict get $loop log] $name [dict get $loop path]]
-    }
-    set vectors [raw_vectors [file join [dict get $loop dir] loop.raw] {frequency_hz loop_gain_db loop_phase_deg}]
+    set vectors [raw_vectors [file join [dict get $loop_runs tt dir] loop.raw] \
+        {frequency_hz loop_gain_db loop_phase_deg gate_gain_db gate_phase_deg}]
     set rows {}
-    foreach f [dict get $vectors frequency_hz] gain [dict get $vectors loop_gain_db] phase [dict get $vectors loop_phase_deg] {
+    foreach f [dict get $vectors frequency_hz] gain [dict get $vectors loop_gain_db] phase [dict get $vectors loop_phase_deg] \
+            gate_gain [dict get $vectors gate_gain_db] gate_phase [dict get $vectors gate_phase_deg] {
         if {$f <= 1e8} {
-            lappend rows [list $f $gain $phase]
+            lappend rows [list $f $gain $phase $gate_gain $gate_phase]
         }
     }
     write_data [file join $work loop.dat] [list $rows]
-    set commands "set title 'Net loop gain at VREF, $hand_where, schematic'\n"
+    set commands "set title 'Net loop gain, tt, code $mid_code, $small_kind'\n"
     append commands "set logscale x\nset format x '10^{%L}'\nset xlabel 'Frequency (Hz)'\nset ylabel 'Gain (dB)'\nset y2label 'Phase (deg)'\n"
     append commands "set ytics nomirror\nset y2tics\nset xrange \[1:1e8\]\nset key left bottom\n"
-    append commands "plot '[file join $work loop.dat]' using 1:2 axes x1y1 with lines lw 2 lc rgb '#1f5fbf' title 'gain', "
-    append commands "'' using 1:3 axes x1y2 with lines lw 2 lc rgb '#c0392b' title 'phase'"
+    append commands "plot '[file join $work loop.dat]' using 1:2 axes x1y1 with lines lw 2 lc rgb '#1f5fbf' title 'gain at VREF', "
+    append commands "'' using 1:3 axes x1y2 with lines lw 2 lc rgb '#c0392b' title 'phase at VREF', "
+    append commands "'' using 1:4 axes x1y1 with lines lw 1.5 dt 2 lc rgb '#1f5fbf' title 'gain at the gate of MO', "
+    append commands "'' using 1:5 axes x1y2 with lines lw 1.5 dt 2 lc rgb '#c0392b' title 'phase at the gate of MO'"
     plot $work loop [file join $out datasheet_loop.png] $commands
 
-    # PSRR
-    set psrr_figures [dict create]
-    foreach name {psrr_1hz_db psrr_1khz_db psrr_100khz_db psrr_1mhz_db psrr_min_db} {
-        dict set psrr_figures $name [printed [dict get $psrr log] $name [dict get $psrr path]]
+    set clauses {}
+    foreach corner $corners {
+        set vectors [raw_vectors [file join [dict get $psrr_runs $corner dir] psrr.raw] {frequency_hz psrr_db}]
+        write_data [file join $work psrr_$corner.dat] [list [lmap f [dict get $vectors frequency_hz] p [dict get $vectors psrr_db] {list $f $p}]]
+        lappend clauses "'[file join $work psrr_$corner.dat]' using 1:2 with lines lw 2 lc rgb '[dict get $colour $corner]' title '[label $corner]'"
     }
-    set vectors [raw_vectors [file join [dict get $psrr dir] psrr.raw] {frequency_hz psrr_db}]
-    write_data [file join $work psrr.dat] [list [lmap f [dict get $vectors frequency_hz] p [dict get $vectors psrr_db] {list $f $p}]]
-    set commands "set title 'Supply rejection, $hand_where, schematic'\n"
-    append commands "set logscale x\nset format x '10^{%L}'\nset xlabel 'Frequency (Hz)'\nset ylabel 'PSRR (dB)'\nset xrange \[1:1e8\]\nunset key\n"
-    append commands "plot '[file join $work psrr.dat]' using 1:2 with lines lw 2 lc rgb '#1f5fbf'"
+    set commands "set title 'Supply rejection, code $mid_code, $small_kind'\n"
+    append commands "set logscale x\nset format x '10^{%L}'\nset xlabel 'Frequency (Hz)'\nset ylabel 'PSRR (dB)'\nset xrange \[1:1e8\]\nset key left bottom\n"
+    append commands "plot [join $clauses {, }]"
     plot $work psrr [file join $out datasheet_psrr.png] $commands
+
+    set psrr_rows {}
+    foreach corner $corners {
+        set figures [dict get $psrr_runs $corner figures]
+        lappend psrr_rows [list $corner [figure [dict get $figures psrr_1hz_db]] [figure [dict get $figures psrr_1khz_db]] \
+            [figure [dict get $figures psrr_100khz_db]] [figure [dict get $figures psrr_1mhz_db]] \
+            [figure [dict get $figures psrr_min_db] 2] [figure [expr {[dict get $figures psrr_min_hz] / 1e6}]]]
+    }
+    set psrr_least [lindex [lsort -real -index 1 [lmap corner $corners {list $corner [dict get $psrr_runs $corner figures psrr_min_db]}]] 0]
+
+    # HAND RUN AT TT
+    set noise [hand_run noise benches/noise.sp $work $tt]
+    check_op $noise $table_rows tt
+    set hand_date [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    set hand_where "tt, [dict get $tt vdd] V, [dict get $tt temp] C, code $mid_code"
 
     # NOISE
     set noise_figures [dict create]
@@ -785,10 +824,21 @@ write loop.raw loop_gain_db loop_phase_deg
     append commands "'' using 1:3 with lines lw 1.5 dt 2 lc rgb '#c0392b' title 'share of one R3 unit (rppd)'"
     plot $work noise [file join $out datasheet_noise.png] $commands
 
+    foreach {label run name scale unit digits} {
+            {Net loop phase margin, least of both breaks} loop pm_deg 1 deg 3
+            {Net loop unity-gain frequency at VREF} loop ugf_hz 1e-3 kHz 3
+            {Net loop gain margin} loop gm_db 1 dB 3
+            {Output impedance over that of the 2 pF load, peak} loop zout_peaking 1 "" 3
+            {PSRR at 1 Hz} psrr psrr_1hz_db 1 dB 3
+            {PSRR at 1 kHz} psrr psrr_1khz_db 1 dB 3
+            {PSRR at 100 kHz} psrr psrr_100khz_db 1 dB 3
+            {Least PSRR} psrr psrr_min_db 1 dB 3} {
+        set runs [expr {$run eq "loop" ? $loop_runs : $psrr_runs}]
+        set entries [lmap corner $corners {list [expr {[dict get $runs $corner figures $name] * $scale}] $corner}]
+        lassign [spread_cells $entries 1 $digits] low typical high
+        lappend character [list $label $low $typical $high $unit "" "[join $corners {, }]; code $mid_code" $small_kind L]
+    }
     foreach {label value unit digits} [list \
-            "PSRR at 1 Hz" [dict get $psrr_figures psrr_1hz_db] dB 3 \
-            "PSRR at 1 kHz" [dict get $psrr_figures psrr_1khz_db] dB 3 \
-            "PSRR at 100 kHz" [dict get $psrr_figures psrr_100khz_db] dB 3 \
             "Output noise density at 1 kHz" [expr {[dict get $noise_figures noise_1khz_nv] / 1e3}] uV/sqrt(Hz) 3 \
             "Output noise, 0.1 to 10 Hz" [dict get $noise_figures noise_01_10hz_uv] "uV rms" 3 \
             "Output noise, 10 Hz to 1 MHz" [dict get $noise_figures noise_10hz_1mhz_uv] "uV rms" 3] {
@@ -889,7 +939,8 @@ write loop.raw loop_gain_db loop_phase_deg
         append doc " It did not run: [join $not_run {, }]."
     }
     append doc "\n- P: `signoff sim signoff/subvref.toml pd_split --corner ff_hot`, its log written $pd_date, $pd_kind ($pd_title).\n"
-    append doc "- H: the hand runs of `make datasheet` on $hand_date in build/datasheet, at $hand_where, with every block from its schematic netlist in build/netlist. They are outside the sign-off and judge nothing.\n"
+    append doc "- L: `signoff sim signoff/subvref.toml $loop_how` and `signoff sim signoff/subvref.toml $psrr_how`, the tt loop log written $small_date, $small_kind. They judge nothing.\n"
+    append doc "- H: the hand run of the noise deck by `make datasheet` on $hand_date in build/datasheet, at $hand_where, with every block from its schematic netlist in build/netlist, since the models configuration runs KLU, which breaks .noise. It judges nothing.\n"
 
     append doc "\n## Electrical characteristics\n\n"
     append doc "Min and max are the least and greatest figure over the conditions listed, with the corner where each was found. Typ is the tt figure, or its span over the codes where a row runs at codes 0 and 31. Limits are the specification's.\n\n"
@@ -929,16 +980,18 @@ write loop.raw loop_gain_db loop_phase_deg
     append doc [table {Corner Code {Wake (us)} {Overshoot (%)}} $wake_rows]
 
     append doc "\n## Loop gain\n\n"
-    append doc "The net loop gain is taken at VREF by Tian's double injection (benches/loop.sp, H). "
-    append doc "At $hand_where it crosses 0 dB at [figure [expr {[dict get $loop_figures ugf_hz] / 1e3}]] kHz with a phase margin of [figure [dict get $loop_figures pm_deg]] deg and a gain margin of [figure [dict get $loop_figures gm_db]] dB, and its gain at 1 Hz is [figure [dict get $loop_figures dc_gain_db]] dB. "
-    append doc "The sign-off rows above give the margins at every corner and at codes 0 and 31 ([dict get $bench_kind loop]).\n\n"
+    append doc "The net loop gain is taken by Tian's double injection at two points (benches/loop.sp, L): at VREF, between the output stage with its Miller network and the core, and at the gate of MO, which both the Kuijk paths and the Miller loop pass. "
+    append doc "At tt, code $mid_code the loop at VREF crosses 0 dB at [figure [expr {[dict get $loop_figures ugf_hz] / 1e3}]] kHz with a phase margin of [figure [dict get $loop_figures pm_vref_deg]] deg, and the loop at the gate of MO at [figure [expr {[dict get $loop_figures ugf_gate_hz] / 1e6}]] MHz with [figure [dict get $loop_figures pm_gate_deg]] deg. "
+    append doc "The least gain margin is [figure [dict get $loop_figures gm_db]] dB, the gain at 1 Hz [figure [dict get $loop_figures dc_gain_db]] dB, and the closed macro's output impedance peaks at [figure [dict get $loop_figures zout_peaking]] times that of the 2 pF load. "
+    append doc "The characteristics above give the same figures at the three corners, and the sign-off rows the margins at codes 0 and 31 ([dict get $bench_kind loop]).\n\n"
     append doc "!\[Net loop gain and phase\](datasheet_loop.png)\n"
 
     append doc "\n## Supply rejection and noise\n\n"
-    append doc "Both are small-signal runs at $hand_where, 2 pF load, pd low, with the trim straps tied to vdd (benches/psrr.sp and benches/noise.sp, H). "
-    append doc "The PSRR is [figure [dict get $psrr_figures psrr_1hz_db]] dB at 1 Hz, [figure [dict get $psrr_figures psrr_1khz_db]] dB at 1 kHz and [figure [dict get $psrr_figures psrr_100khz_db]] dB at 100 kHz. "
-    append doc "Its least value is [figure [dict get $psrr_figures psrr_min_db] 2] dB, near the loop crossover, and it rises again above.\n\n"
-    append doc "!\[PSRR against frequency\](datasheet_psrr.png)\n\n"
+    append doc "The supply rejection is a small-signal run at each corner, code $mid_code, 2 pF load, pd low, with the trim straps tied to vdd (benches/psrr.sp, L). "
+    append doc "Its least value is [figure [lindex $psrr_least 1] 2] dB, at [lindex $psrr_least 0], and it rises again at higher frequencies.\n\n"
+    append doc [table {Corner {1 Hz (dB)} {1 kHz (dB)} {100 kHz (dB)} {1 MHz (dB)} {Least (dB)} {At (MHz)}} $psrr_rows]
+    append doc "\n!\[PSRR against frequency\](datasheet_psrr.png)\n\n"
+    append doc "The noise is a small-signal run at $hand_where (benches/noise.sp, H). "
     append doc "The integrated output noise is [figure [dict get $noise_figures noise_01_10hz_uv]] uV rms from 0.1 to 10 Hz and [figure [dict get $noise_figures noise_10hz_1mhz_uv]] uV rms from 10 Hz to 1 MHz. "
     append doc "Both are ngspice's own integrated output noise (onoise_total) of a .noise run over exactly that band, with 20 points a decade and the Sparse solver, since KLU gives wrong noise.\n\n"
     append doc "!\[Output noise density\](datasheet_noise.png)\n\n"

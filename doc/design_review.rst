@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second reading of the plan added DR-13 and DR-14. DR-15 to DR-23 came from the first whole sign-off run of the first design and from runs of its benches at the crossings of the ranges. DR-24 to DR-29 came from a review of the drawn design that simulated mode changes no bench made (short idles, pd glitches, supply ramps), and DR-30 to DR-34 from a review of the revised wake plan. Each finding keeps its failing case, its severity, the fix that went into the design, and the test or run that covers it.
+The plan was reviewed against the specification before any circuit was drawn, by working concrete cases through it at the worst corner. A second reading of the plan added DR-13 and DR-14. DR-15 to DR-23 came from the first whole sign-off run of the first design and from runs of its benches at the crossings of the ranges. DR-24 to DR-29 came from a review of the drawn design that simulated mode changes no bench made (short idles, pd glitches, supply ramps), and DR-30 to DR-34 from a review of the revised wake plan. Loop-1 came from the loop opened at the gate of MO on the extracted macro. Each finding keeps its failing case, its severity, the fix that went into the design, and the test or run that covers it.
 
 Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 on commit e282fcc (``signoff run signoff/subvref.toml``, the models run), in which vref_core and vref_ota are simulated from their extracted layouts and the other blocks from their schematics. Crossings are the run of ``make crossings`` recorded in the crossings note, with the same netlists as the models run. Where a covering run is not made yet, or a row is missed, the row says so.
 
@@ -62,8 +62,8 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
    * - DR-10
      - The node-B pole costs twice its simple phase because the net factor is a difference.
      - serious
-     - CA, a 26 um by 26 um MIM at node A, which with the stack gates puts the node-A pole near the node-B pole; a larger CA slowed the ss_cold wake past 10 us. The first design's Miller CC on VG2 (21 um square, RZ of 1000 um) gave way to CC from VREF through RZ into the folding node FA (DR-30), now 25 um square with 400 um of RZ.
-     - Row phase_margin by Tian's double injection at VREF, codes 0 and 31, every corner, and at every crossing.
+     - CA, a 26 um by 26 um MIM at node A, which with the stack gates puts the node-A pole near the node-B pole; a larger CA slowed the ss_cold wake past 10 us. The first design's Miller CC on VG2 (21 um square, RZ of 1000 um) gave way to CC from VREF through RZ into the output cascode (DR-30), now 26.5 um square with 800 squares of RZ into the middle of a split-length cascode.
+     - Row phase_margin by Tian's double injection at VREF and at the gate of MO, codes 0 and 31, every corner, and at every crossing.
    * - DR-11
      - Wake at ss_cold takes about 4.5 us, so the 3 us stretch fails there.
      - moderate
@@ -162,8 +162,8 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
    * - DR-30
      - A capacitor from VG2 to VDD alone cannot hold VREF through a supply ramp, because the Miller capacitor still asks the OTA for its current while VREF stands still.
      - serious
-     - CC now returns from VREF through RZ into FA, the source of the output cascode, and CVG ties VG2 to VDD. With CC on VG2, a 10 um square CVG left the step at 15.9 %. CC of 26 um square, RZ of 50 um and CVG of 10 um square met both rows until the start-up and the switches were extracted, which left 49.7 degrees and a 5.1 % step at two crossings; CC is now 25 um square, RZ 400 um and CVG 8 um square (doc/failures.md, "Phase margin and supply step at the crossings").
-     - Own row supply_step at every corner and crossing, and row phase_margin at the crossings. The crossings run and the models run of f95aec9 give the figures in the README.
+     - CC returns from VREF through RZ into MA, the middle of the split-length output cascode, CH of the same size holds the other cascode's middle MB, and CVG ties VG2 to VDD. With CC on VG2, a 10 um square CVG left the step at 15.9 %.
+     - Own row supply_step at every corner and crossing, and row phase_margin at the crossings. The crossings run and the models run of 6af8223 give the figures in the README.
    * - DR-31
      - No start-up drive both needs no start-up of its own and follows the working current; a drive from an rppd from the supply follows it only within about 2.4 times.
      - serious
@@ -184,3 +184,8 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
      - moderate
      - vref_pdsw stretches pd to a minimum power-down (PDS) of 76 ns at ff_hot, 108 ns at tt and 206 ns at ss_cold after a 10 ns pulse (pds_width_ns of the wake_pulse bench in the models run of 424b45e, vref_pdsw extracted): PDS rising kicks a MIM node that must bleed away before PDS can fall. Once drawn and extracted, the first sizes lost a 10 ns pulse at ss_cold, because the loop that closes the hold was slower than the pulse; its stages were widened (doc/failures.md, "Stretcher that lost a short pulse once extracted"). The datasheet gives the minimum width.
      - Own rows wake_pulse and wake_pulse_overshoot (pd pulses of 10, 50 and 200 ns from the working point) at every corner, codes 0 and 31. ``signoff sim signoff/subvref.toml wake_pulse --at pulse=0`` (10 ns edges with no flat top) at the three corners on 424b45e gave PDS of 76 to 206 ns and at most 0.56 % overshoot.
+   * - Loop-1
+     - The Miller loop reached VG2 through a 15 um cascode and rang near 2 MHz, 7.6 to 13.2 degrees at MO's gate.
+     - serious
+     - Split-length cascodes with CC into their middle, CH opposite, RD with CD on VG2.
+     - Rows phase_margin, both breaks, and zout_peaking.

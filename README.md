@@ -2,7 +2,7 @@
 
 A trimmed voltage reference near 0.55 V for the receiver and laser-driver bias of an optical-link transceiver, on IHP SG13G2 with sg13_lv devices only. It runs from 1.08 to 1.32 V over -20 to 85 C, wakes from power-down within 10 us into a 2 pF load, and is trimmed once by the tester through five static pins.
 
-The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit copies of M1) are stacks of fifteen 60 um by 0.17 um segments in weak inversion, R1 = R2 carry equal currents, and R3 in the source of M2 sets the PTAT current. R3 holds the 5-bit segmented trim. A two-stage Miller OTA with a folded-cascode first stage closes the loop, its Miller capacitor returning into the folding node so that the output stage's gate follows the supply. The OTA takes its bias from a resistor from the supply, so it is biased from the pd release on. A start-up circuit drives the core's own nodes toward their working point while the output stage is held off, then hands over to the loop on a timer, and power-down switches put every node that holds state at a rail. VREF is the core's own output: there is no scaling divider (see the design review, DR-1).
+The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit copies of M1) are stacks of fifteen 60 um by 0.17 um segments in weak inversion, R1 = R2 carry equal currents, and R3 in the source of M2 sets the PTAT current. R3 holds the 5-bit segmented trim. A two-stage Miller OTA with a folded-cascode first stage closes the loop, its Miller capacitor returning into the middle of a split-length output cascode so that the Miller loop is fast and the output stage's gate follows the supply. The OTA takes its bias from a resistor from the supply, so it is biased from the pd release on. A start-up circuit drives the core's own nodes toward their working point while the output stage is held off, then hands over to the loop on a timer, and power-down switches put every node that holds state at a rail. VREF is the core's own output: there is no scaling divider (see the design review, DR-1).
 
 ## Block diagram
 
@@ -14,8 +14,8 @@ The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit
              +--------------+   VG2                    VREF ---+-----------+
   A ---------| +            |----+----- MO ------------+        |           |
   B ---------| -  two-stage |    |                     |        R1          R2
-             |  folded      |    CVG to vdd            |        |           |
-             |  cascode     |-- FA -- CC -- RZ --------+        A -- CA     B
+             |  folded      |    CVG, RD + CD to vdd   |        |           |
+             |  cascode     |-- MA -- CC -- RZ --------+        A -- CA     B
              +--------------+                    vref, 2 pF     |           |
                    | NTR                                        M1          M2 (4 units)
       vref_startup: RB bias, wake timer,                        |           |
@@ -27,7 +27,7 @@ The core is the subthreshold-MOS form of Kuijk's reference. M1 and M2 (four unit
 | Block | Source | Contents | In the sign-off |
 |---|---|---|---|
 | vref_core | cells/vref_core.sch (xschem), layout/vref_core.tcl (Magic) | M1, M2, R1, R2, R3 with its trim switches, CA at node A | extracted layout |
-| vref_ota | cells/vref_ota.sch (xschem), layout/vref_ota.tcl (Magic) | PMOS pair, folded cascode with cascoded PMOS mirror, PMOS output stage MO, CC with RZ into the folding node, CVG from VG2 to VDD | extracted layout |
+| vref_ota | cells/vref_ota.sch (xschem), layout/vref_ota.tcl (Magic) | PMOS pair, folded cascode with split-length NMOS cascodes and a cascoded PMOS mirror, PMOS output stage MO, CC with RZ into the middle of the output cascode and CH on the other one's, CVG and the damping RD with CD from VG2 to VDD | extracted layout |
 | vref_startup | cells/vref_startup.sch (xschem), layout/vref_startup.tcl (Magic) | bias resistor RB, wake timer, bias boost, VG2 hold, drive into A and B, leak into A | extracted layout |
 | vref_pdsw | cells/vref_pdsw.sch (xschem), layout/vref_pdsw.tcl (Magic) | minimum power-down (pd stretcher), reset switches | extracted layout |
 | vref_ctrl | rtl/vref_ctrl.sv, synthesised by Yosys to sg13g2 cells | trim decoder and power-down drive | synthesised netlist |
@@ -48,34 +48,35 @@ Every leaf schematic is its block's source and is edited in xschem, with each si
 
 ## Results
 
-Every figure in this table is from the release run `signoff run signoff/subvref.toml --release` of 2026-12-26 on commit c68d1c9 (the models run of f95aec9 printed the same table), in which vref_core, vref_ota, vref_startup and vref_pdsw are simulated from their extracted layouts (capacitance only) and vref_ctrl from its synthesised netlist, with the wire loads between the blocks of the floorplan below. signoff's own table calls this run "on the schematic", since the logic is not a drawn block. Every analog figure in the table is therefore from the extracted blocks. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
+Every figure in this table is from the models run `signoff run signoff/subvref.toml` of 2026-12-26 on the circuit of commit 6af8223, in which vref_core, vref_ota, vref_startup and vref_pdsw are simulated from their extracted layouts (capacitance only) and vref_ctrl from its synthesised netlist, with the wire loads between the blocks of the floorplan below. signoff's own table calls this run "on the schematic", since the logic is not a drawn block. Every analog figure in the table is therefore from the extracted blocks. The worst of the three corners (tt; ss_cold: ss, -20 C, 1.08 V, wcs passives; ff_hot: ff, 85 C, 1.32 V, bcs passives) is given with its corner, and the last column names the bench.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| Trimmed VREF at 27 C against the table's target, all corners | within 1 % | +0.18 % (tt) | trim |
-| Trimmed VREF, 40 mismatch samples a corner | within 1 % | 0.52 % (ff_hot) | trim |
-| Trim range margin, 40 samples a corner | at least 0 % | 2.76 % (ss_cold) | trim |
-| Box TC after trim, -20 to 85 C | at most 150 ppm/C | 59.4 (ff_hot); 30.5 at tt | trim |
-| Box TC after trim, 40 samples a corner | at most 150 ppm/C | 71.7 (ff_hot) | trim |
-| Wake to 1 % of settled VREF from a long power-down, codes 0 and 31 | at most 10 us | 6.08 us (ss_cold), 5.29 us at ff_hot | wake |
-| Start-up, 1 us and 1 ms ramps, -20 and 85 C | at most 1 % | 0.0030 % | startup |
-| Line regulation, 1.08 to 1.32 V | at most 4 mV/V | 3.06 mV/V (ff_hot, code 31) | line |
-| Net loop phase margin, codes 0 and 31 | at least 50 deg | 62.6 deg (ff_hot, code 0) | loop |
-| Active supply current | at most 12 uA | 8.23 uA (tt, code 31) | current |
-| Power-down current, codes 0 and 31 | at most 100 nA | 94.1 nA (ff_hot, code 31), 68.7 nA at code 0 | current |
-| Own row: recovery from VREF at VDD and VG2 at VSS | at most 1 % | 0.0030 % | latch |
-| Own row: net loop gain at 1 Hz, codes 0 and 31 | at least 60 dB | 61.4 dB (ff_hot) | loop |
-| Own row: wake overshoot, codes 0 and 31 | at most 5 % | 0.093 % (ss_cold) | wake |
-| Own rows: wake after an idle of 0.2, 2 and 20 us from operation | at most 10 us, 5 % | 6.01 us (ss_cold), 0.077 % (ss_cold) | wake_idle |
-| Own rows: wake after a 200 ns pd glitch 1 or 3 us into a wake | at most 10 us, 5 % | 6.09 us (ss_cold), 0.094 % (ss_cold) | wake_glitch |
-| Own rows: wake after a pd pulse of 10, 50 or 200 ns from operation | at most 10 us, 5 % | 6.18 us (ss_cold), 0.075 % (ss_cold) | wake_pulse |
-| Own row: VREF excursion during 1 us supply ramps between 1.32 and 1.08 V | at most 5 % | 4.19 % (ff_hot, code 31) | supply_step |
+| Trimmed VREF at 27 C against the table's target, all corners | within 1 % | +0.19 % (tt) | trim |
+| Trimmed VREF, 40 mismatch samples a corner | within 1 % | 0.46 % (ff_hot) | trim |
+| Trim range margin, 40 samples a corner | at least 0 % | 3.00 % (ss_cold) | trim |
+| Box TC after trim, -20 to 85 C | at most 150 ppm/C | 59.4 (ff_hot); 30.4 at tt | trim |
+| Box TC after trim, 40 samples a corner | at most 150 ppm/C | 78.7 (ff_hot) | trim |
+| Wake to 1 % of settled VREF from a long power-down, codes 0 and 31 | at most 10 us | 7.64 us (ss_cold), 5.40 us at ff_hot | wake |
+| Start-up, 1 us and 1 ms ramps, -20 and 85 C | at most 1 % | 0.0028 % | startup |
+| Line regulation, 1.08 to 1.32 V | at most 4 mV/V | 3.03 mV/V (ff_hot, code 31) | line |
+| Net loop phase margin, least of the breaks at VREF and at the gate of MO and of every unity crossing, codes 0 and 31 | at least 50 deg | 62.9 deg (ff_hot, code 0, at VREF) | loop |
+| Active supply current | at most 12 uA | 8.24 uA (tt, code 31) | current |
+| Power-down current, codes 0 and 31 | at most 100 nA | 93.2 nA (ff_hot, code 31), 67.9 nA at code 0 | current |
+| Own row: recovery from VREF at VDD and VG2 at VSS | at most 1 % | 0.0028 % | latch |
+| Own row: net loop gain at 1 Hz, codes 0 and 31 | at least 60 dB | 62.5 dB (ff_hot) | loop |
+| Own row: peak of the closed macro's output impedance over that of the 2 pF load, codes 0 and 31 | at most 1.5 | 1.17 (ss_cold, code 31) | loop |
+| Own row: wake overshoot, codes 0 and 31 | at most 5 % | 0.010 % (ff_hot) | wake |
+| Own rows: wake after an idle of 0.2, 2 and 20 us from operation | at most 10 us, 5 % | 7.60 us (ss_cold), 0.010 % (ff_hot) | wake_idle |
+| Own rows: wake after a 200 ns pd glitch 1 or 3 us into a wake | at most 10 us, 5 % | 7.70 us (ss_cold), 0.010 % (ff_hot) | wake_glitch |
+| Own rows: wake after a pd pulse of 10, 50 or 200 ns from operation | at most 10 us, 5 % | 7.75 us (ss_cold), 0.010 % (ff_hot) | wake_pulse |
+| Own row: VREF excursion during 1 us supply ramps between 1.32 and 1.08 V | at most 5 % | 2.83 % (ff_hot, code 31) | supply_step |
 | Own row: start-up drive off at the end of the ramp (supply less its gate) | at most 0.1 V | 4.5 mV | startup |
-| Own row: sigma of the code-16 reading, 40 samples a corner | at most 4 mV | **6.08 mV (ss_cold), missed** | trim |
+| Own row: sigma of the code-16 reading, 40 samples a corner | at most 4 mV | **4.83 mV (ss_cold), missed** | trim |
 | Own row: inversion coefficient of M1 at code 31 | at most 0.1 | 0.094 (ss_cold) | inversion |
-| Own rows: LU.b and wide-line spacing on the four GDS | kit rules | all met (LU.b 4.7 um core, 8.1 um OTA, 3.0 um start-up, 2.2 um switches, against 20 um) | kit_rules_core, kit_rules_ota, kit_rules_startup, kit_rules_pdsw |
-| Stretch: TC at tt | at most 60 ppm/C | 30.5 ppm/C | trim |
-| Stretch: wake | at most 3 us | 5.3 to 6.1 us, missed | wake |
+| Own rows: LU.b and wide-line spacing on the four GDS | kit rules | all met (LU.b 4.7 um core, 7.5 um OTA, 3.0 um start-up, 2.2 um switches, against 20 um) | kit_rules_core, kit_rules_ota, kit_rules_startup, kit_rules_pdsw |
+| Stretch: TC at tt | at most 60 ppm/C | 30.4 ppm/C | trim |
+| Stretch: wake | at most 3 us | 5.4 to 7.6 us, missed | wake |
 | Real-number model against the transistors, -20 to 85 C, code 16 and the trimmed code | at most 2 mV | 0.70 mV (ff_hot), 0.40 at tt | model |
 | Logic testbench around the model (607 checks) | no failure | 0 | logic |
 | Reset test, RTL and Yosys netlist | no unknown output | 0 | logic |
@@ -95,7 +96,7 @@ MLK, a 0.15 um by 40 um PMOS on NTR, leaks a few nA into node A at all times, so
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Minimum power-down after a 10 ns pd pulse (pds_width_ns, wake_pulse bench, code 0, release run of 2026-12-26 on commit c68d1c9) | 109 ns | 207 ns | 76 ns |
+| Minimum power-down after a 10 ns pd pulse (pds_width_ns, wake_pulse bench, code 0, models run of 2026-12-26 on the circuit of commit 6af8223) | 109 ns | 206 ns | 76 ns |
 
 ## Power-down current by block
 
@@ -118,7 +119,7 @@ Every analog block is drawn by a short Magic script (layout/vref_core.tcl, vref_
 | Block | Size | Area | Own row of its configuration |
 |---|---|---|---|
 | vref_core | 119.1 x 114.8 um | 13667 um2 | core_vref_mid: VREF at code 16 against the trim table |
-| vref_ota | 127.2 x 89.9 um | 11437 um2 | ota_dc_gain: open-loop gain at 1 Hz |
+| vref_ota | 130.4 x 127.0 um | 16558 um2 | ota_dc_gain: open-loop gain at 1 Hz |
 | vref_startup | 80.5 x 76.3 um | 6134 um2 | startup_drive_on and startup_drive_off: drive into A and B held at 0.276 V, while it acts and after it lets go |
 | vref_pdsw | 37.4 x 43.9 um | 1640 um2 | pdsw_leak: leakage into VREF, A and B at the working point with pd low |
 
@@ -135,7 +136,7 @@ The areas are the figures of `signoff run signoff/BLOCK.toml` of 2026-12-26.
 The pictures are written by `make layout-plots` (layout/plot_gds.py) from the GDS of `make layout`.
 
 - vref_core: M1 and the four M2 stacks in common centroid with dummy stacks on both sides, one orientation and gate direction; R1, R2 and the fixed part of R3 as equal rppd units interdigitated in one array with dummies at both ends, the trim units beside it, CA beside node A.
-- vref_ota: the input pair as an ABBA array of 25 um fingers with dummies, the folding sinks and the PMOS mirror interleaved, RZ, CC and CVG beside the output stage. The bias nodes NSD, VBN, VBP, X and NZ are pins for the reset switches of vref_pdsw.
+- vref_ota: the input pair as an ABBA array of 25 um fingers with dummies, the folding sinks and the PMOS mirror interleaved, each split-length cascode as two gates on one diffusion beside its sink, RZ, CC and CVG beside the pair, and CH, CD and RD in a band of their own on the far side from the pair. The bias nodes NSD, VBN, VBP, X and NZ are pins for the reset switches of vref_pdsw. The gate of MO is the pin mo_gate, which vref_top ties to VG2, so that the loop bench can open the loop there.
 - vref_startup: RB as one array of 45 rppd units in a guard ring with CTB beside it, the timer and boost logic above CTB with MBK beside the NTR trunk and MHV beside the VG2 trunk, and MIA and MIB as one array of 0.5 um fingers (B A B A B drain-sharing pairs, a dummy at each end) between their switches MSA and MSB, with MTB and MLK in the same well.
 - vref_pdsw: the reset switches in one row, each beside the trunk of the node that it resets, which runs straight to its pin; MRA and MRB drawn alike side by side; the stretcher and CTM apart from them.
 - layout/kit_rules.py measures LU.b and the wide-line spacing rules on each drawn GDS; its figures are own rows of the models run (tests in tests/kit_rules.test).
@@ -148,12 +149,12 @@ The wire loads between the blocks in spice/vref_top.spice are estimated from thi
 | Block | Placed at | Orientation | Pins |
 |---|---|---|---|
 | vref_core | (0, 0) to (119, 115) | as drawn | A and B near (72, 51), VREF on the left edge, segment lines on the bottom edge |
-| vref_ota | (0, 120) to (127, 210) | mirrored top to bottom | inputs at its lower right, near the core, bias and output pins on its right-hand trunks |
+| vref_ota | (0, 120) to (130, 247) | mirrored top to bottom | inputs at its lower right, near the core, bias and output pins on its right-hand trunks near its lower edge |
 | vref_pdsw | (125, 70) to (162, 114) | mirrored, pins on the top edge | every pin on the top edge |
 | vref_startup | (132, 120) to (213, 197) | turned 180 degrees | every pin near its lower left corner |
 | vref_ctrl | (170, 0) to (270, 100) | as routed | |
 
-The macro is 270 x 210 um. Each net's route is the Manhattan length between its pins, and 0.1 fF/um is taken for a 0.4 um wide route on Metal 3 or 4: Magic's extraction tables give about 0.07 fF/um of area and fringe capacitance to the substrate, and the rest stands for the neighbours in a bus.
+The macro is 270 x 247 um. Each net's route is the Manhattan length between its pins, and 0.1 fF/um is taken for a 0.4 um wide route on Metal 3 or 4: Magic's extraction tables give about 0.07 fF/um of area and fringe capacitance to the substrate, and the rest stands for the neighbours in a bus.
 
 | Nets | Route | Load |
 |---|---|---|
@@ -166,6 +167,8 @@ The macro is 270 x 210 um. Each net's route is the Manhattan length between its 
 | NSD, VBN, VBP, X, NZ (OTA to switches) | 58 to 85 um | 6 to 9 fF |
 | PD (pin to switches) | 50 um | 5 fF |
 | NTRS (start-up to MSS) | 10 um | 1 fF |
+
+The band of CH, CD and RD lies on the far side of vref_ota from the core, and its pins lie within 3 um of where they were before that band was added, so the routes and loads above stand. MO's gate (mo_gate) is tied to VG2 beside the OTA's pins and carries no load of its own.
 
 ## Trim
 
@@ -208,11 +211,11 @@ With the inputs exchanged VREF leaves its working point, and every deck's operat
 
 ## Further mismatch samples
 
-`make mc-more MC_JOBS=8` ran the trim bench on 40 further samples a corner (seeds 10001 to 10040, outside the sign-off's seeds 1 to 40) on 2026-12-26 on commit e282fcc's circuit, with vref_core and vref_ota extracted. All 120 samples simulated; two at tt took their operating point from the ramped transient fallback. The trimmed VREF landed within -0.28 to +0.74 % of the table's target, the TC after trim was at most 95.0 ppm/C (ff_hot), and the range margin at least 2.39 % (ff_hot), so these samples meet the rows that the fixed set judges. The sigma of the code-16 reading was 6.3, 6.8 and 6.1 mV at tt, ss_cold and ff_hot, above the fixed set's 5.25 to 5.98 mV and the 4 mV of the own row that stays open. The figures were in build/mc_more/figures.txt of that run. It was not repeated once vref_startup and vref_pdsw were drawn and the loop's RZ, CC and CVG changed. The models run simulates its own 40 samples a corner on the present circuit.
+`make mc-more MC_JOBS=8` ran the trim bench on 40 further samples a corner (seeds 10001 to 10040, outside the sign-off's seeds 1 to 40) on 2026-12-26 on commit e282fcc's circuit, with vref_core and vref_ota extracted. All 120 samples simulated; two at tt took their operating point from the ramped transient fallback. The trimmed VREF landed within -0.28 to +0.74 % of the table's target, the TC after trim was at most 95.0 ppm/C (ff_hot), and the range margin at least 2.39 % (ff_hot), so these samples meet the rows that the fixed set judges. The sigma of the code-16 reading was 6.3, 6.8 and 6.1 mV at tt, ss_cold and ff_hot, above the fixed set's 5.25 to 5.98 mV and the 4 mV of the own row that stays open. The figures were in build/mc_more/figures.txt of that run. It was not repeated once vref_startup and vref_pdsw were drawn and the OTA's cascodes and compensation changed. The models run simulates its own 40 samples a corner on the present circuit.
 
 ## Crossings
 
-`make crossings` (outside CI) runs the loop, wake, idle, glitch, pulse, supply-step, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. In the run of 2026-12-26 on commit 1059ece, with every analog block extracted, no case missed a row: the one-reading trim landed within -0.89 to +0.95 % of each crossing's own target with a TC after trim of at most 82.1 ppm/C, the loop gain was at least 60.6 dB and the phase margin at least 57.1 degrees (ss MOS with bcs passives, -20 C, 1.32 V, code 0), every wake took at most 8.53 us (ff MOS with wcs passives, 85 C, where RB gives the least bias against the largest core current) with at most 1.67 % overshoot, the supply ramps moved VREF by at most 4.52 %, and the power-down current was at most 94.1 nA. The run before the loop change (e180330) missed the phase margin with 49.7 degrees and the supply step with 5.11 % at one crossing each (doc/failures.md).
+`make crossings` (outside CI) runs the loop, wake, idle, glitch, pulse, supply-step, start-up, current and trim benches at eleven crossings of the ranges: ff at 85 C and 1.08 V with bcs passives, ss MOS with bcs passives and ff MOS with wcs passives each at -20 and 85 C and at 1.08 and 1.32 V, and tt with wcs and with bcs passives at 27 C and 1.2 V. doc/crossings.md holds every case with its figures and the run. In the run of 2026-12-26 on the circuit of commit 6af8223, with every analog block extracted, no case missed a row: the one-reading trim landed within -0.88 to +0.96 % of each crossing's own target with a TC after trim of at most 81.9 ppm/C, the loop gain was at least 61.9 dB and the phase margin, the least of both breaks, at least 59.4 degrees (ss MOS with bcs passives, -20 C, 1.32 V, code 0), the output impedance peaked at most 1.20 times that of the 2 pF load, every wake took at most 9.23 us (ff MOS with wcs passives, 85 C, 1.08 V, where RB gives the least bias against the largest core current) with at most 2.44 % overshoot, the supply ramps moved VREF by at most 2.90 %, and the power-down current was at most 93.3 nA.
 
 ## Release check
 

@@ -252,4 +252,8 @@ The crossings run with all four blocks extracted (e180330) missed two rows that 
 | 25 um | 8 um | 400 um | 57.1 deg | 4.52 % |
 | 24 um | 8 um | 400 um | 53.0 deg | 4.31 % |
 
-CC trades phase margin against the step, CVG helps neither beyond 8 um, and RZ helps both. The design takes CC 25 um, CVG 8 um and RZ 400 um (16 units of 25 um), which leave the margin and the step about equally far from their limits.
+CC trades phase margin against the step, CVG helps neither beyond 8 um, and RZ helps both. The design then took CC 25 um, CVG 8 um and RZ 400 um (16 units of 25 um), which left the margin and the step about equally far from their limits, until the Miller loop below changed the compensation.
+
+### Miller loop that rang near 2 MHz
+
+The loop bench opened the loop only at VREF, where the Miller loop (CC and RZ into the output cascode, VG2, MO) stays closed inside the measurement, so the phase-margin row was met while the loop at the gate of MO had 7.6 to 13.2 degrees near 2 MHz and the closed macro's output impedance peaked at 3.6 to 6.1 times that of the 2 pF load. Cause: CC's current reached VG2 through the source of MCA, a 15 um channel too slow for the Miller loop's crossover. Fix: split-length cascodes whose 2 um upper halves pass the Miller current from their middle MA, CH on the other cascode's middle MB so that a supply step stays common to both sides, and RD with CD from VG2 to VDD to damp the Miller loop. The bench now opens the loop at both points and judges every unity crossing, and the own row zout_peaking judges the closed loop.

@@ -9,9 +9,11 @@ vstartup vdd_startup 0 {vdd}
 vpdsw vdd_pdsw 0 {vdd}
 vsup vdd 0 {vdd}
 .include $ROOT/benches/trim_pins.spice
-* pd asserted at 40 us with a 10 ns edge from a 1 k source
-vpd pds 0 pwl(0 0 40u 0 40.01u {vdd})
-rpd pds pd 1k
+* pd asserted at 40 us with a 10 ns edge from a 1 k source. The source has a
+* node of its own, since the blocks sit at the top level here and pds is the
+* stretcher's output.
+vpd pd_source 0 pwl(0 0 40u 0 40.01u {vdd})
+rpd pd_source pd 1k
 
 * BLOCKS
 * Joined as in vref_open, with the supplies apart.

@@ -1002,6 +1002,7 @@ proc datasheet::main {arguments} {
 
     append doc "\n## Power-down current by block\n\n"
     append doc "Each block has its own supply source in benches/pd_split.sp, and each current is averaged from 100 to 120 us after pd rises, at $pd_title and code 16, $pd_kind (P). "
+    append doc "pd reaches the macro only through its pin and a 1 kohm source, so the stretcher's output drives every block as it does in use. "
     append doc "vref_core has no supply pin, since it hangs from vref, which the switches hold at vss.\n\n"
     append doc [table {Block {Current (nA)}} $pd_rows]
 

@@ -100,17 +100,17 @@ MLK, a 0.15 um by 40 um PMOS on NTR, leaks a few nA into node A at all times, so
 
 ## Power-down current by block
 
-The bench pd_split (benches/pd_split.sp) gives each block its own supply source and averages each current from 100 to 120 us after pd rises, in one transient at ff_hot (ff MOS, bcs passives, 85 C, 1.32 V) and code 16, with all four analog blocks extracted (`signoff sim signoff/subvref.toml pd_split --corner ff_hot`, run on 2026-12-26 on commit e5ad95a). The core has no supply pin: it hangs from VREF, which the switches hold at VSS.
+The bench pd_split (benches/pd_split.sp) gives each block its own supply source and averages each current from 100 to 120 us after pd rises, in one transient at ff_hot (ff MOS, bcs passives, 85 C, 1.32 V) and code 16, with all four analog blocks extracted (`signoff sim signoff/subvref.toml pd_split --corner ff_hot`, run on 2026-12-26 on the circuit of commit 6af8223). pd reaches the macro only through its pin and a 1 kohm source, so the stretcher's output PDS drives every block as it does in the macro. The core has no supply pin: it hangs from VREF, which the switches hold at VSS.
 
 | Block | Power-down current at ff_hot, code 16 |
 |---|---|
 | vref_ctrl | 30.1 nA |
-| vref_pdsw | 15.9 nA |
+| vref_pdsw | 29.6 nA |
 | vref_startup | 12.6 nA |
 | vref_ota | 5.1 nA |
-| total | 63.7 nA |
+| total | 77.4 nA |
 
-The logic's share is leakage of the synthesised sg13g2 cells, whose segment outputs are low in power-down (DR-21). It grows with the trim code, and the current bench gives 68.7 nA at code 0 and 94.1 nA at code 31. Most of the rest is gate tunnelling of the reset switches and the stretcher, whose NMOS gates sit at VDD in power-down, and the off-state leakage of the start-up's timer logic.
+The logic's share is leakage of the synthesised sg13g2 cells, whose segment outputs are low in power-down (DR-21). It grows with the trim code, and the current bench gives 67.9 nA at code 0 and 93.2 nA at code 31. Of vref_pdsw's share, 14.6 nA is the gate current of the devices that PDS drives in every block, which the stretcher's output supplies: the same run with the pd source tied onto PDS gives 15.0 nA for vref_pdsw and leaves the other blocks unchanged. The other 15.0 nA is what vref_pdsw draws for itself with PDS held by that source.
 
 ## Layout
 

@@ -29,9 +29,9 @@ The supply is 1.08 to 1.32 V and the temperature -20 to 85 C, with a 2 pF load o
 Every figure names its run in the tables:
 
 - S: the sign-off run `signoff run signoff/subvref.toml` whose report.json was written 2026-12-26 22:51 UTC (verdict OPEN). It simulated vref_core, vref_ota, vref_startup and vref_pdsw from their extracted layouts (capacitance only) and vref_ctrl from its synthesised netlist. signoff's own table calls this run "on the schematic".
-- P: `signoff sim signoff/subvref.toml pd_split --corner ff_hot`, its log written 2026-12-26 22:52 UTC, extracted analog blocks (ff, 1.32 V, 85 C, res bcs, cap bcs, hbt bcs).
+- P: `signoff sim signoff/subvref.toml pd_split --corner ff_hot`, its log written 2026-12-26 22:55 UTC, extracted analog blocks (ff, 1.32 V, 85 C, res bcs, cap bcs, hbt bcs).
 - L: `signoff sim signoff/subvref.toml loop --corner tt,ss_cold,ff_hot --at trim_code=16 -j 3` and `signoff sim signoff/subvref.toml psrr --corner tt,ss_cold,ff_hot -j 3`, the tt loop log written 2026-12-26 22:52 UTC, extracted analog blocks. They judge nothing.
-- H: the hand run of the noise deck by `make datasheet` on 2026-12-26 22:54 UTC in build/datasheet, at tt, 1.2 V, 27 C, code 16, with every block from its schematic netlist in build/netlist, since the models configuration runs KLU, which breaks .noise. It judges nothing.
+- H: the hand run of the noise deck by `make datasheet` on 2026-12-26 22:56 UTC in build/datasheet, at tt, 1.2 V, 27 C, code 16, with every block from its schematic netlist in build/netlist, since the models configuration runs KLU, which breaks .noise. It judges nothing.
 
 ## Electrical characteristics
 
@@ -73,7 +73,7 @@ Min and max are the least and greatest figure over the conditions listed, with t
 | Output noise density at 1 kHz |  | 1.03 |  | uV/sqrt(Hz) |  | tt, code 16 | schematic | H |
 | Output noise, 0.1 to 10 Hz |  | 57.9 |  | uV rms |  | tt, code 16 | schematic | H |
 | Output noise, 10 Hz to 1 MHz |  | 512 |  | uV rms |  | tt, code 16 | schematic | H |
-| Power-down current, sum of the blocks |  |  | 62.9 | nA |  | ff_hot, code 16 | extracted analog blocks | P |
+| Power-down current, sum of the blocks |  |  | 77.4 | nA |  | ff_hot, code 16 | extracted analog blocks | P |
 
 ## VREF over temperature after trim
 
@@ -146,15 +146,15 @@ The deck checks that the kit's devices make noise in .noise, and the generator s
 
 ## Power-down current by block
 
-Each block has its own supply source in benches/pd_split.sp, and each current is averaged from 100 to 120 us after pd rises, at ff, 1.32 V, 85 C, res bcs, cap bcs, hbt bcs and code 16, extracted analog blocks (P). vref_core has no supply pin, since it hangs from vref, which the switches hold at vss.
+Each block has its own supply source in benches/pd_split.sp, and each current is averaged from 100 to 120 us after pd rises, at ff, 1.32 V, 85 C, res bcs, cap bcs, hbt bcs and code 16, extracted analog blocks (P). pd reaches the macro only through its pin and a 1 kohm source, so the stretcher's output drives every block as it does in use. vref_core has no supply pin, since it hangs from vref, which the switches hold at vss.
 
 | Block | Current (nA) |
 |---|---|
 | vref_ctrl | 30.1 |
-| vref_pdsw | 15.0 |
+| vref_pdsw | 29.6 |
 | vref_ota | 5.1 |
 | vref_startup | 12.6 |
-| total | 62.9 |
+| total | 77.4 |
 
 ## Layout
 

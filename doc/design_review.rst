@@ -168,7 +168,7 @@ Unless a row says otherwise, the covering run is the sign-off run of 2026-12-26 
      - No start-up drive both needs no start-up of its own and follows the working current; a drive from an rppd from the supply follows it only within about 2.4 times.
      - serious
      - The drive is a copy of the OTA's bias, which RB sets from the supply, so it has no zero state. It only brings diode-connected nodes near their working voltage, which moves them by n UT ln 2.4 at most, and it fades out under the loop's control.
-     - ``make drive-scaling`` runs the wake benches at the three corners and the crossings with MIA and MIB at half and one and a half times their widths, outside CI, recorded in doc/drive_scaling.md, with vref_startup then simulated from its scaled schematic and the other analog blocks extracted. In its run of 2026-12-26 on 1059ece every case at the three corners met its row (at most 7.32 us and 0.55 %), and every crossing at half the drive; at one and a half times the drive the overshoot rows missed at one crossing, ff MOS with wcs passives, -20 C, 1.32 V, code 0, with 5.31 to 5.34 % against 5 % (1.65 % at the drawn drive in the crossings run of the same commit). The drive as drawn meets every row at every crossing; the larger drive is outside what the design holds at that crossing, recorded in doc/failures.md. The run of e282fcc, before the loop change for the extracted blocks, met every case.
+     - ``make drive-scaling`` runs the wake benches at the three corners and the crossings with MIA and MIB at half and one and a half times their widths, outside CI, recorded in doc/drive_scaling.md, with vref_startup then simulated from its scaled schematic and the other analog blocks extracted. In its run of 2026-12-26 on the circuit of 6af8223 every case at one and a half times the drive met its row at the three corners (at most 7.66 us and 1.08 %) and at every crossing. At half the drive the glitch wake missed at ss_cold, code 31, with 10.24 us against 10 us (7.70 us at the drawn drive), every other row at the three corners was met (at most 9.14 us), and one crossing run, ss MOS with bcs passives, 85 C, 1.32 V, wake_pulse at code 31, stopped on a timestep too small and gave no figure; the other crossings met every row. Both are recorded in doc/failures.md. The drive as drawn meets every row at every corner and crossing.
    * - DR-32
      - The OTA's bias came from node A through MTR, so biasing it during the wake and releasing without waiting for node A contradicted each other.
      - serious

@@ -180,6 +180,8 @@ With the drive devices at half their widths, the first sizing (MIA 1.6 um, MIB 2
 
 After RZ, CC and CVG changed for the extracted blocks (f95aec9), one and a half times the drive overshot by 5.31 to 5.34 % at ff MOS with wcs passives, -20 C, 1.32 V, code 0 (`make drive-scaling` on 1059ece), where the drawn drive gives 1.65 % and the run before the change met 5 % at every case. Which of the three changes moved it was not isolated. The drawn drive meets every row at every crossing, so the design was left as it is, and the case stands in doc/drive_scaling.md.
 
+With the split-length cascodes, CH and the damping RD and CD (6af8223), one and a half times the drive meets every row at the corners and crossings, but half the drive wakes more slowly: after a glitch at ss_cold, code 31, in 10.24 us against 10 us, where the drawn drive takes 7.70 us, and one crossing run at half the drive (ss MOS with bcs passives, 85 C, 1.32 V, wake_pulse, code 31) stopped on a timestep too small at the pd pulse and gave no figure, which counts as a failed case. By reading the circuit, the slower wake comes from VG2, which now carries CD through RD, so the first stage must move about 0.6 pF more when VG2 falls from VDD after the release; no run isolated it. It was not mended here, since the drawn drive meets every row with at least 2.25 us to spare at the corners and 0.77 us at the crossings; both cases stand in doc/drive_scaling.md.
+
 ### Power-down current of the new switches
 
 The first complete version drew 215 nA in power-down at ff_hot, code 31 (operating points with a supply source for each block). The bias resistor's switch MSS (4 um by 0.5 um) had the full supply across it, because RB now holds its drain at VDD, and leaked about 100 nA; it is now 0.3 um by 2 um. An NMOS gate on VDD tunnels about 8 nA/um2 at ff_hot, so the stretcher's bleed is a diode rather than a device with its gate on VDD, the resets are as small as their nodes allow, and logic that was only buffering went. The macro draws 93.4 nA there (current bench, 2026-12-26), against 79.5 nA before the resets.

@@ -100,6 +100,7 @@ let pm_break = vector(2)
 let gm_break = vector(2)
 let ugf_break = vector(2)
 let crossings = vector(2)
+let f = real(frequency)
 let b = 0
 while b < 2
   if b = 0
@@ -109,7 +110,6 @@ while b < 2
     let gain = loop_db
     let phase = loop_deg
   end
-  let f = real(frequency)
   let pm_least = 1000
   let gm_least = 1000
   let ugf_first = 0

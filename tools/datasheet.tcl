@@ -350,8 +350,8 @@ proc datasheet::table {header rows} {
 
 # HAND RUNS
 # A plain deck run by ngspice at one corner, every block from build/netlist,
-# in its own folder with the kit's OSDI lines. extra is put before .endc.
-proc datasheet::hand_run {name deck work corner {extra ""}} {
+# in its own folder with the kit's OSDI lines.
+proc datasheet::hand_run {name deck work corner} {
     variable root
     set dir [file join $work $name]
     file delete -force $dir
@@ -375,13 +375,6 @@ proc datasheet::hand_run {name deck work corner {extra ""}} {
     }
     set body [lrange [split [slurp [file join $root $deck] deck] \n] 1 end]
     set body [string map [list {$ROOT} $root] [join $body \n]]
-    if {$extra ne ""} {
-        set end [string last "\n.endc" $body]
-        if {$end < 0} {
-            error "$deck has no .endc line"
-        }
-        set body "[string range $body 0 $end]$extra[string range $body [expr {$end + 1}] end]"
-    }
     lappend lines $body
     set channel [open [file join $dir run.sp] w]
     puts $channel [join $lines \n]
@@ -654,26 +647,23 @@ proc datasheet::main {arguments} {
     plot $work wake [file join $out datasheet_wake.png] $commands
 
     # POWER-DOWN CURRENT BY BLOCK
-    set pd_dir [file join ${-pd-split} spec pd_split ff_hot]
-    set pd_log [file join $pd_dir run.log]
-    if {![file isfile $pd_log]} {
-        error "$pd_log does not exist, run `signoff sim signoff/subvref.toml pd_split --corner ff_hot` first"
-    }
-    set pd_text [slurp $pd_log "pd_split log"]
+    set pd_names {vref_ctrl ipd_ctrl_na vref_pdsw ipd_pdsw_na vref_ota ipd_ota_na vref_startup ipd_startup_na}
+    set pd_run [sim_run ${-pd-split} pd_split ff_hot [dict values $pd_names] "pd_split --corner ff_hot"]
+    set pd_dir [dict get $pd_run dir]
     set pd_title [lindex [split [slurp [file join $pd_dir run.sp] "pd_split deck"] \n] 0]
     if {![regexp {^\* run at (.*\S)} $pd_title -> pd_title]} {
         error "[file join $pd_dir run.sp] does not begin with the run's corner"
     }
     set pd_rows {}
     set pd_total 0.0
-    foreach {block name} {vref_ctrl ipd_ctrl_na vref_pdsw ipd_pdsw_na vref_ota ipd_ota_na vref_startup ipd_startup_na} {
-        set value [printed $pd_text $name $pd_log]
+    foreach {block name} $pd_names {
+        set value [dict get $pd_run figures $name]
         set pd_total [expr {$pd_total + $value}]
         lappend pd_rows [list $block [format %.1f $value]]
     }
     lappend pd_rows [list total [format %.1f $pd_total]]
-    set pd_kind [netlist_kind $pd_dir]
-    set pd_date [clock format [file mtime $pd_log] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    set pd_kind [dict get $pd_run kind]
+    set pd_date [dict get $pd_run date]
 
     # CHARACTERISTICS
     # parameter, row of values.csv, bench, scale, unit, digits
